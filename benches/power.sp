@@ -1,0 +1,41 @@
+medsup power: average supply power over four frames after release, controller as stdcells
+.include $ROOT/spice/core.spice
+.include $ROOT/build/ctrl/medsup_ctrl_cells.spice
+.include $ROOT/spice/osc_trim.spice
+
+vsup vdd_src 0 pwl(0 0 100u {vdd})
+rsup vdd_src vdd 1
+vrs vref_src 0 pwl(0 0 100u 0.6)
+rref vref_src vref 100k
+
+* one ammeter for each block, wired as in the top
+vi_por vdd vdd_por 0
+vi_osc vdd vdd_osc 0
+vi_ctrl vdd vdd_ctrl 0
+vi_core vdd vdd_core 0
+xtrim vdd 0 osc_c1 osc_c0 osc_f2 osc_f1 osc_f0 osc_l1 osc_l0 osc_trim
+xpor vdd_por 0 por_n por
+xosc vdd_osc 0 osc_c1 osc_c0 osc_f2 osc_f1 osc_f0 osc_l1 osc_l0 clk osc
+xctrl vdd_ctrl 0 por_n clk above rst_n bod hdr_n mrst top_a top_b bot hys cmp_clk
++ trim4 trim3 trim2 trim1 trim0 medsup_ctrl
+xcore vdd_core 0 vref hdr_n mrst top_a top_b bot hys cmp_clk trim4 trim3 trim2 trim1 trim0 above core
+
+* rst_n and bod each drive four stdcell inputs, outside the measured blocks
+xlr1 lr1 rst_n vdd 0 sg13g2_inv_1
+xlr2 lr2 rst_n vdd 0 sg13g2_inv_1
+xlr3 lr3 rst_n vdd 0 sg13g2_inv_1
+xlr4 lr4 rst_n vdd 0 sg13g2_inv_1
+xlb1 lb1 bod vdd 0 sg13g2_inv_1
+xlb2 lb2 bod vdd 0 sg13g2_inv_1
+xlb3 lb3 bod vdd 0 sg13g2_inv_1
+xlb4 lb4 bod vdd 0 sg13g2_inv_1
+
+.tran 1u 14m
+
+.control
+set num_threads=1
+save v(vdd) v(rst_n) v(hdr_n) i(vi_por) i(vi_osc) i(vi_ctrl) i(vi_core)
+run
+write power.raw v(vdd) v(rst_n) v(hdr_n) i(vi_por) i(vi_osc) i(vi_ctrl) i(vi_core)
+.endc
+.end

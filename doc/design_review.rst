@@ -1,0 +1,109 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was drawn. Each finding below is a
+failing case worked through the plan at its worst corner. The table keeps the
+case, how bad it is, what changed, and the bench or run that covers it now.
+Where the covering part is not built yet, the last column says so, and the
+matching row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At slow the supply (1.08 V) sits 5 mV above the rising trip, so a ramp
+       that stops there never crosses 1.12 V and an untrimmed comparator can
+       wait forever.
+     - high
+     - Whole-circuit decks ramp to the higher of the corner supply and 1.2 V.
+       The function deck then settles at the corner supply and no reset may
+       follow.
+     - ``ramp_release`` and ``function`` at slow
+   * - R2
+     - Microsecond ring edges into plain gates or twelve clock pins cost
+       10 nW to 1 uW of crowbar current.
+     - high
+     - The oscillator ends in a starved regenerative stage with an edge of
+       20 ns or less at the clock pins. The power bench clocks the stdcell
+       controller from the transistor oscillator.
+     - ``osc_slew`` and ``power_typ``
+   * - R3
+     - A power-on reset that re-asserts near 0.96 V clears the controller
+       inside a 0.95 V dip, so bod is never raised. A V-shaped dip is also
+       too short for a 1 ms sampler.
+     - medium
+     - por_n re-asserts between 0.9 and 0.6 V, and the dip deck holds
+       0.95 V for 6 ms.
+     - ``por_fall`` and ``dip_flag``
+   * - R4
+     - Kickback onto the small vref net moves it by 15 to 45 mV during a
+       decision, and the trim never sees it because both inputs sit on
+       node m then.
+     - high
+     - The core carries a cap_cmim on vref equal to the 43 units on node m.
+       The offset bench drives the comparator through those real loads.
+     - ``trip_fall`` and ``offset_cal``
+   * - R5
+     - A 25 fF fast-ramp capacitor lifts the reset release by about 160 mV
+       on a 10 us ramp.
+     - medium
+     - A small capacitor through an hv diode, with at most 50 mV of release
+       shift between 10 us and 100 ms ramps.
+     - ``por_release`` at 10 us, 1 ms and 100 ms
+   * - R6
+     - The same capacitor drags the detection node low on a fast fall to
+       0.4 V, so the core would run at 0.4 V without reset.
+     - high
+     - The diode lets the capacitor raise the node only.
+     - ``por_dip_caught``
+   * - R7
+     - With the frame count as SAR step counter, the trim ran with the header
+       off, every step read below, and the trip moved near 0.98 V.
+     - high
+     - TRIM is its own mode with the header on and the comparator clocked
+       every cycle. A code that ends at 0 or 31 keeps reset asserted. The
+       offset and trip benches take the code from the controller's own search
+       on the same netlist and mismatch sample.
+     - ``offset_cal``, ``trip_fall`` and ``function``
+   * - R8
+     - A late reference makes every frame read above, and CONFIRM releases
+       near 0.95 V.
+     - medium
+     - A reference-check frame, with the top group split in halves of 12,
+       must read above before every release.
+     - the second power-up of the ``function`` deck, with its reference
+       5 ms late
+   * - R9
+     - A trim taken at one temperature leaves about 9 mV of trip error at the
+       other end of the range.
+     - medium
+     - The datasheet reports the drift from the model, trimmed at 0 C and
+       tripped at 70 C and the reverse. A background trim is the first mode
+       beyond the specification.
+     - the model record, not built yet
+   * - R10
+     - Flip-flop clock energy alone is twice the switching budget.
+     - high
+     - Switching is budgeted at 2.5 nW with a sharp clock, for a total of
+       18.2 nW.
+     - ``power_typ`` and its breakdown
+   * - R11
+     - The stock flow's decap and port buffers add 14 to 55 nW that no bench
+       sees.
+     - high
+     - The flow fills with plain fill cells and adds no port buffers, and the
+       power bench runs the routed netlist once the flow exists.
+     - the flow script and ``power_typ`` on the routed netlist, not built yet
+   * - R12
+     - At fast the trim runs at 1.32 V and the trip at 1.05 V, 270 mV apart,
+       where the budget assumed 50 mV.
+     - medium
+     - The budget line covers trims from 1.2 to 1.32 V, and the trip bench
+       trims at the higher of the corner supply and 1.2 V.
+     - ``trip_fall`` at fast
