@@ -54,7 +54,7 @@ let stop_at = 0
 let offset_mv = 0
 
 * the controller's own search: a frame with hys high, then six trim cycles,
-* done at rising edge 8; the stop lands 10 us after it
+* done at rising edge 9; the stop lands 10 us after it
 stop when time > 1072.5u
 run
 let last = length(time) - 1
@@ -75,7 +75,7 @@ echo "code = $trimmed"
 * from here the comparator decides in every cycle with node m tied; a decision
 * made in the low half before rising edge k is read 10 us after that edge
 alter vmode0 dc = 1.0
-let edge = 9
+let edge = 10
 foreach pass 1 2
   if $pass = 1
     let found = 16

@@ -47,7 +47,7 @@ let tries = 0
 let edge = 0
 let stop_at = 0
 
-* the controller's own search at the trim supply, done at rising edge 8
+* the controller's own search at the trim supply, done at rising edge 9
 stop when time > 1072.5u
 run
 let last = length(time) - 1

@@ -110,8 +110,10 @@ module medsup_ctrl (
   assign trip_sample = cycle2 && !mode[1];
   assign hdr_n   = !trimming && (count[2] || (count[1] && !count[0]));
   assign mrst    = trimming || count[2] || !count[0];
-  assign top_a   = trip_sample || (reference && cycle01);
-  assign top_b   = trip_sample;
+  // TRIM holds the plates at the rails, as at a trip decision, so the comparator
+  // sees the same input loading and kickback in trim and trip
+  assign top_a   = trip_sample || (reference && cycle01) || trimming;
+  assign top_b   = trip_sample || trimming;
   assign bot     = top_a;
   assign hys     = trip_sample && !rst_n;
   assign cmp_en  = cycle2 || (trimming && count != 3'b000);

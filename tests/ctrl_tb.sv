@@ -102,7 +102,7 @@ module ctrl_tb;
       TRIP:    want = cycle == 0 ? 6'b010000 : cycle == 1 ? 6'b000000 : {5'b00111, hys_on};
       REF:     want = cycle == 0 ? 6'b011010 : cycle == 1 ? 6'b001010 : 6'b000000;
       IDLE:    want = 6'b110000;
-      default: want = 6'b010000;
+      default: want = 6'b011110;
     endcase
     want_cmp = kind == STEP || ((kind == TRIP || kind == REF) && cycle == 2);
 

@@ -1,0 +1,27 @@
+* oscillator trim setting for each process corner (corner_index 0 tt, 1 ss, 2 ff)
+
+.param osc_coarse1 = {corner_index == 1 ? 0 : 1}
+.param osc_coarse0 = {corner_index == 1 ? 0 : 1}
+.param osc_fine2 = 0
+.param osc_fine1 = {corner_index == 1 ? 0 : 1}
+.param osc_fine0 = 0
+.param osc_load1 = {corner_index == 2 ? 1 : 0}
+.param osc_load0 = {corner_index == 2 ? 1 : 0}
+
+.subckt osc_trim vdd vss coarse1 coarse0 fine2 fine1 fine0 load1 load0
+* Each pin goes to vdd or vss through 10 kohm, so it follows VDD during ramps.
+Rc1h coarse1 vdd {osc_coarse1 ? 10k : 1e12}
+Rc1l coarse1 vss {osc_coarse1 ? 1e12 : 10k}
+Rc0h coarse0 vdd {osc_coarse0 ? 10k : 1e12}
+Rc0l coarse0 vss {osc_coarse0 ? 1e12 : 10k}
+Rf2h fine2 vdd {osc_fine2 ? 10k : 1e12}
+Rf2l fine2 vss {osc_fine2 ? 1e12 : 10k}
+Rf1h fine1 vdd {osc_fine1 ? 10k : 1e12}
+Rf1l fine1 vss {osc_fine1 ? 1e12 : 10k}
+Rf0h fine0 vdd {osc_fine0 ? 10k : 1e12}
+Rf0l fine0 vss {osc_fine0 ? 1e12 : 10k}
+Rl1h load1 vdd {osc_load1 ? 10k : 1e12}
+Rl1l load1 vss {osc_load1 ? 1e12 : 10k}
+Rl0h load0 vdd {osc_load0 ? 10k : 1e12}
+Rl0l load0 vss {osc_load0 ? 1e12 : 10k}
+.ends osc_trim
