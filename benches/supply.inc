@@ -1,4 +1,9 @@
 * bench supply, reference and output loads shared by the whole-circuit decks
+
+* pA currents on fF nodes in the power-on reset and oscillator need tight charge
+* and current tolerances, or the transient stops with a timestep too small
+.option abstol=1e-15 chgtol=1e-18 trtol=1
+
 * reference 0.6 V that follows min(vdd, 0.6 V), scaled by ref_on, behind 100 kohm
 bref vref_src 0 v = {0.6} * min(v(vdd_src) / 0.6, 1) * v(ref_on)
 rref vref_src vref 100k

@@ -28,6 +28,12 @@ def _events(time, vdd, logic, edge):
     return np.array([m for m in moments if at(time, vdd, m) > FLOOR_V])
 
 
+def _edge_start(time, vdd, rst_n, release):
+    """Where the release edge begins: the last sample before it with reset held."""
+    held = np.nonzero((time < release) & (rst_n <= 0.3 * vdd))[0]
+    return time[held[-1]] if held.size else time[0]
+
+
 def _window(time, start, stop):
     return (time >= start) & (time <= stop)
 
@@ -58,7 +64,7 @@ def check(time, vdd, vref, rst_n, bod):
         if released_at(start):
             continue
         stop = next_release(start)
-        stop = end if stop is None else stop
+        stop = end if stop is None else _edge_start(time, vdd, rst_n, stop)
         window = _window(time, start, stop) & (vdd >= HOLD_FROM_V)
         loose = window & (rst_n > 0.3 * vdd)
         if loose.any():

@@ -31,7 +31,10 @@ def hold_from(time, vdd, rst_n, until):
     VDD below the logic floor is not examined, so the floor is returned when
     reset was held wherever it was examined.
     """
-    window = (time < until) & (vdd >= FLOOR_V)
+    # the release edge itself starts where rst_n last stood below 30 % of VDD
+    held = np.nonzero((time < until) & (rst_n <= 0.3 * vdd))[0]
+    edge_start = time[held[-1]] if held.size else time[0]
+    window = (time < edge_start) & (vdd >= FLOOR_V)
     loose = window & (rst_n > 0.3 * vdd)
     return float(vdd[loose].max()) if loose.any() else FLOOR_V
 

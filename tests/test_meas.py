@@ -104,6 +104,14 @@ def test_ramp_glitch_release_sets_release_level():
     assert figures["release_ms"] == pytest.approx(3.0 - 1.12 / 1.2, abs=2e-3)
 
 
+def test_ramp_release_edge_is_not_a_loose_reset():
+    record = ramp_record(3 * MS)
+    time, vdd = record["time"], record["v(vdd)"]
+    record["v(rst_n)"] = np.clip((time - 3 * MS) / (0.02 * MS), 0, 1) * vdd
+    figures, _ = ramp.measure(record)
+    assert figures["hold_from_v"] == pytest.approx(ramp.FLOOR_V)
+
+
 def test_ramp_without_release_fails():
     with pytest.raises(MeasureError, match="never released"):
         ramp.measure(ramp_record(10 * MS))
@@ -153,6 +161,13 @@ def function_record():
 
 def test_function_clean_record_has_no_fault():
     assert function.check(*function_record()) == []
+
+
+def test_function_release_edge_is_not_a_loose_reset():
+    time, vdd, vref, rst_n, bod = function_record()
+    edge = (time >= 5 * MS) & (time < 5.02 * MS)
+    rst_n = np.where(edge, (time - 5 * MS) / (0.02 * MS) * vdd, rst_n)
+    assert function.check(time, vdd, vref, rst_n, bod) == []
 
 
 def test_function_catches_early_release():

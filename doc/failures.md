@@ -6,6 +6,10 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **Trim landed at code 0 with a 47 mV offset.** With node m tied to vref and every plate on vref, the StrongARM read a systematic offset of +47 mV at code 16, outside the trim range, so the search ran to code 0. The plates couple node m to the vref net, so the common-mode kick of the input pair moves vref and m together while the kick on m alone shows up as a differential input. The fix holds the plates at the rails during TRIM, as they are at a trip decision, which leaves about +6 mV at code 16 and the same input loading in trim and trip.
 
+**The comparator remembered its last decision.** With the output latch's input on the decision gate, the latch's charge sharing at the start of each decision reached the StrongARM outputs, so a 1 mV input read as the previous decision had read (about 1 mV of hysteresis). Offset bisections then converged on their first decision. Two inverters between the decision gate and the latch, and equal inverter loads on both StrongARM outputs, removed it: a sweep of -3 to +2 mV in both directions now gives one threshold.
+
+**Trim plates floated.** A clear trim bit left its capacitor's bottom plate floating, and the plate's voltage after a decision depended on which side had regenerated. A PMOS now ties a clear bit's bottom plate to its own integration node.
+
 **Trim step of 6 mV.** With only the switch junctions and the trim array on the integration nodes, one code step moved the offset by about 6 mV near code 16, which leaves up to 3 mV of residual. An 84 fF cap_cmim on each integration node brings the step to about 2.2 mV and the range to -32 to +36 mV.
 
 **Transient stopped at the header turn-on.** ngspice gave "timestep too small" just after a control edge when a bench source drove a kit buffer input above that buffer's own supply (1.2 V into a buffer at 1.04 V). The bench bridges now scale their output level with VDD.
@@ -17,3 +21,37 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 **Operating point failed at full supply.** With the controller's bridges in the circuit, the operating point at full supply sometimes did not converge. The offset and trip benches power up from 0 V with `uic`.
 
 **Bisection never ran.** Vectors made with `let` after the first run belong to that run's plot and are gone in the next one, and `step` is a command name. Every loop vector is now made before the first run, and the loop counter is `tries`.
+
+## Power-on reset
+
+**Diode against a PMOS load missed the release window.** A single diode-connected device against a fixed load releases where its threshold lands, and the thresholds move about 100 mV across the corners, which moves release by about 200 mV. The PMOS load with its gate on vss also drew about 150 nA. The power-on reset now releases on the threshold difference of an lv and an hv device, biased from a divider of five hv diodes, and releases between 0.87 and 0.92 V on every corner and ramp.
+
+**Schmitt trigger came up released.** With its hysteresis, the Schmitt trigger could power up in the released state. A plain inverter follows the release comparator, and the hysteresis comes from the release comparator switching off once released.
+
+**Slow fall lagged at the slow corner.** On a 10 ms fall the leakage monitor's current at ss and 0 C is about 30 times lower, and re-assertion came at 0.56 V. The bench falls over 100 ms, which is slow for a supply, and the dip sensor catches faster falls.
+
+## Oscillator
+
+**Leakage of short or narrow lv devices varied 130 times across corners.** Short and narrow lv devices have a higher threshold in this kit, so their leakage swings further. The leaker is wide and long, and the bias uses an hv diode.
+
+**lv gates leak about 0.4 nA/um2 at 1.2 V.** lv MOS capacitors and lv devices with a gate held at a rail are ruled out in the oscillator. It uses hv switches and MIM capacitors.
+
+**Starving current did not follow W/L.** With the L-dependent threshold, L = 15 um gave 2.2 times and L = 1.5 um 5 times the current where 4 and 40 were expected. The devices are sized from simulated currents.
+
+**One-sided starving left the Schmitt half on.** With only the NMOS side starved, ring nodes swung from 0.35 to 1.2 V. Both sides are starved through a PMOS mirror.
+
+**Output chain burned 13 nA.** A 36 times jump between stages and unstarved late stages drew crowbar current. The stages are graded about 5 times apart and starved.
+
+**Bias settles too slowly at ss and 0 C.** The hv diode carries femtoamperes per square near 0.1 V, so the bias node takes 10 to 20 ms to settle at ss and 0 C and the ring does not start within the bench window. This is still open: a bias one hv PMOS diode drop below vdd, fed by lv leakage, settled in about 80 us in scratch runs and is the next candidate.
+
+## Controller
+
+**14 flip-flops instead of 12.** Yosys's FSM pass re-encoded the mode one-hot. Synthesis runs with `-nofsm`.
+
+**66 to 78 logic cells.** The behavioural RTL hid unreachable states from ABC. Sum-of-products RTL without those states and an `&dch`/`&nf` ABC script bring it to 58, still above the 45 of the budget.
+
+**Trim read 0 instead of 16 until the first clock.** Verilator starts from zero and sees no por_n edge when por_n is low from time zero. Trim bit 4 is stored inverted, so the reset state is all zeros.
+
+## Simulation
+
+**Slow edges into kit gates stop the transient.** Edges of 20 ns or slower into stdcell inputs, and the whole-circuit decks near the power-on reset's release, stopped with "timestep too small". `.option abstol=1e-15 chgtol=1e-18 trtol=1` lets the whole-circuit, offset and trip decks run through, at two to three times the CPU time.
