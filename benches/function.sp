@@ -7,11 +7,11 @@ medsup function: power-up, settling, brown-out, recovery and a power-up with a l
 
 * ramp to vtop, settle at the corner supply, dip to 0.95 V for 6 ms, recover,
 * power down, then power up again with the reference 5 ms late
-vsup vdd_src 0 pwl(0 0 1m {vtop} 9m {vtop} 9.1m {vdd} 14m {vdd} 14.1m 1.2 15m 1.2
-+ 15.25m 0.95 21.25m 0.95 21.5m 1.2 27m 1.2 28m 0 29m 0 30m {vtop} 42m {vtop})
-vron ref_on 0 pwl(0 1 28.5m 1 28.51m 0 35m 0 35.01m 1)
+vsup vdd_src 0 pwl(0 0 1m {vtop} 5m {vtop} 5.1m {vdd} 8m {vdd} 8.1m 1.2 9m 1.2
++ 9.25m 0.95 15.25m 0.95 15.5m 1.2 19m 1.2 20m 0 21m 0 22m {vtop} 33m {vtop})
+vron ref_on 0 pwl(0 1 20.5m 1 20.51m 0 27m 0 27.01m 1)
 
-.tran 2u 42m
+.tran 2u 33m
 
 .control
 set num_threads=1

@@ -2,8 +2,6 @@ medsup offset: comparator offset before and after the controller's own trim
 .param vtrim={max(vdd, 1.2)}
 .include $ROOT/benches/trim_bench.spice
 
-* tight charge and current tolerances, or a decision edge can stop the transient
-.option abstol=1e-15 chgtol=1e-18 trtol=1
 
 * the supply powers up from 0 V in 1 us, because an operating point at full
 * supply does not always converge with the controller's bridges

@@ -33,7 +33,7 @@ xlb2 lb2 bod vdd 0 sg13g2_inv_1
 xlb3 lb3 bod vdd 0 sg13g2_inv_1
 xlb4 lb4 bod vdd 0 sg13g2_inv_1
 
-.tran 1u 14m
+.tran 2u 9.5m
 
 .control
 set num_threads=1

@@ -2,87 +2,87 @@
 .subckt divider vdd vss vref m mrst top_a top_b bot hys
 
 * switch drivers, always on
-XMD0IP mrst_b mrst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD0IN mrst_b mrst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD1IP top_a_b top_a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD1IN top_a_b top_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD2IP top_b_b top_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD2IN top_b_b top_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD3IP bot_b bot vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD3IN bot_b bot vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD4IP hys_b hys vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD4IN hys_b hys vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMD0IP mrst_b mrst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static driver, minimum
+XMD0IN mrst_b mrst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static driver, minimum
+XMD1IP top_a_b top_a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static driver, minimum
+XMD1IN top_a_b top_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static driver, minimum
+XMD2IP top_b_b top_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static driver, minimum
+XMD2IN top_b_b top_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static driver, minimum
+XMD3IP bot_b bot vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static driver, minimum
+XMD3IN bot_b bot vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static driver, minimum
+XMD4IP hys_b hys vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static driver, minimum
+XMD4IN hys_b hys vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static driver, minimum
 
 * node m reset, minimum size for low charge injection
-XMRN m mrst vref vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMRP m mrst_b vref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRN m mrst vref vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum for low charge injection
+XMRP m mrst_b vref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum for low charge injection
 
 * plate pa: vref while top_a is low, vdd while high
-XMAVN pa top_a_b vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMAVP pa top_a vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMASN pa top_a vdd vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMASP pa top_a_b vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMAVN pa top_a_b vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ settles a plate in ns
+XMAVP pa top_a vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ settles a plate in ns
+XMASN pa top_a vdd vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long to cut leakage into vref
+XMASP pa top_a_b vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long to cut leakage into vref
 
 * plate pb: vref while top_b is low, vdd while high
-XMBVN pb top_b_b vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMBVP pb top_b vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMBSN pb top_b vdd vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMBSP pb top_b_b vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBVN pb top_b_b vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ settles a plate in ns
+XMBVP pb top_b vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ settles a plate in ns
+XMBSN pb top_b vdd vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long to cut leakage into vref
+XMBSP pb top_b_b vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long to cut leakage into vref
 
 * plate pc: vref while bot is low, vss while high
-XMCVN pc bot_b vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMCVP pc bot vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMCSN pc bot vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMCSP pc bot_b vss vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCVN pc bot_b vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ settles a plate in ns
+XMCVP pc bot vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ settles a plate in ns
+XMCSN pc bot vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long to cut leakage into vref
+XMCSP pc bot_b vss vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long to cut leakage into vref
 
 * plate ph: vref while hys is low, vss while high
-XMHVN ph hys_b vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMHVP ph hys vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMHSN ph hys vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMHSP ph hys_b vss vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMHVN ph hys_b vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ settles a plate in ns
+XMHVP ph hys vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ settles a plate in ns
+XMHSN ph hys vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long to cut leakage into vref
+XMHSP ph hys_b vss vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long to cut leakage into vref
 
 * unit capacitors, 20 fF each (3.6 um square), top plate on m
-XCA0 m pa cap_cmim w=3.6u l=3.6u
-XCA1 m pa cap_cmim w=3.6u l=3.6u
-XCA2 m pa cap_cmim w=3.6u l=3.6u
-XCA3 m pa cap_cmim w=3.6u l=3.6u
-XCA4 m pa cap_cmim w=3.6u l=3.6u
-XCA5 m pa cap_cmim w=3.6u l=3.6u
-XCA6 m pa cap_cmim w=3.6u l=3.6u
-XCA7 m pa cap_cmim w=3.6u l=3.6u
-XCA8 m pa cap_cmim w=3.6u l=3.6u
-XCA9 m pa cap_cmim w=3.6u l=3.6u
-XCA10 m pa cap_cmim w=3.6u l=3.6u
-XCA11 m pa cap_cmim w=3.6u l=3.6u
-XCB0 m pb cap_cmim w=3.6u l=3.6u
-XCB1 m pb cap_cmim w=3.6u l=3.6u
-XCB2 m pb cap_cmim w=3.6u l=3.6u
-XCB3 m pb cap_cmim w=3.6u l=3.6u
-XCB4 m pb cap_cmim w=3.6u l=3.6u
-XCB5 m pb cap_cmim w=3.6u l=3.6u
-XCB6 m pb cap_cmim w=3.6u l=3.6u
-XCB7 m pb cap_cmim w=3.6u l=3.6u
-XCB8 m pb cap_cmim w=3.6u l=3.6u
-XCB9 m pb cap_cmim w=3.6u l=3.6u
-XCB10 m pb cap_cmim w=3.6u l=3.6u
-XCB11 m pb cap_cmim w=3.6u l=3.6u
-XCC0 m pc cap_cmim w=3.6u l=3.6u
-XCC1 m pc cap_cmim w=3.6u l=3.6u
-XCC2 m pc cap_cmim w=3.6u l=3.6u
-XCC3 m pc cap_cmim w=3.6u l=3.6u
-XCC4 m pc cap_cmim w=3.6u l=3.6u
-XCC5 m pc cap_cmim w=3.6u l=3.6u
-XCC6 m pc cap_cmim w=3.6u l=3.6u
-XCC7 m pc cap_cmim w=3.6u l=3.6u
-XCC8 m pc cap_cmim w=3.6u l=3.6u
-XCC9 m pc cap_cmim w=3.6u l=3.6u
-XCC10 m pc cap_cmim w=3.6u l=3.6u
-XCC11 m pc cap_cmim w=3.6u l=3.6u
-XCC12 m pc cap_cmim w=3.6u l=3.6u
-XCC13 m pc cap_cmim w=3.6u l=3.6u
-XCC14 m pc cap_cmim w=3.6u l=3.6u
-XCC15 m pc cap_cmim w=3.6u l=3.6u
-XCC16 m pc cap_cmim w=3.6u l=3.6u
-XCC17 m pc cap_cmim w=3.6u l=3.6u
-XCH0 m ph cap_cmim w=3.6u l=3.6u
+XCA0 m pa cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCA1 m pa cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCA2 m pa cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCA3 m pa cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCA4 m pa cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCA5 m pa cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCA6 m pa cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCA7 m pa cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCA8 m pa cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCA9 m pa cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCA10 m pa cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCA11 m pa cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCB0 m pb cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCB1 m pb cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCB2 m pb cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCB3 m pb cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCB4 m pb cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCB5 m pb cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCB6 m pb cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCB7 m pb cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCB8 m pb cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCB9 m pb cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCB10 m pb cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCB11 m pb cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC0 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC1 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC2 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC3 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC4 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC5 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC6 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC7 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC8 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC9 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC10 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC11 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC12 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC13 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC14 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC15 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC16 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCC17 m pc cap_cmim w=3.6u l=3.6u $ 20 fF unit
+XCH0 m ph cap_cmim w=3.6u l=3.6u $ 20 fF unit
 .ends divider

@@ -5,14 +5,13 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "tests" / "ctrl_tb.sv", ROOT / "rtl" / "medsup_ctrl.sv"]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_ctrl_testbench(tmp_path):
+    # a missing simulator is a failure, never a skip
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
     image = tmp_path / "ctrl_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
                    check=True, capture_output=True, text=True)
