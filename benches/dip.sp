@@ -1,11 +1,13 @@
 medsup dip: 1.2 to 0.95 V at 1 V/ms, held 6 ms
+.param vtop={max(vdd, 1.2)}
 .include $ROOT/spice/medsup.spice
 .include $ROOT/spice/medsup_ctrl_cosim.spice
 .include $ROOT/spice/osc_trim.spice
 .include $ROOT/benches/supply.inc
 
-* power-up, released by 10 ms, then the dip
-vsup vdd_src 0 pwl(0 0 0.1m 1.2 10m 1.2 10.25m 0.95 16.25m 0.95 16.5m 1.2)
+* power-up to the higher of the corner supply and 1.2 V, released by 6 ms,
+* then the dip from 1.2 V
+vsup vdd_src 0 pwl(0 0 0.1m {vtop} 6m {vtop} 6.1m 1.2 10m 1.2 10.25m 0.95 16.25m 0.95 16.5m 1.2)
 vron ref_on 0 1
 
 .tran 2u 16.5m

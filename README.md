@@ -39,8 +39,8 @@ All figures below are schematic-level, from `signoff run signoff/medsup.toml` on
 | falling trip after trim (`trip_fall`) | 1.025 to 1.075 V | 1.0485 to 1.0500 V over 10 samples | tt samples | |
 | falling trip, stretch (`trip_fall_stretch`) | 1.040 to 1.060 V | 1.0485 to 1.0500 V | tt samples | |
 | rising trip | about 1.075 V | 1.0734 to 1.0769 V | tt samples | no row |
-| offset after trim (`offset_cal`) | 3 mV or less | 0.15 to 2.02 mV over the samples that finished | tt samples | |
-| offset before trim | reported | -1.2 to +15.6 mV | tt samples | |
+| offset after trim (`offset_cal`) | 3 mV or less | 0.30 to 2.16 mV over 10 samples (`signoff sim signoff/medsup.toml offset --corner tt`, after the tight solver tolerances were taken out of this deck) | tt samples | |
+| offset before trim (`offset_raw`, printed only) | reported | -1.2 to +15.6 mV | tt samples | |
 | release after 1.12 V (`ramp_release`) | 15 ms or less | 1.37 to 2.13 ms (tt), 1.45 to 1.67 ms (fast) | tt, fast | slow: the oscillator does not start |
 | held from 0.7 V (`ramp_hold`) | 0.7 V or less | held wherever examined (0.3 V and up) | tt, fast | slow |
 | never released below 1.05 V (`ramp_no_early_release`) | 1.05 V or more | 1.199 V (tt), 1.319 V (fast) | tt, fast | slow |
