@@ -32,14 +32,14 @@ Once a millisecond a switched-capacitor divider compares 4/7 of VDD with a 0.6 V
 
 ## Results
 
-All figures below are schematic-level, from `signoff run signoff/medsup.toml` on 2026-12-21 in this repository, unless the row says otherwise. Mismatch rows use the 10 fixed-seed samples at tt. The core is not drawn yet, so no figure comes from an extracted layout.
+All figures below are schematic-level, from `signoff run signoff/medsup.toml` as `.ci/run` ran it in a clean clone on 2026-12-21, unless the row says otherwise. Mismatch rows use the 10 fixed-seed samples at tt. The core is not drawn yet, so no figure comes from an extracted layout.
 
 | row | limit | figure | corners met | still open |
 |---|---|---|---|---|
 | falling trip after trim (`trip_fall`) | 1.025 to 1.075 V | 1.0485 to 1.0500 V over 10 samples | tt samples | |
 | falling trip, stretch (`trip_fall_stretch`) | 1.040 to 1.060 V | 1.0485 to 1.0500 V | tt samples | |
 | rising trip | about 1.075 V | 1.0734 to 1.0769 V | tt samples | no row |
-| offset after trim (`offset_cal`) | 3 mV or less | 0.30 to 2.16 mV over 10 samples (`signoff sim signoff/medsup.toml offset --corner tt`, after the tight solver tolerances were taken out of this deck) | tt samples | |
+| offset after trim (`offset_cal`) | 3 mV or less | 0.30 to 2.16 mV over 10 samples | tt samples | |
 | offset before trim (`offset_raw`, printed only) | reported | -1.2 to +15.6 mV | tt samples | |
 | release after 1.12 V (`ramp_release`) | 15 ms or less | 1.37 to 2.13 ms (tt), 1.45 to 1.67 ms (fast) | tt, fast | slow: the oscillator does not start |
 | held from 0.7 V (`ramp_hold`) | 0.7 V or less | held wherever examined (0.3 V and up) | tt, fast | slow |
@@ -47,11 +47,12 @@ All figures below are schematic-level, from `signoff run signoff/medsup.toml` on
 | power-on reset release (`por_release`) | 0.75 to 1.0 V on 10 us, 1 ms and 100 ms ramps | 0.868 to 0.921 V | all | |
 | power-on reset fall (`por_fall`) | 0.6 to 0.9 V | 0.666 to 0.787 V | all | |
 | fast dip to 0.4 V caught (`por_dip_caught`) | 1 | 1 | all | |
-| brown-out flag latency (`dip_flag`) | 5 ms or less | 1.36 ms (tt) | tt | slow, fast |
-| reset latency (`dip_reset`) | 5 ms or less | 1.36 ms (tt) | tt | slow, fast |
+| brown-out flag latency (`dip_flag`) | 5 ms or less | 1.36 ms (tt), 0.51 ms (fast) | tt, fast | slow: the part never runs before the dip |
+| reset latency (`dip_reset`) | 5 ms or less | 1.36 ms (tt), 0.51 ms (fast) | tt, fast | slow |
 | whole circuit at typical (`function_tt`) | no fault | 0 faults, 3 releases | tt | |
 | whole circuit at every corner (`function`) | no fault | 0 faults at tt and fast | tt, fast | slow: no release, the oscillator does not start |
 | average power (`power_typ`) | 20 nW or less | 22.2 nW: controller 17.9, oscillator 2.0, core 1.8 (1.81 pJ a sample), power-on reset 0.5 | | controller leakage |
+| average power at fast, stretch (`power_fast_stretch`) | 150 nW or less | 564.8 nW at ff, 1.32 V, 70 C | | leakage at fast |
 | clock edge (`osc_slew`) | 20 ns or less | 1.96 ns (tt) | tt | slow, fast |
 | oscillator at 27 C, 1.2 V | 8 kHz within 5 % | 8.11 kHz (tt) | tt | ss and ff trim |
 | model, logic bench, flow | see the specification | not built yet | | all |
