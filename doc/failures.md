@@ -12,9 +12,15 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **Trim step of 6 mV.** With only the switch junctions and the trim array on the integration nodes, one code step moved the offset by about 6 mV near code 16, which leaves up to 3 mV of residual. An 84 fF cap_cmim on each integration node brings the step to about 2.2 mV and the range to -32 to +36 mV.
 
+**A weak tail switch made decisions stop the transient.** A tail of w=0.3u, l=2u, meant to slow the integration so node m would use its whole array, left the systematic offset near +2 mV but cut the trim step to about 1.2 mV (range about 19 mV) and stopped 3 of 10 offset runs with "timestep too small" at a decision edge. The tail went back to w=2u, l=0.13u. The memory fix above is what removed the hysteresis, not the slower integration.
+
 **Transient stopped at the header turn-on.** ngspice gave "timestep too small" just after a control edge when a bench source drove a kit buffer input above that buffer's own supply (1.2 V into a buffer at 1.04 V). The bench bridges now scale their output level with VDD.
 
 ## Benches
+
+**Offset bisection started on a stale decision.** The first read after the trim stop landed on the same instant as that stop, so it took the last trim decision as the answer to the first trial and confined the search to the wrong half. The loop now starts at the next rising edge.
+
+**Ramp and function counted the release edge as a loose reset.** Samples on the release edge between 30 and 50 % of VDD were taken as reset not held, which reported 1.199 V. The hold window now ends where the release edge begins, with a test on a 20 us edge.
 
 **Trim bench read stale controller outputs.** The d_cosim instance keeps its state across `reset`, so a second transient in one session started with outputs left over from the first. The offset and trip benches now run one transient and move between trim, raw offset and trip by `stop`, `alter` and `resume`.
 
@@ -42,7 +48,7 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **Output chain burned 13 nA.** A 36 times jump between stages and unstarved late stages drew crowbar current. The stages are graded about 5 times apart and starved.
 
-**Bias settles too slowly at ss and 0 C.** The hv diode carries femtoamperes per square near 0.1 V, so the bias node takes 10 to 20 ms to settle at ss and 0 C and the ring does not start within the bench window. This is still open: a bias one hv PMOS diode drop below vdd, fed by lv leakage, settled in about 80 us in scratch runs and is the next candidate.
+**Bias settles too slowly at ss and 0 C.** The hv diode carries femtoamperes per square near 0.1 V, so the bias node takes 10 to 20 ms to settle at ss and 0 C and the ring does not start within the bench window. This is still open. A bias one hv PMOS diode drop below vdd, fed by lv leakage and held low through the ramp by a 600 fF cap, started in 0.38 ms at tt in scratch runs, but it drew 4.4 nW at tt (the load caps of its tt setting), gave a 251 ns clock edge at ff, took more CPU time than the first cut and never finished a run at ss and 0 C, so it was not taken into the project.
 
 ## Controller
 
