@@ -1,11 +1,17 @@
-osc bench: ring oscillator with the controller's clock load
+osc bench: ring oscillator with the controller's clock load, then a drop to 0.65 V
+
+* pA currents on fF nodes need tight charge and current tolerances, or the
+* transient stops with a timestep too small
+.option abstol=1e-15 chgtol=1e-17 trtol=1
 
 * supplies
 * The oscillator and the clock load have their own sources, so power_nw is the
-* oscillator alone (its clock driver included, the flip-flops' internal power not).
-Vsup sup 0 pwl(0 0 100u {vdd})
+* oscillator alone (its clock driver included, the load's internal power not).
+* Both fall to 0.65 V after the first record, below every corner's power-on reset
+* fall, where the oscillator must still clock the brown-out sample.
+Vsup sup 0 pwl(0 0 10u {vdd} 3.8m {vdd} 3.9m 0.65)
 Rsup sup vdd 100
-Vload supl 0 pwl(0 0 100u {vdd})
+Vload supl 0 pwl(0 0 10u {vdd} 3.8m {vdd} 3.9m 0.65)
 Rload supl vddl 100
 
 * trim and oscillator
@@ -14,45 +20,58 @@ Xtrim vdd 0 c1 c0 f2 f1 f0 l1 l0 osc_trim
 Xosc vdd 0 c1 c0 f2 f1 f0 l1 l0 clk osc
 
 * clock load
-Xff1 q1 clk 0 0 vddl 0 sg13g2_dfrbpq_1
-Xff2 q2 clk 0 0 vddl 0 sg13g2_dfrbpq_1
-Xff3 q3 clk 0 0 vddl 0 sg13g2_dfrbpq_1
-Xff4 q4 clk 0 0 vddl 0 sg13g2_dfrbpq_1
-Xff5 q5 clk 0 0 vddl 0 sg13g2_dfrbpq_1
-Xff6 q6 clk 0 0 vddl 0 sg13g2_dfrbpq_1
-Xff7 q7 clk 0 0 vddl 0 sg13g2_dfrbpq_1
-Xff8 q8 clk 0 0 vddl 0 sg13g2_dfrbpq_1
-Xff9 q9 clk 0 0 vddl 0 sg13g2_dfrbpq_1
-Xff10 q10 clk 0 0 vddl 0 sg13g2_dfrbpq_1
-Xff11 q11 clk 0 0 vddl 0 sg13g2_dfrbpq_1
-Xff12 q12 clk 0 0 vddl 0 sg13g2_dfrbpq_1
-Xnor nor_out clk 0 vddl 0 sg13g2_nor2_1
+* Each of the controller's 13 clock pins (12 sg13g2_dfrbpq_1 and one nor2) is
+* stood in for by an sg13g2_inv_1 input, whose Liberty pin capacitance is within
+* 4 % of the flip-flop's clock pin (2.87 against 2.77 fF). The flip-flops' own
+* internal nodes made this run seven times longer. The power bench clocks the
+* real flip-flops.
+Xld1 n1 clk vddl 0 sg13g2_inv_1
+Xld2 n2 clk vddl 0 sg13g2_inv_1
+Xld3 n3 clk vddl 0 sg13g2_inv_1
+Xld4 n4 clk vddl 0 sg13g2_inv_1
+Xld5 n5 clk vddl 0 sg13g2_inv_1
+Xld6 n6 clk vddl 0 sg13g2_inv_1
+Xld7 n7 clk vddl 0 sg13g2_inv_1
+Xld8 n8 clk vddl 0 sg13g2_inv_1
+Xld9 n9 clk vddl 0 sg13g2_inv_1
+Xld10 n10 clk vddl 0 sg13g2_inv_1
+Xld11 n11 clk vddl 0 sg13g2_inv_1
+Xld12 n12 clk vddl 0 sg13g2_inv_1
+Xld13 n13 clk vddl 0 sg13g2_inv_1
 
 .control
 set num_threads=1
 save v(clk) v(vdd) i(vsup)
-tran 20n 3.6m
+tran 1u 5.6m
 
-* The bias settles over about 2 ms after the ramp, so we measure from 2.6 ms.
+* The slow corner's first edge comes about 1.5 ms after the ramp, so the record
+* starts at 2.6 ms. The low-supply record starts 0.7 ms after the drop.
 let t_first = 0
 let t_last = 0
 let t_rise = 0
 let t_fall = 0
+let t_low_first = 0
+let t_low_last = 0
 let i_osc = 0
-let v_end = v(vdd)[length(v(vdd)) - 1]
-let v_half = 0.5 * v_end
-let v_low = 0.1 * v_end
-let v_high = 0.9 * v_end
+let v_top = 0
+meas tran v_top find v(vdd) at=3.7m
+let v_half = 0.5 * v_top
+let v_low = 0.1 * v_top
+let v_high = 0.9 * v_top
 meas tran t_first when v(clk)=$&v_half rise=1 td=2.6m
 meas tran t_last when v(clk)=$&v_half rise=4 td=2.6m
 meas tran t_rise trig v(clk) val=$&v_low rise=1 td=2.6m targ v(clk) val=$&v_high rise=1 td=2.6m
 meas tran t_fall trig v(clk) val=$&v_high fall=1 td=2.6m targ v(clk) val=$&v_low fall=1 td=2.6m
+meas tran t_low_first when v(clk)=0.325 rise=1 td=4.6m
+meas tran t_low_last when v(clk)=0.325 rise=3 td=4.6m
 if t_last > t_first
-  meas tran i_osc avg i(vsup) from=$&t_first to=$&t_last
-  let freq_khz = 3 / (t_last - t_first) / 1e3
-  let power_nw = -i_osc * v_end * 1e9
-  echo "freq_khz = $&freq_khz"
-  echo "power_nw = $&power_nw"
+  if t_last < 3.8m
+    meas tran i_osc avg i(vsup) from=$&t_first to=$&t_last
+    let freq_khz = 3 / (t_last - t_first) / 1e3
+    let power_nw = -i_osc * v_top * 1e9
+    echo "freq_khz = $&freq_khz"
+    echo "power_nw = $&power_nw"
+  end
 end
 if t_rise > 0
   if t_fall > 0
@@ -62,6 +81,10 @@ if t_rise > 0
     end
     echo "slew_ns = $&slew_ns"
   end
+end
+if t_low_last > t_low_first
+  let freq_low_khz = 2 / (t_low_last - t_low_first) / 1e3
+  echo "freq_low_khz = $&freq_low_khz"
 end
 .endc
 .end

@@ -107,3 +107,41 @@ matching row stands in ``signoff/pending``.
      - The budget line covers trims from 1.2 to 1.32 V, and the trip bench
        trims at the higher of the corner supply and 1.2 V.
      - ``trip_fall`` at fast
+
+Second review
+-------------
+
+A second reading of the plan, with no simulation behind it, found two more
+cases. Both held when worked through the first-cut design, so both were fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With VDD at 1.2 V and vref still near 0 V, a WAIT frame reads above
+       and TRIM starts. The first SAR steps read below with both inputs at
+       0 V, the reference then arrives, and the code ends near 7 instead of
+       15. It passes the range check and CONFIRM, so the falling trip sits
+       about 36 mV low until the next power-on reset.
+     - high
+     - WAIT enters TRIM only after a reference-check frame has also read
+       above. WAIT and CONFIRM skip their idle cycles, so start-up still fits
+       15 ms at 2.5 kHz.
+     - the late-reference case of the controller's RTL testbench, and the
+       second power-up of the ``function`` deck
+   * - S2
+     - The power-on reset may re-assert as low as 0.6 V, but the oscillator
+       was only owed a clock down to 0.95 V. A fast drop to 0.75 V held
+       there leaves reset to a clocked sample that may never come.
+     - high
+     - The oscillator's bias is referred to vdd and its ring current changes
+       little with supply, so it clocks faster at low supply. The oscillator
+       bench drops to 0.65 V, below every corner's power-on reset fall, and
+       the dip deck adds a fast drop to 0.82 V, above it.
+     - ``osc_freq_low`` and ``dip_low_reset``

@@ -119,14 +119,19 @@ def test_ramp_without_release_fails():
 
 # brown-out
 
-def dip_record(flag_after, reset_after):
-    time = np.linspace(0, 20 * MS, 20001)
+def dip_record(flag_after, reset_after, low_reset_after=1.5 * MS, low_drop=True):
+    time = np.linspace(0, 30 * MS, 30001)
     vdd = supply_ramp(time, 0.1 * MS)
-    down = (time >= 8 * MS)
+    down = (time >= 8 * MS) & (time < 16 * MS)
     vdd = np.where(down, np.maximum(1.2 - (time - 8 * MS) * 1000.0, 0.95), vdd)
+    if low_drop:
+        vdd = np.where(time >= 20 * MS, np.maximum(1.2 - (time - 20 * MS) * 4000.0, 0.82), vdd)
     crossing = 8 * MS + (1.2 - 1.075) / 1000.0
-    rst_n = np.where((time >= 3 * MS) & (time < crossing + reset_after), vdd, 0.0)
-    bod = np.where(time >= crossing + flag_after, vdd, 0.0)
+    low_crossing = 20 * MS + (1.2 - 1.075) / 4000.0
+    released = ((time >= 3 * MS) & (time < crossing + reset_after)) | (
+        (time >= 18 * MS) & (time < low_crossing + low_reset_after))
+    rst_n = np.where(released, vdd, 0.0)
+    bod = np.where((time >= crossing + flag_after) & (time < 18 * MS), vdd, 0.0)
     return {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n, "v(bod)": bod}
 
 
@@ -135,6 +140,14 @@ def test_dip_latencies_in_both_orders(flag_after, reset_after):
     figures, _ = dip.measure(dip_record(flag_after, reset_after))
     assert figures["flag_ms"] == pytest.approx(flag_after / MS, abs=2e-3)
     assert figures["reset_ms"] == pytest.approx(reset_after / MS, abs=2e-3)
+    assert figures["low_reset_ms"] == pytest.approx(1.5, abs=2e-3)
+
+
+@pytest.mark.parametrize("low_reset_after", [0.7 * MS, 3.1 * MS])
+def test_dip_low_drop_latency(low_reset_after):
+    figures, _ = dip.measure(dip_record(1 * MS, 2 * MS, low_reset_after))
+    assert figures["low_reset_ms"] == pytest.approx(low_reset_after / MS, abs=2e-3)
+    assert figures["reset_ms"] == pytest.approx(2.0, abs=2e-3)
 
 
 def test_dip_without_flag_fails():
@@ -142,6 +155,11 @@ def test_dip_without_flag_fails():
     record["v(bod)"] = np.zeros_like(record["v(bod)"])
     with pytest.raises(MeasureError, match="bod"):
         dip.measure(record)
+
+
+def test_dip_without_low_drop_fails():
+    with pytest.raises(MeasureError, match="low drop"):
+        dip.measure(dip_record(1 * MS, 1 * MS, low_drop=False))
 
 
 # whole-circuit invariants
