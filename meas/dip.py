@@ -36,23 +36,32 @@ def measure(waves):
         raise MeasureError("bod never rises after the dip")
     if asserted is None:
         raise MeasureError("rst_n never falls after the dip")
-    # second fall, after the part has released again
-    released_again = first_after(np.asarray(events), asserted)
-    if released_again is None:
-        raise MeasureError("reset never released again after the dip")
-    low_falling = first_after(crossings(time, vdd, TRIP_V, "fall"), released_again)
-    if low_falling is None:
-        raise MeasureError(f"VDD never falls through {TRIP_V} V in the low drop")
-    low_asserted = first_after(relative_crossings(time, rst_n, vdd, 0.5, "fall"), low_falling)
-    if low_asserted is None:
-        raise MeasureError("rst_n never falls after the low drop")
-
     figures = {
         "flag_ms": (flagged - falling) * 1e3,
         "reset_ms": (asserted - falling) * 1e3,
-        "low_reset_ms": (low_asserted - low_falling) * 1e3,
     }
-    return figures, []
+
+    # The second fall comes after the part has released again. Without it the
+    # low figure is left out, so its row reads as not measured and fails.
+    notes = []
+    try:
+        figures["low_reset_ms"] = low_drop_latency(time, vdd, rst_n, events, asserted) * 1e3
+    except MeasureError as error:
+        notes.append(f"low drop: {error}, so low_reset_ms is not given")
+    return figures, notes
+
+
+def low_drop_latency(time, vdd, rst_n, events, after):
+    released_again = first_after(np.asarray(events), after)
+    if released_again is None:
+        raise MeasureError("reset never released again after the dip")
+    falling = first_after(crossings(time, vdd, TRIP_V, "fall"), released_again)
+    if falling is None:
+        raise MeasureError(f"VDD never falls through {TRIP_V} V in the low drop")
+    asserted = first_after(relative_crossings(time, rst_n, vdd, 0.5, "fall"), falling)
+    if asserted is None:
+        raise MeasureError("rst_n never falls after the low drop")
+    return asserted - falling
 
 
 def main():

@@ -157,9 +157,11 @@ def test_dip_without_flag_fails():
         dip.measure(record)
 
 
-def test_dip_without_low_drop_fails():
-    with pytest.raises(MeasureError, match="low drop"):
-        dip.measure(dip_record(1 * MS, 1 * MS, low_drop=False))
+def test_dip_without_low_drop_gives_no_low_figure():
+    figures, notes = dip.measure(dip_record(1 * MS, 1 * MS, low_drop=False))
+    assert "low_reset_ms" not in figures
+    assert figures["reset_ms"] == pytest.approx(1.0, abs=2e-3)
+    assert any("low drop" in note for note in notes)
 
 
 # whole-circuit invariants
