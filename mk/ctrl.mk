@@ -7,20 +7,24 @@ CTRL_LIB := $(CTRL_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CTRL_KIT_SPICE := $(CTRL_STDCELL)/spice/sg13g2_stdcell.spice
 
 # Drive strengths above 1 and the delay, tristate and hold cells leak more than the
-# controller can afford, and it has no timing to meet
+# controller can afford, and it has no timing to meet. xnor2_1 leaks about 195 pW,
+# more than the two or three NAND and NOR cells that replace it in the count.
 CTRL_DONT_USE := sg13g2_*_2 sg13g2_*_4 sg13g2_*_8 sg13g2_*_16 sg13g2_dlygate* \
-  sg13g2_ebufn* sg13g2_einvn* sg13g2_sighold sg13g2_mux4_1 sg13g2_sdf* sg13g2_slgcp_1
+  sg13g2_ebufn* sg13g2_einvn* sg13g2_sighold sg13g2_mux4_1 sg13g2_sdf* sg13g2_slgcp_1 \
+  sg13g2_xnor2_1
 
 CTRL_ABC := strash; dc2; &get -n; &dch -f; &nf -R 1000; &put; topo
 
+# Outputs leave straight from their cells with no port buffers. After the purge, insbuf
+# only separates ports that would share a net (bot and top_a).
 CTRL_YOSYS := read_slang $(CTRL_RTL);
 CTRL_YOSYS += synth -top medsup_ctrl -flatten -nofsm;
 CTRL_YOSYS += dfflibmap -liberty $(CTRL_LIB);
 CTRL_YOSYS += abc -liberty $(CTRL_LIB) $(addprefix -dont_use ,$(CTRL_DONT_USE)) -script $(CTRL_DIR)/synth.abc;
 CTRL_YOSYS += opt_clean;
 CTRL_YOSYS += hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO;
-CTRL_YOSYS += iopadmap -bits -outpad sg13g2_buf_1 A:X;
-CTRL_YOSYS += opt_clean;
+CTRL_YOSYS += opt_clean -purge;
+CTRL_YOSYS += insbuf -buf sg13g2_buf_1 A X;
 CTRL_YOSYS += tee -o $(CTRL_DIR)/synth_stat.txt stat -liberty $(CTRL_LIB);
 CTRL_YOSYS += write_verilog -noattr $(CTRL_DIR)/medsup_ctrl_synth.v;
 CTRL_YOSYS += write_json $(CTRL_DIR)/medsup_ctrl_synth.json

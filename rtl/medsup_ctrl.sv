@@ -1,13 +1,10 @@
-// Sequencer of the medsup supervisor. It divides the oscillator clock into frames
-// of eight cycles, counted in Gray code, and spends the first three cycles of each
-// frame on one sample of the divider and comparator. After power-on it waits for the
-// supply, trims the comparator offset by a five-step successive approximation on the
-// undivided clock, checks the reference and the supply, and then releases rst_n and
-// watches for a brown-out.
-//
-// The next-state logic is written as sum-of-products with the unreachable states
-// left out, because its leakage dominates the supervisor's power and synthesis
-// cannot find those don't-cares by itself.
+// Sequencer of the medsup supervisor. A Gray count of eight oscillator cycles holds a
+// trip frame in cycles 0 to 3 and a reference-check frame in cycles 4 to 7. While
+// rst_n is low both frames run, and a trip check at hys = 1 counts only when the
+// reference check just before it passed: after power-on the first such pair starts a
+// five-step successive approximation of the comparator trim, and the next one releases
+// rst_n. Once released, only cycles 0 to 2 sample, and a failing trip check flags a
+// brown-out.
 module medsup_ctrl (
   input  logic       clk,
   input  logic       por_n,
@@ -24,15 +21,17 @@ module medsup_ctrl (
   output logic [4:0] trim
 );
 
-  // Modes. WATCH is WAIT while rst_n is low and RUN while it is high. REFERENCE and
-  // CONFIRM belong to CONFIRM while bod is low and to BROWNOUT while it is high.
-  localparam logic [1:0] WATCH     = 2'b00;
-  localparam logic [1:0] CONFIRM   = 2'b01;
-  localparam logic [1:0] REFERENCE = 2'b10;
-  localparam logic [1:0] TRIM      = 2'b11;
+  // Modes, read together with rst_n and bod. WAIT is RUN while rst_n is high, and
+  // WAIT and CONFIRM belong to BROWNOUT while bod is high. The outputs decode WAIT,
+  // READY and CONFIRM alike, and TRIM is one bit away from READY and CONFIRM, so no
+  // change of mode passes through TRIM on the way.
+  localparam logic [1:0] WAIT    = 2'b00;
+  localparam logic [1:0] READY   = 2'b01;  // reference check passed, trip check next
+  localparam logic [1:0] CONFIRM = 2'b10;
+  localparam logic [1:0] TRIM    = 2'b11;
 
-  logic [1:0] mode;
   logic [2:0] count;
+  logic [1:0] mode;
   logic       code_msb_n;
   logic [3:0] code_low;
 
@@ -41,85 +40,100 @@ module medsup_ctrl (
   assign trim = {~code_msb_n, code_low};
 
   // Mode and cycle decode
-  logic trimming, reference, cycle01, cycle2;
+  (* keep *) logic trimming;
+  logic confirming, ready, trip_end, reference_end, trip_plates;
 
-  assign trimming  = mode == TRIM;
-  assign reference = mode == REFERENCE;
-  assign cycle01   = !count[2] && !count[1];
-  assign cycle2    = count == 3'b011;
+  assign trimming      = mode == TRIM;
+  assign confirming    = mode == CONFIRM;
+  assign ready         = mode == READY;
+  assign trip_end      = count == 3'b011;
+  assign reference_end = count == 3'b101;
+  assign trip_plates   = !count[2] && count[1];
 
-  // Sample results, taken at the edge that ends cycle 2
-  logic sample_end, pass, fail, start_trim;
+  // Comparator decisions. In TRIM the five SAR steps fall on cycles 6, 7, 0, 1 and 2.
+  (* keep *) logic cmp_en;
 
-  assign sample_end = cycle2 && !trimming;
-  assign pass       = sample_end && above;
-  assign fail       = sample_end && !above;
-  assign start_trim = pass && mode == WATCH && !rst_n;
+  assign cmp_en = trip_end || (reference_end && !rst_n) || (trimming && !count[1]);
 
-  // SAR steps. The trim counts 000, 001, 011, 010, 110, 111 and never reaches 101
-  // or 100, so those codes are left out of the decode.
-  logic test4, test3, test2, test1, test0, last_step;
+  // Gated clocks. The mode, reset and flag registers only take the edge that ends a
+  // comparator decision, and the code only takes edges in TRIM. Each enable comes from
+  // registers and settles while clk is high, where the OR holds the clock high, so
+  // neither clock can glitch. Both run one gate behind clk, so the count always moves
+  // before the mode does.
+  (* keep *) logic decision_clk, code_clk;
 
-  assign test4 = trimming && !count[1] && count[0];
-  assign test3 = trimming && cycle2;
-  assign test2 = trimming && !count[2] && count[1] && !count[0];
-  assign test1 = trimming && count[2] && !count[0];
-  assign test0 = trimming && count[2] && count[0];
-  assign last_step = test0;
+  assign decision_clk = clk || !cmp_en;
+  assign code_clk     = clk || !trimming;
+  assign cmp_clk      = !decision_clk;
 
-  // A final code of 0 or 31 is out of the trim range
+  // Header and switches. While rst_n is low the header stays on throughout, and once
+  // released it is on in cycles 0 to 3. The plates sit at the rails in cycles 2 and 3
+  // of a trip frame, in cycles 4 and 5 of a reference check (top_a and bot only) and
+  // throughout TRIM.
+  assign hdr_n = rst_n && count[2];
+  assign mrst  = trimming || !count[0] || (rst_n && count[2]);
+  assign top_b = trimming || trip_plates;
+  assign top_a = top_b || (!rst_n && count[2] && count[1]);
+  assign bot   = top_a;
+  assign hys   = trip_plates && !rst_n && !trimming;
+
+  // The last SAR step decides bit 0, so the code ends at 0 or 31 exactly when bits 4
+  // to 1 already equal that decision. Such a code is out of the trim range.
   logic out_of_range;
 
-  assign out_of_range = above ? (!code_msb_n && code_low[3:1] == 3'b111)
-                              : (code_msb_n && code_low[3:1] == 3'b000);
+  assign out_of_range = above ? !code_msb_n && code_low[3:1] == 3'b111
+                              : code_msb_n && code_low[3:1] == 3'b000;
 
   always_ff @(posedge clk or negedge por_n) begin
     if (!por_n) begin
-      count      <= 3'b000;
-      mode       <= WATCH;
-      code_msb_n <= 1'b0;
-      code_low   <= 4'b0000;
-      rst_n      <= 1'b0;
-      bod        <= 1'b0;
+      count <= 3'b000;
     end else begin
-      // Gray count, cleared on entry to the trim and after its last step
-      count[0] <= !(count[2] ^ count[1]) && !last_step;
-      count[1] <= (count[0] ? !count[2] : count[1]) && !start_trim;
-      count[2] <= (count[0] ? count[2] : count[1]) && !last_step;
-
-      // SAR: keep the bit under test if the comparator reads above, set the next one
-      code_msb_n  <= !start_trim && (code_msb_n || (test4 && !above));
-      code_low[3] <= test4 || (code_low[3] && !(start_trim || (test3 && !above)));
-      code_low[2] <= test3 || (code_low[2] && !(start_trim || (test2 && !above)));
-      code_low[1] <= test2 || (code_low[1] && !(start_trim || (test1 && !above)));
-      code_low[0] <= test1 || (code_low[0] && !(start_trim || (test0 && !above)));
-
-      // Mode, reset and brown-out flag
-      mode[0] <= (pass && !mode[0] && !rst_n) || (mode[0] && !sample_end && !last_step);
-      mode[1] <= start_trim || (fail && (rst_n || bod))
-                 || (mode[1] && !sample_end && !(last_step && out_of_range));
-      rst_n   <= (rst_n && !fail) || (pass && mode[0]);
-      bod     <= (bod && !(pass && mode[0])) || (fail && rst_n);
+      count[0] <= !(count[2] ^ count[1]);
+      count[1] <= count[0] ? !count[2] : count[1];
+      count[2] <= count[0] ? count[2] : count[1];
     end
   end
 
-  // Switches, header and comparator clock
-  logic trip_sample;
-  (* keep *) logic cmp_en;
+  // Decisions: count[1] is high at the trip check and at the last SAR step, which
+  // leaves TRIM, and low at the reference check and the other SAR steps
+  logic rst_n_next;
 
-  assign trip_sample = cycle2 && !mode[1];
-  assign hdr_n   = !trimming && (count[2] || (count[1] && !count[0]));
-  assign mrst    = trimming || count[2] || !count[0];
-  // TRIM holds the plates at the rails, as at a trip decision, so the comparator
-  // sees the same input loading and kickback in trim and trip
-  assign top_a   = trip_sample || (reference && cycle01) || trimming;
-  assign top_b   = trip_sample || trimming;
-  assign bot     = top_a;
-  assign hys     = trip_sample && !rst_n;
-  assign cmp_en  = cycle2 || (trimming && count != 3'b000);
+  assign rst_n_next = count[1] && above && (rst_n || confirming);
 
-  // cmp_en only changes just after a rising edge, while clk is high, so this gate
-  // cannot glitch
-  assign cmp_clk = cmp_en && !clk;
+  always_ff @(posedge decision_clk or negedge por_n) begin
+    if (!por_n) begin
+      mode  <= WAIT;
+      rst_n <= 1'b0;
+      bod   <= 1'b0;
+    end else begin
+      if (count[1]) begin
+        // trip check: READY trims, TRIM confirms a code in range, the rest waits
+        mode[1] <= mode[0] && (mode[1] ? !out_of_range : above);
+        mode[0] <= ready && above;
+      end else begin
+        // reference check: WAIT moves to READY, or to CONFIRM during a brown-out, a
+        // failing CONFIRM falls back to WAIT, and TRIM holds
+        mode[1] <= mode[1] ? mode[0] || above : above && bod;
+        mode[0] <= mode[1] ? mode[0] : above && !bod;
+      end
+      rst_n <= rst_n_next;
+      bod   <= (bod || rst_n) && !rst_n_next;
+    end
+  end
+
+  // SAR. Cycles 3 and 4 of TRIM are free, cycle 5 loads code 16, and each step keeps
+  // the bit under test when the comparator reads above and sets the next one.
+  always_ff @(posedge code_clk or negedge por_n) begin
+    if (!por_n) begin
+      code_msb_n <= 1'b0;
+      code_low   <= 4'b0000;
+    end else begin
+      code_msb_n  <= (count[2] && count[0]) ? !count[1] && !above : code_msb_n;
+      code_low[3] <= (count[2] && !count[1] && (count[0] || above)) || (!count[2] && code_low[3]);
+      code_low[2] <= count[0] ? !count[2] && code_low[2] : count[2] || above;
+      code_low[1] <= !count[2] && (count[1] ? code_low[1] : !count[0] || above);
+      code_low[0] <= !count[2] && count[0] && (!count[1] || above);
+    end
+  end
 
 endmodule

@@ -11,6 +11,10 @@ module ctrl_tb;
   localparam real NODE_UNITS   = 2.0;
   localparam real TRIM_STEP    = 1.0e-3;
 
+  // With both inputs below this the input pair carries no current, so the latch
+  // cannot regenerate and reads below
+  localparam real INPUT_MIN = 0.3;
+
   logic clk = 1'b0;
   logic por_n = 1'b0;
   logic rst_n, bod, hdr_n, mrst, top_a, top_b, bot, hys, cmp_clk;
@@ -64,7 +68,7 @@ module ctrl_tb;
             + (bottom_plate(hys) - hys_start))
            / (2.0 * TOP_UNITS + BOTTOM_UNITS + 1.0 + NODE_UNITS);
     end
-    decision = node - trim_offset(trim) > 0.0;
+    decision = (vref + node > INPUT_MIN || vref > INPUT_MIN) && node - trim_offset(trim) > 0.0;
   end
 
   // The isolation gate reads below while the header is off
@@ -90,46 +94,69 @@ module ctrl_tb;
     check($sformatf("%s: outputs %b have no unknown bit", what, outputs), !$isunknown(outputs));
   endtask
 
-  // Cycle checks. Each call starts just after a rising edge, checks the high half,
-  // checks cmp_clk in the low half, and returns just after the next rising edge.
-  typedef enum {TRIP, REF, IDLE, SETTLE, STEP} cycle_t;
+  // Expected {hdr_n, mrst, top_a, top_b, bot, hys} and cmp_clk in each cycle of the
+  // count. CHECK is every mode before release but TRIM: a trip check in cycles 0 to 3
+  // and a reference check in cycles 4 to 7.
+  typedef enum {CHECK, RUN, TRIM} phase_t;
 
-  task automatic expect_cycle(input string where, input cycle_t kind, input int cycle,
-                              input logic hys_on);
-    logic [5:0] want;
-    logic       want_cmp;
-    case (kind)
-      TRIP:    want = cycle == 0 ? 6'b010000 : cycle == 1 ? 6'b000000 : {5'b00111, hys_on};
-      REF:     want = cycle == 0 ? 6'b011010 : cycle == 1 ? 6'b001010 : 6'b000000;
-      IDLE:    want = 6'b110000;
-      default: want = 6'b011110;
+  function automatic logic [6:0] expected(input phase_t phase, input int cycle);
+    case (phase)
+      CHECK:
+        case (cycle)
+          0:       return 7'b010000_0;
+          1:       return 7'b000000_0;
+          2:       return 7'b001111_1;
+          3:       return 7'b011111_0;
+          4:       return 7'b011010_0;
+          5:       return 7'b001010_0;
+          6:       return 7'b000000_1;
+          default: return 7'b010000_0;
+        endcase
+      RUN:
+        case (cycle)
+          0:       return 7'b010000_0;
+          1:       return 7'b000000_0;
+          2:       return 7'b001110_1;
+          3:       return 7'b011110_0;
+          default: return 7'b110000_0;
+        endcase
+      default:
+        return {6'b011110, cycle >= 6 || cycle <= 2};
     endcase
-    want_cmp = kind == STEP || ((kind == TRIP || kind == REF) && cycle == 2);
+  endfunction
 
+  // Cycle checks. The bench follows the count in cycle. Each call starts just after a
+  // rising edge, checks the high half, checks cmp_clk in the low half, and returns
+  // just after the next rising edge.
+  int cycle = 0;
+  int cycles_run = 0;
+
+  task automatic step(input string where, input phase_t phase);
+    logic [6:0] want;
+    want = expected(phase, cycle);
     check($sformatf("%s cycle %0d outputs %b, expected %b", where, cycle,
-                    {hdr_n, mrst, top_a, top_b, bot, hys}, want),
-          {hdr_n, mrst, top_a, top_b, bot, hys} === want);
+                    {hdr_n, mrst, top_a, top_b, bot, hys}, want[6:1]),
+          {hdr_n, mrst, top_a, top_b, bot, hys} === want[6:1]);
     check($sformatf("%s cycle %0d cmp_clk low while clk high", where, cycle), cmp_clk === 1'b0);
     @(negedge clk);
     #1;
-    check($sformatf("%s cycle %0d cmp_clk %b", where, cycle, cmp_clk), cmp_clk === want_cmp);
+    check($sformatf("%s cycle %0d cmp_clk %b", where, cycle, cmp_clk), cmp_clk === want[0]);
     @(posedge clk);
     #1;
+    cycle = (cycle + 1) % 8;
+    cycles_run++;
   endtask
 
-  task automatic expect_sample(input string where, input cycle_t kind, input logic hys_on);
-    for (int cycle = 0; cycle < 3; cycle++)
-      expect_cycle(where, kind, cycle, hys_on);
+  // Steps up to and including cycle last
+  task automatic through(input string where, input phase_t phase, input int last);
+    do
+      step(where, phase);
+    while (cycle != (last + 1) % 8);
   endtask
 
-  task automatic expect_idle(input string where);
-    for (int cycle = 3; cycle < 8; cycle++)
-      expect_cycle(where, IDLE, cycle, 1'b0);
-  endtask
-
-  task automatic expect_frame(input string where, input cycle_t kind, input logic hys_on);
-    expect_sample(where, kind, hys_on);
-    expect_idle(where);
+  task automatic expect_flags(input string where, input logic want_rst_n, input logic want_bod);
+    check($sformatf("%s rst_n %b bod %b, expected %b %b", where, rst_n, bod, want_rst_n, want_bod),
+          rst_n === want_rst_n && bod === want_bod);
   endtask
 
   // Reference SAR on the same comparator model
@@ -137,31 +164,26 @@ module ctrl_tb;
     logic [4:0] code = 5'd16;
     for (int bit_index = 4; bit_index >= 0; bit_index--) begin
       code[bit_index] = 1'b1;
-      if (!(0.0 - trim_offset(code) > 0.0))
+      if (!(vref > INPUT_MIN && 0.0 - trim_offset(code) > 0.0))
         code[bit_index] = 1'b0;
     end
     return code;
   endfunction
 
+  // TRIM from cycle 3 to cycle 2: three cycles to settle, then one SAR step a cycle
   task automatic expect_trim(input string where, input logic [4:0] final_code);
     logic [4:0] code = 5'd16;
     check($sformatf("%s model lands on code %0d", where, final_code), sar_result() == final_code);
-    check($sformatf("%s settle code %0d", where, trim), trim === 5'd16);
-    expect_cycle({where, " settle"}, SETTLE, 0, 1'b0);
-    for (int step = 1; step <= 5; step++) begin
-      code[5 - step] = 1'b1;
-      check($sformatf("%s step %0d code %0d, expected %0d", where, step, trim, code),
+    through({where, " settle"}, TRIM, 5);
+    for (int step_index = 0; step_index < 5; step_index++) begin
+      code[4 - step_index] = 1'b1;
+      check($sformatf("%s step %0d code %0d, expected %0d", where, step_index + 1, trim, code),
             trim === code);
-      code[5 - step] = final_code[5 - step];
-      expect_cycle({where, " step"}, STEP, step, 1'b0);
+      code[4 - step_index] = final_code[4 - step_index];
+      step({where, " step"}, TRIM);
     end
     check($sformatf("%s final code %0d, expected %0d", where, trim, final_code),
           trim === final_code);
-  endtask
-
-  task automatic expect_flags(input string where, input logic want_rst_n, input logic want_bod);
-    check($sformatf("%s rst_n %b bod %b, expected %b %b", where, rst_n, bod, want_rst_n, want_bod),
-          rst_n === want_rst_n && bod === want_bod);
   endtask
 
   // Power-on: reset asserted with the clock running, released just after an edge
@@ -174,38 +196,43 @@ module ctrl_tb;
     check($sformatf("reset code %0d", trim), trim === 5'd16);
     #1000;
     por_n = 1'b1;
+    cycle = 0;
   endtask
 
-  // Start-up to RUN from WAIT with the current conditions
+  // A reference check and a trip check that both pass, the trim, and the same two
+  // checks again before release
   task automatic start_up(input string where, input logic [4:0] code);
-    expect_sample({where, " WAIT"}, TRIP, 1'b1);
+    through({where, " WAIT reference"}, CHECK, 6);
+    through({where, " WAIT trip"}, CHECK, 2);
     expect_trim({where, " TRIM"}, code);
     expect_flags({where, " after trim"}, 1'b0, 1'b0);
-    expect_frame({where, " CONFIRM reference"}, REF, 1'b0);
-    expect_sample({where, " CONFIRM trip"}, TRIP, 1'b1);
+    through({where, " CONFIRM reference"}, CHECK, 6);
+    through({where, " CONFIRM trip"}, CHECK, 2);
     expect_flags({where, " released"}, 1'b1, 1'b0);
-    expect_idle({where, " released"});
   endtask
+
+  int released_after;
 
   initial begin
     $timeformat(-9, 0, "", 0);
 
-    // Untrimmable offsets, low then high, then a retry that lands on 21
+    // Untrimmable offsets, high then low, then a retry that lands on 21
     vdd = 1.0;
     vref = 0.6;
     offset = 16.5e-3;
     power_on();
-    expect_frame("WAIT below trip", TRIP, 1'b1);
+    through("WAIT below trip", CHECK, 7);
+    through("WAIT below trip", CHECK, 2);
     expect_flags("WAIT below trip", 1'b0, 1'b0);
-    expect_frame("WAIT below trip", TRIP, 1'b1);
+    through("WAIT below trip", CHECK, 2);
 
     vdd = 1.2;
-    expect_sample("WAIT offset high", TRIP, 1'b1);
+    through("WAIT offset high", CHECK, 2);
     expect_trim("TRIM offset high", 5'd0);
     expect_flags("code 0 keeps reset", 1'b0, 1'b0);
 
     offset = -20.0e-3;
-    expect_sample("WAIT offset low", TRIP, 1'b1);
+    through("WAIT offset low", CHECK, 2);
     expect_trim("TRIM offset low", 5'd31);
     expect_flags("code 31 keeps reset", 1'b0, 1'b0);
 
@@ -213,40 +240,40 @@ module ctrl_tb;
     start_up("first start-up", 5'd21);
 
     // RUN holds above the falling trip
-    expect_frame("RUN at 1.2 V", TRIP, 1'b0);
+    through("RUN at 1.2 V", RUN, 2);
     vdd = 1.06;
-    expect_frame("RUN at 1.06 V", TRIP, 1'b0);
+    through("RUN at 1.06 V", RUN, 2);
     expect_flags("RUN at 1.06 V", 1'b1, 1'b0);
     check("code kept in RUN", trim === 5'd21);
 
-    // Brown-out, a failing trip check, then recovery
+    // Brown-out, a failing trip check, then recovery without a new trim
     vdd = 1.0;
-    expect_sample("RUN at 1.0 V", TRIP, 1'b0);
+    through("RUN at 1.0 V", RUN, 2);
     expect_flags("brown-out flagged", 1'b0, 1'b1);
-    expect_idle("brown-out flagged");
-    expect_frame("BROWNOUT reference", REF, 1'b0);
-    expect_frame("BROWNOUT trip at 1.0 V", TRIP, 1'b1);
+    through("BROWNOUT reference", CHECK, 6);
+    through("BROWNOUT trip at 1.0 V", CHECK, 2);
     expect_flags("BROWNOUT trip at 1.0 V", 1'b0, 1'b1);
-    expect_frame("BROWNOUT reference again", REF, 1'b0);
+    through("BROWNOUT reference again", CHECK, 6);
     vdd = 1.2;
-    expect_sample("BROWNOUT trip at 1.2 V", TRIP, 1'b1);
+    through("BROWNOUT trip at 1.2 V", CHECK, 2);
     expect_flags("recovered", 1'b1, 1'b0);
-    expect_idle("recovered");
-    expect_frame("RUN after recovery", TRIP, 1'b0);
+    check("code kept through the brown-out", trim === 5'd21);
+    through("RUN after recovery", RUN, 2);
 
-    // Brown-out with a collapsed reference: the reference check repeats
+    // Brown-out with a collapsed reference: a passing trip check does not count
+    // until a reference check has passed again
     vdd = 1.0;
-    expect_frame("RUN at 1.0 V", TRIP, 1'b0);
+    through("RUN at 1.0 V", RUN, 2);
     vref = 0.3;
-    expect_frame("BROWNOUT reference at 0.3 V", REF, 1'b0);
+    through("BROWNOUT reference at 0.3 V", CHECK, 6);
     vdd = 1.2;
-    expect_frame("BROWNOUT reference at 0.3 V", REF, 1'b0);
+    through("BROWNOUT trip with the reference at 0.3 V", CHECK, 2);
     expect_flags("BROWNOUT held", 1'b0, 1'b1);
     vref = 0.6;
-    expect_frame("BROWNOUT reference restored", REF, 1'b0);
-    expect_sample("BROWNOUT trip", TRIP, 1'b1);
+    through("BROWNOUT reference restored", CHECK, 6);
+    through("BROWNOUT trip", CHECK, 2);
     expect_flags("recovered again", 1'b1, 1'b0);
-    expect_idle("recovered again");
+    through("RUN", RUN, 3);
 
     // Reset in RUN clears every register at once
     #(PERIOD / 4.0);
@@ -256,20 +283,51 @@ module ctrl_tb;
     expect_flags("after por_n in RUN", 1'b0, 1'b0);
     check("code reset to 16", trim === 5'd16);
 
-    // Late reference: CONFIRM fails its reference check and keeps the code
+    // Late reference: with vref at 0 V the trip check reads above (node m near
+    // 0.64 V against 0 V) and the reference check below. A controller that trimmed
+    // after that trip check would take its first SAR step with both inputs at 0 V and
+    // the rest after the reference arrives in cycle 7, and end at code 15. Here the
+    // trim must wait for a passing reference check and land where the offset puts it.
     vdd = 1.2;
-    vref = 0.2;
+    vref = 0.0;
     offset = -5.5e-3;
     @(posedge clk);
     #1;
     power_on();
-    expect_sample("WAIT late reference", TRIP, 1'b1);
-    expect_trim("TRIM late reference", 5'd21);
-    expect_frame("CONFIRM reference at 0.2 V", REF, 1'b0);
-    expect_flags("CONFIRM failed", 1'b0, 1'b0);
+    through("WAIT trip without reference", CHECK, 2);
+    check("trip check reads above without reference", above === 1'b1);
+    through("WAIT reference without reference", CHECK, 6);
+    check("reference check reads below without reference", above === 1'b0);
+    expect_flags("WAIT without reference", 1'b0, 1'b0);
+    check("code untouched without reference", trim === 5'd16);
     vref = 0.6;
-    check("code kept in WAIT", trim === 5'd21);
-    start_up("second start-up", 5'd21);
+    through("WAIT trip just after the reference arrived", CHECK, 2);
+    check("that trip check read above", above === 1'b1);
+    start_up("late reference", 5'd21);
+
+    // Reference lost during the trim: the code comes out low, CONFIRM fails its
+    // reference check, WAIT keeps that code, and the next trim repairs it
+    por_n = 1'b0;
+    #1000;
+    @(posedge clk);
+    #1;
+    power_on();
+    through("WAIT", CHECK, 6);
+    through("WAIT", CHECK, 2);
+    through("TRIM settle", TRIM, 5);
+    step("TRIM step 1", TRIM);
+    step("TRIM step 2", TRIM);
+    step("TRIM step 3", TRIM);
+    vref = 0.2;
+    step("TRIM step 4 without reference", TRIM);
+    step("TRIM step 5 without reference", TRIM);
+    check($sformatf("code %0d with the reference lost, expected 20", trim), trim === 5'd20);
+    through("CONFIRM reference at 0.2 V", CHECK, 6);
+    through("CONFIRM trip with the reference at 0.2 V", CHECK, 2);
+    expect_flags("CONFIRM failed", 1'b0, 1'b0);
+    check("code kept in WAIT", trim === 5'd20);
+    vref = 0.6;
+    start_up("trim repaired", 5'd21);
 
     // CONFIRM trip check failing between the trips, then a clean start
     por_n = 1'b0;
@@ -277,15 +335,54 @@ module ctrl_tb;
     @(posedge clk);
     #1;
     power_on();
-    expect_sample("WAIT", TRIP, 1'b1);
+    through("WAIT", CHECK, 6);
+    through("WAIT", CHECK, 2);
     expect_trim("TRIM", 5'd21);
-    expect_frame("CONFIRM reference", REF, 1'b0);
+    through("CONFIRM reference", CHECK, 6);
     vdd = 1.06;
-    expect_frame("CONFIRM trip at 1.06 V", TRIP, 1'b1);
+    through("CONFIRM trip at 1.06 V", CHECK, 2);
     expect_flags("CONFIRM trip failed", 1'b0, 1'b0);
-    expect_frame("WAIT at 1.06 V", TRIP, 1'b1);
+    through("WAIT at 1.06 V", CHECK, 6);
+    through("WAIT at 1.06 V", CHECK, 2);
+    expect_flags("WAIT at 1.06 V", 1'b0, 1'b0);
     vdd = 1.2;
     start_up("third start-up", 5'd21);
+
+    // Start-up counts. The worst case has the supply become good just after a
+    // reference check that failed: the trip check after it is ignored, and 28 cycles
+    // pass before release. With the reference check passing first it takes 24.
+    vdd = 1.2;
+    vref = 0.0;
+    por_n = 1'b0;
+    #1000;
+    @(posedge clk);
+    #1;
+    power_on();
+    through("WAIT without reference", CHECK, 6);
+    vref = 0.6;
+    cycles_run = 0;
+    start_up("worst start-up", 5'd21);
+    released_after = cycles_run;
+    check($sformatf("worst start-up took %0d cycles, expected 28", released_after),
+          released_after == 28);
+
+    vdd = 1.0;
+    por_n = 1'b0;
+    #1000;
+    @(posedge clk);
+    #1;
+    power_on();
+    through("WAIT below trip", CHECK, 7);
+    through("WAIT below trip", CHECK, 2);
+    vdd = 1.2;
+    cycles_run = 0;
+    through("supply good", CHECK, 6);
+    through("supply good", CHECK, 2);
+    expect_trim("supply good TRIM", 5'd21);
+    through("supply good CONFIRM", CHECK, 6);
+    through("supply good CONFIRM", CHECK, 2);
+    expect_flags("supply good released", 1'b1, 1'b0);
+    check($sformatf("start-up took %0d cycles, expected 24", cycles_run), cycles_run == 24);
     check_known("end");
 
     $display("%0d passed, %0d failed", passed, failed);

@@ -21,5 +21,5 @@ def test_ctrl_testbench(tmp_path):
     assert summary, f"no summary line in the testbench output:\n{run.stdout[-2000:]}"
     passed, failed = map(int, summary[-1])
     assert failed == 0, run.stdout[-4000:]
-    assert passed > 500
+    assert passed > 1000
     assert run.returncode == 0

@@ -48,7 +48,19 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **Output chain burned 13 nA.** A 36 times jump between stages and unstarved late stages drew crowbar current. The stages are graded about 5 times apart and starved.
 
-**Bias settles too slowly at ss and 0 C.** The hv diode carries femtoamperes per square near 0.1 V, so the bias node takes 10 to 20 ms to settle at ss and 0 C and the ring does not start within the bench window. This is still open. A bias one hv PMOS diode drop below vdd, fed by lv leakage and held low through the ramp by a 600 fF cap, started in 0.38 ms at tt in scratch runs, but it drew 4.4 nW at tt (the load caps of its tt setting), gave a 251 ns clock edge at ff, took more CPU time than the first cut and never finished a run at ss and 0 C, so it was not taken into the project.
+**Bias settled too slowly at ss and 0 C.** The first cut's hv diode carried femtoamperes per square near 0.1 V, so its bias node took 10 to 20 ms to settle at ss and 0 C and the ring did not start within the bench window. A bias one hv PMOS diode drop below vdd, fed by lv leakage and held low through the ramp by a 600 fF cap, started in 0.38 ms at tt in scratch runs, but it drew 4.4 nW at tt, gave a 251 ns clock edge at ff and never finished a run at ss and 0 C, so it was not taken. The second oscillator puts the diode's drop on an lv compensator of 3.3 um2, feeds the ring from hv mirrors of one unit, and pulls the bias node down through a one-way kick at power-up. Its first clock edge comes 1.5 ms after a 10 us ramp at ss and 0 C.
+
+**Second oscillator, first try: hv bias with lv chain starves.** A bias of an lv leaker, an hv PMOS diode and an lv PMOS compensator with hv mirrors settled in about 0.1 ms, but the output chain was starved by lv devices on the ring's own bias (vn about 0.38 V), where an lv device carries thousands of times the hv current. The chain drew 140 nW to 770 nW of crowbar current, and the fast chain edges kicked vn through the gate-drain capacitance of the wide starve devices. The chain is now starved by hv devices graded by width and length from the same mirror, with a single lv foot on the clock driver.
+
+**Timestep too small at vdd.** With ngspice's default charge tolerance the oscillator bench stopped with "timestep too small, trouble with node vdd" within the first millisecond, whatever the method, reltol or supply resistance. Tight charge and current tolerances (abstol=1e-15, chgtol=1e-18, trtol=1), as the whole-circuit decks already use, cleared it at every corner tried. The first-cut oscillator bench had only run because its 20 ns maximum step kept every step small, and it failed the same way with a 1 us step. An lv compensator of 24 um2 on the picoampere node vbx also stopped the run and is now 3.3 um2.
+
+**Trim fingers of different widths.** Fine leakers of 0.15 um width against a base of one 1.5 um device gave +80 % per fine step at ff and +2 % at ss, because narrow lv devices leak differently at each corner. Every leaker is now built from fingers of one 0.3 um unit, and one fine step moves the frequency by 10 to 13 % at every corner.
+
+**Coarse switch with no gate drive.** An lv NMOS switch between a diode segment and vbx (about 1 V) had its source near vdd and body effect on top, so it never turned on and coarse1 did nothing at ff (35 kHz). The segment now has a PMOS switch at its source, driven by a static hv inverter.
+
+**PMOS chain starves slowed start-up at ss and 0 C.** The chain's PMOS starve devices loaded vp with several hundred fF, which a ring current of 50 pA charged in about 2 ms. The chain is starved on the NMOS side only, because every crowbar path passes through a foot, and vp carries only the ring's gates. The Schmitt trigger keeps only its NMOS hysteresis device, since a PMOS one to vss drew 150 nW once its head was unstarved.
+
+**Flip-flop clock load made the bench seven times longer.** With 12 sg13g2_dfrbpq_1 and a nor2 on the clock, 1.5 ms took 296 s instead of about 40 s, all in the flip-flops' internal nodes. The oscillator bench now loads the clock with 13 sg13g2_inv_1 inputs of the same Liberty pin capacitance, and the power bench keeps the real flip-flops.
 
 ## Controller
 
@@ -57,6 +69,16 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 **66 to 78 logic cells.** The behavioural RTL hid unreachable states from ABC. Sum-of-products RTL without those states and an `&dch`/`&nf` ABC script bring it to 58, still above the 45 of the budget.
 
 **Trim read 0 instead of 16 until the first clock.** Verilator starts from zero and sees no por_n edge when por_n is low from time zero. Trim bit 4 is stored inverted, so the reset state is all zeros.
+
+**A late reference released the part with a shifted trim.** WAIT left for TRIM on a single trip check at hys = 1. With vref still near 0 V that check reads above, because node m rises to about 0.65 V against 0 V. The first SAR steps then read below with both comparator inputs at 0 V, and once the reference arrived the search went on from there and ended near code 7 instead of 15. That code is in range and CONFIRM passed, so the part released with its falling trip about 36 mV low until the next power-on reset. A trip check now counts only when the reference check just before it passed, before TRIM as well as before release. The testbench has a reference that arrives between a failed reference check and a trip check, and a controller that trims on that trip check ends at code 15 there instead of 21.
+
+**The extra reference check broke the start-up row.** With frames of eight cycles, a reference frame before the trim makes the worst start-up 41 cycles, 16.4 ms at 2.5 kHz against 15 ms. That case has the supply become good just after a failed reference check, so an ignored trip frame, a reference frame and a trip check come before the six trim cycles and the two confirming frames. Before release the frames now drop their idle cycles, and a trip check and a reference check share one count of eight cycles. The same case then takes 28 cycles (11.2 ms at 2.5 kHz), and 24 cycles when only a trip check failed before the supply became good.
+
+**Gated clocks came out as one gate for each flop.** Written as the inverse of cmp_clk, the decision clock let Yosys fold the inversion into the flops' clock polarity, and ABC then built a separate OR gate for each of the four flops. Without keep attributes ABC also rebuilt that clock from the code clock and clk, so clk reached it on two paths and could glitch. The clock is now written as clk OR NOT cmp_en, and cmp_en, trimming and both gated clocks are kept, so each clock is one cell with clk on one input.
+
+**bot and top_a became one net.** Without the port buffers the two ports carry the same signal, Yosys gave them a single net, and the SPICE writer refused the netlist. Synthesis now runs `insbuf` after `opt_clean -purge`, which puts one sg13g2_buf_1 between the two ports. Without the purge, the register names behind trim[3:0] alias those ports and get buffers of their own.
+
+**53 logic cells against 45.** The reference check before the trim needs four modes besides rst_n and bod, and the logic first came out at 66 to 72 cells. Sum-of-products from the reachable states with every unreachable one left as a don't care, all six encodings of the four modes, and several ABC scripts each gained one or two cells. Clocking the mode and flag registers only on comparator decisions and the code only in TRIM removed their hold terms and brought it to 53 logic cells and one port buffer. The search (about 14 cells) and the out-of-range check (about 5) are the largest parts left.
 
 ## Simulation
 
