@@ -35,7 +35,7 @@ xdiv vdd 0 vref_m m mrst top_a top_b bot hys divider
 xcmp vdd 0 m vref hdr_n cmp_clk trim4 trim3 trim2 trim1 trim0 above comparator
 XCREF vref 0 cap_cmim w=23.6u l=23.6u
 
-.tran 0.1u 4.7m 0 5u uic
+.tran 0.1u 6.1m 0 5u uic
 
 .control
 set num_threads=1
@@ -54,12 +54,13 @@ let edge = 0
 let stop_at = 0
 let offset_mv = 0
 
-* the controller's own search: a frame with hys high, then six trim cycles,
-* done at rising edge 9; the stop lands 10 us after it
-stop when time > 1072.5u
+* the controller's own search: a trip check, a reference check and a second
+* trip check, then six trim cycles, done at rising edge 20; the stop lands
+* 10 us after it
+stop when time > 2447.5u
 run
 let last = length(time) - 1
-if time[last] < 1072.5e-6
+if time[last] < 2447.5e-6
   echo "error: trim transient ended early"
   quit 1
 end
@@ -76,7 +77,7 @@ echo "code = $trimmed"
 * from here the comparator decides in every cycle with node m tied; a decision
 * made in the low half before rising edge k is read 10 us after that edge
 alter vmode0 dc = 1.0
-let edge = 10
+let edge = 21
 foreach pass 1 2
   if $pass = 1
     let found = 16

@@ -32,7 +32,7 @@ xctl vdd 0 por_n clk above mode1 mode0 code4 code3 code2 code1 code0
 .include $ROOT/spice/core.spice
 xcore vdd 0 vref hdr_n mrst top_a top_b bot hys cmp_clk trim4 trim3 trim2 trim1 trim0 above core
 
-.tran 0.1u 14.6m 0 5u uic
+.tran 0.1u 16.1m 0 5u uic
 
 .control
 set num_threads=1
@@ -50,11 +50,12 @@ let tries = 0
 let edge = 0
 let stop_at = 0
 
-* the controller's own search at the trim supply, done at rising edge 9
-stop when time > 1072.5u
+* the controller's own search at the trim supply, after a trip check, a
+* reference check and a second trip check, done at rising edge 20
+stop when time > 2447.5u
 run
 let last = length(time) - 1
-if time[last] < 1072.5e-6
+if time[last] < 2447.5e-6
   echo "error: trim transient ended early"
   quit 1
 end
@@ -71,7 +72,7 @@ echo "code = $&found"
 * bench frames of four cycles with that code: the plates move at edge 4j+2 and
 * the decision is read 5 us before edge 4j+3, where the next VDD is set
 alter vmode1 dc = 1.0
-let edge = 11
+let edge = 23
 foreach pass 1 2
   if $pass = 2
     alter vmode0 dc = 1.0

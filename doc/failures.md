@@ -28,6 +28,8 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **Bisection never ran.** Vectors made with `let` after the first run belong to that run's plot and are gone in the next one, and `step` is a command name. Every loop vector is now made before the first run, and the loop counter is `tries`.
 
+**Offset and trip benches read the code before the trim.** Both benches stop the transient at a fixed time to read the controller's trim code, set for the first controller's sequence (done at rising edge 9). The current controller runs a trip check, a reference check and a second trip check before TRIM, which ends at edge 20, so the benches read the untrimmed code 16 and the calibrated offset equalled the raw one (up to 15.6 mV). The stop moved to 10 us after edge 20 and every later bench edge by the same amount. The offset bench at tt then gave 0.30 to 2.16 mV again.
+
 ## Power-on reset
 
 **Diode against a PMOS load missed the release window.** A single diode-connected device against a fixed load releases where its threshold lands, and the thresholds move about 100 mV across the corners, which moves release by about 200 mV. The PMOS load with its gate on vss also drew about 150 nA. The power-on reset now releases on the threshold difference of an lv and an hv device, biased from a divider of five hv diodes, and releases between 0.87 and 0.92 V on every corner and ramp.
