@@ -13,16 +13,16 @@ Xleak vbx vss vss vss sg13_lv_nmos w=3.6u l=20u ng=12 as=1.224p ad=1.224p ps=15.
 Xleak_f0 vbx vss lf0 vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ fine0, one unit finger, about +10 % frequency
 Xsw_f0 lf0 fine0 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hv switch, no gate leakage
 Xleak_f1 vbx vss lf1 vss sg13_lv_nmos w=0.6u l=20u ng=2 as=0.204p ad=0.204p ps=2.56u pd=2.56u $ fine1, two unit fingers
-Xsw_f1 lf1 fine1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xsw_f1 lf1 fine1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hv switch
 Xleak_f2 vbx vss lf2 vss sg13_lv_nmos w=1.2u l=20u ng=4 as=0.408p ad=0.408p ps=5.12u pd=5.12u $ fine2, four unit fingers
-Xsw_f2 lf2 fine2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xsw_f2 lf2 fine2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hv switch
 Xleak_c0 vbx vss lc0 vss sg13_lv_nmos w=10.8u l=20u ng=36 as=3.672p ad=3.672p ps=46.08u pd=46.08u $ coarse0, 36 unit fingers, current x5
-Xsw_c0 lc0 coarse0 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xsw_c0 lc0 coarse0 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hv switch
 Xdio vbx vbx vdd vdd sg13_hv_pmos w=32u l=0.5u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ hv diode, about 0.2 V of drop at 0.15 nA
 Xdio_c1 vbx vbx dc1 vdd sg13_hv_pmos w=128u l=0.5u ng=1 as=43.52p ad=43.52p ps=256.7u pd=256.7u $ coarse1, four times the diode width, current / 4.5
 Xsw_c1 dc1 c1n vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ source-side switch, an NMOS here would sit near vdd
 Xinv_c1p c1n coarse1 vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static inverter for the switch gate
-Xinv_c1n c1n coarse1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xinv_c1n c1n coarse1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static inverter, hv for no gate leakage
 Xcomp vn vbx vdd vdd sg13_lv_pmos w=0.3u l=11u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ lv compensator, the only lv gate on vbx
 
 * start-up kick
@@ -42,12 +42,12 @@ Xpdio vp vp vdd vdd sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u 
 * ring
 Xrps1 rp1 vp vdd vdd sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ PMOS starve, one unit
 Xrp1 a1 a5 rp1 vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hv inverter, no gate leakage
-Xrn1 a1 a5 rn1 vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xrn1 a1 a5 rn1 vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hv inverter
 Xrns1 rn1 vn vss vss sg13_hv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NMOS starve, one unit
 Xc0_1 a1 lc0_1 cap_cmim w=1.0u l=1.0u $ load0, about 1.5 fF
-Xls0_1 lc0_1 load0 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xls0_1 lc0_1 load0 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ load switch, hv
 Xc1_1 a1 lc1_1 cap_cmim w=1.4u l=1.4u $ load1, about 3 fF
-Xls1_1 lc1_1 load1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xls1_1 lc1_1 load1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ load switch, hv
 
 Xrps2 rp2 vp vdd vdd sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xrp2 a2 a1 rp2 vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -96,21 +96,21 @@ Xs1n2 s1nm a5 s1f vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0
 Xs1fn vdd x s1nm vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ hysteresis, current limited by the foot
 Xs1fs s1f vn vss vss sg13_hv_nmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 3 ring units
 
-Xs2p y x vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xs2n y x s2f vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xs2p y x vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum lv, unstarved rise
+Xs2n y x s2f vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum lv
 Xs2fs s2f vn vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 10 ring units
-Xs3p z y vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xs3n z y s3f vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xs3p z y vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum lv, unstarved rise
+Xs3n z y s3f vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum lv
 Xs3fs s3f vn vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 30 ring units
-Xs4p w z vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xs4n w z s4f vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xs4p w z vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum lv, unstarved rise
+Xs4n w z s4f vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum lv
 Xs4fs s4f vn vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ about 150 ring units
-Xs5p u w vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xs5n u w s5f vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xs5p u w vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum lv, unstarved rise
+Xs5n u w s5f vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum lv
 Xs5fs s5f vn vss vss sg13_hv_nmos w=15u l=0.45u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u $ about 750 ring units
 
 * clock driver
 Xop clk u vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unstarved rise, fast because u falls in a few ns
-Xon clk u of vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xon clk u of vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum lv, starved by ofs
 Xofs of vn vss vss sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ lv foot, about 2 uA for a 10 ns fall into 13 clock pins
 .ends osc
