@@ -111,8 +111,11 @@ matching row stands in ``signoff/pending``.
 Second review
 -------------
 
-A second reading of the plan, with no simulation behind it, found two more
-cases. Both held when worked through the first-cut design, so both were fixed.
+A second reading of the plan, with no simulation behind it, found five more
+cases. S1 and S2 held when worked through the first-cut design and were fixed.
+S3 did not hold when simulated, and stays as a row. S4 was a row that could not
+fail, and now has a binding row of its own. S5 is not built yet and is on the
+pending list.
 
 .. list-table::
    :header-rows: 1
@@ -145,3 +148,37 @@ cases. Both held when worked through the first-cut design, so both were fixed.
        bench drops to 0.65 V, below every corner's power-on reset fall, and
        the dip deck adds a fast drop to 0.82 V, above it.
      - ``osc_freq_low`` and ``dip_low_reset``
+   * - S3
+     - The power-on reset's lift capacitor and its hv diode share a node that
+       only the clamp discharges. A fast fall drives it below ground, and a
+       fast second power-up might then find the detection node unlifted and
+       por_n following VDD up.
+     - high
+     - None was needed. Runs of the power-on reset alone (10 us and 1 ms
+       falls, 50 us to 5 ms off, 10 us rise, no mismatch) showed the node
+       driven to about -0.27 V and recovering through the clamp over
+       milliseconds, but the release comparator, not the lift, sets the
+       release: the second power-up released at 0.90 to 0.91 V at tt and 0.85 to
+       0.86 V at fast. The por deck now ends with a 10 us fall from the
+       released state, 1 ms off and a 10 us power-up.
+     - ``por_repeat``
+   * - S4
+     - A whole-circuit release takes milliseconds, so the ramps have reached
+       their final supply first and ``ramp_no_early_release`` reads the final
+       supply whatever the rising trip is. A rising trip equal to the falling
+       one would release the core at 1.04 V and fail no row.
+     - medium
+     - A binding project row holds the rising trip, measured by the trip
+       bench after the controller's own trim, to 1.05 to 1.12 V at every
+       corner and mismatch sample.
+     - ``trip_rise``
+   * - S5
+     - The trim is found once, at start-up. In weak inversion the trim's
+       effect scales with temperature, so a part trimmed at 0 C and warmed to
+       70 C gets part of its raw offset back, which the 25 mV trip budget
+       leaves out.
+     - medium
+     - Still to come: the drift goes into the trip budget, the raw offset is
+       held to suit, and binding rows trim at 0 C and measure the trip at
+       70 C, and the reverse, under mismatch.
+     - not built yet; on the pending list as ``trim_drift``
