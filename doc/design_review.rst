@@ -106,7 +106,7 @@ matching row stands in ``signoff/pending``.
      - medium
      - The budget line covers trims from 1.2 to 1.32 V, and the trip bench
        trims at the higher of the corner supply and 1.2 V.
-     - ``trip_fall`` at fast
+     - ``trip_fall_corners`` at fast
 
 Second review
 -------------
@@ -168,10 +168,10 @@ pending list.
        supply whatever the rising trip is. A rising trip equal to the falling
        one would release the core at 1.04 V and fail no row.
      - medium
-     - A binding project row holds the rising trip, measured by the trip
-       bench after the controller's own trim, to 1.05 to 1.12 V at every
-       corner and mismatch sample.
-     - ``trip_rise``
+     - Binding project rows hold the rising trip, measured by the trip
+       bench after the controller's own trim, to 1.05 to 1.12 V on the 10
+       mismatch samples at tt and at every corner with nominal devices.
+     - ``trip_rise`` and ``trip_rise_corners``
    * - S5
      - The trim is found once, at start-up. In weak inversion the trim's
        effect scales with temperature, so a part trimmed at 0 C and warmed to
