@@ -160,7 +160,9 @@ pending list.
        milliseconds, but the release comparator, not the lift, sets the
        release: the second power-up released at 0.90 to 0.91 V at tt and 0.85 to
        0.86 V at fast. The por deck now ends with a 10 us fall from the
-       released state, 1 ms off and a 10 us power-up.
+       released state, 1 ms off and a 10 us power-up, and its row reads
+       0.842 V (slow) to 0.896 V (tt) in the clean-clone sign-off of
+       2026-12-22 (run C).
      - ``por_repeat``
    * - S4
      - A whole-circuit release takes milliseconds, so the ramps have reached

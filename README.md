@@ -32,15 +32,15 @@ Once a millisecond a switched-capacitor divider compares 4/7 of VDD with a 0.6 V
 
 ## Results
 
-All figures below are schematic-level, from `signoff run signoff/medsup.toml` as `.ci/run` ran it in a clean clone of commit c967d6a on 2026-12-22 (run B, SIGNOFF OPEN), unless the row says otherwise. Mismatch rows use the 10 fixed-seed samples at tt. The rows that hold the trip at slow and fast with nominal devices came after run B, and their figures come from `signoff sim signoff/medsup.toml trip --corner slow --samples 0` and the same at fast, 2026-12-22. The core is not drawn yet, so no figure comes from an extracted layout.
+All figures below are schematic-level, from `signoff run signoff/medsup.toml` as `.ci/run` ran it in a clean clone of commit 9e0bc07 on 2026-12-22 (run C, SIGNOFF OPEN, 5308 s for the sign-off on 8 cores). Every figure that run C shares with the run of c967d6a before it (run B) is the same. Mismatch rows use the 10 fixed-seed samples at tt; the `_corners` rows run each corner with nominal devices. The core is not drawn yet, so no figure comes from an extracted layout.
 
 | row | limit | figure | corners met | still open |
 |---|---|---|---|---|
 | falling trip after trim (`trip_fall`) | 1.025 to 1.075 V | 1.0485 to 1.0524 V over 10 samples | tt samples | |
 | falling trip, stretch (`trip_fall_stretch`) | 1.040 to 1.060 V | 1.0485 to 1.0524 V | tt samples | |
-| falling trip at every corner (`trip_fall_corners`) | 1.025 to 1.075 V | 1.0493 V (slow), 1.0552 V (fast), `signoff sim` runs | slow, fast | tt nominal not yet run alone |
+| falling trip at every corner (`trip_fall_corners`) | 1.025 to 1.075 V | 1.0516 V (tt), 1.0493 V (slow), 1.0552 V (fast) | all | |
 | rising trip after trim (`trip_rise`) | 1.05 to 1.12 V | 1.0734 to 1.0769 V over 10 samples | tt samples | |
-| rising trip at every corner (`trip_rise_corners`) | 1.05 to 1.12 V | 1.0742 V (slow), 1.0804 V (fast), `signoff sim` runs | slow, fast | tt nominal not yet run alone |
+| rising trip at every corner (`trip_rise_corners`) | 1.05 to 1.12 V | 1.0766 V (tt), 1.0742 V (slow), 1.0804 V (fast) | all | |
 | offset after trim (`offset_cal`) | 3 mV or less | 0.30 to 2.16 mV over 10 samples | tt samples | |
 | offset before trim (`offset_raw`, printed only) | reported | -1.22 to +15.6 mV | | |
 | release after 1.12 V (`ramp_release`) | 15 ms or less | 2.85 to 3.63 ms (tt), 4.79 to 5.49 ms (slow), 3.48 to 4.10 ms (fast) | all | |
