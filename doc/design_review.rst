@@ -154,8 +154,9 @@ pending list.
        fast second power-up might then find the detection node unlifted and
        por_n following VDD up.
      - high
-     - None was needed. Runs of the power-on reset alone (10 us and 1 ms
-       falls, 50 us to 5 ms off, 10 us rise, no mismatch) showed the node
+     - None was needed. Scratch decks of the power-on reset alone, run on
+       2026-12-22 and not kept (10 us and 1 ms falls, 50 us to 5 ms off,
+       10 us rise, tt and fast, no mismatch), showed the node
        driven to about -0.27 V and recovering through the clamp over
        milliseconds, but the release comparator, not the lift, sets the
        release: the second power-up released at 0.90 to 0.91 V at tt and 0.85 to

@@ -88,4 +88,4 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **The same tolerances voided two offset runs.** With `abstol=1e-15 chgtol=1e-18 trtol=1` in the offset deck, 2 of 10 mismatch samples stopped at a decision edge in the full sign-off run. The offset deck runs with the project's default options again, where 10 of 10 samples finished in two runs. The trip deck keeps the tight tolerances, which it needs at the fast corner.
 
-**A second power-up read 0.96 V instead of 0.90 V.** The por deck first found the second release time with one measure and read VDD at it with another. Passed back through `$&`, the time kept 7 digits, 0.5 us at 0.108 s, which is 60 mV on a 10 us ramp; at tramp = 100m the same release read 0.84 V. The deck now reads VDD in the same measure that finds the crossing (`find v(vdd) when ...`).
+**A second power-up read 0.96 V instead of 0.90 V.** In `signoff sim signoff/medsup.toml por --corner tt` of 2026-12-22, the por deck first found the second release time with one measure and read VDD at it with another. Passed back through `$&`, the time kept 7 digits, 0.5 us at 0.108 s, which is 60 mV on a 10 us ramp; at tramp = 100m the same release read 0.84 V. The deck now reads VDD in the same measure that finds the crossing (`find v(vdd) when ...`). `tests/test_por_deck.py` runs the deck on a stand-in with a known threshold, and fails on the old pair of measures.
