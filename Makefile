@@ -4,16 +4,19 @@ export TMPDIR ?= /tmp
 
 .PHONY: all check test signoff typical clean
 
-all: ctrl bench-cosim
+all: ctrl bench-cosim layout
 
 -include mk/ctrl.mk
 include mk/bench.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/medsup.toml
+	signoff run signoff/core.toml
 
 check: test signoff
 

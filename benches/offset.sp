@@ -2,7 +2,6 @@ medsup offset: comparator offset before and after the controller's own trim
 .param vtrim={max(vdd, 1.2)}
 .include $ROOT/benches/trim_bench.spice
 
-
 * the supply powers up from 0 V in 1 us, because an operating point at full
 * supply does not always converge with the controller's bridges
 vsup vdd_dc 0 dc {vtrim}
@@ -30,12 +29,11 @@ vcode0 code0 0 dc 0
 xctl vdd 0 por_n clk above mode1 mode0 code4 code3 code2 code1 code0
 + rst_n bod hdr_n mrst top_a top_b bot hys cmp_clk trim4 trim3 trim2 trim1 trim0 trim_bench_ctrl
 
-* comparator with its real input loads, wired as in the core
-xdiv vdd 0 vref_m m mrst top_a top_b bot hys divider
-xcmp vdd 0 m vref hdr_n cmp_clk trim4 trim3 trim2 trim1 trim0 above comparator
-XCREF vref 0 cap_cmim w=23.6u l=23.6u
+* the core, with vtest between its divider and comparator references
+.include $ROOT/spice/core.spice
+xcore vdd 0 vref_m vref hdr_n mrst top_a top_b bot hys cmp_clk trim4 trim3 trim2 trim1 trim0 above core
 
-.tran 0.1u 6.1m 0 5u uic
+.tran 0.1u 5m 0 5u uic
 
 .control
 set num_threads=1
@@ -75,7 +73,8 @@ set trimmed = "$&found"
 echo "code = $trimmed"
 
 * from here the comparator decides in every cycle with node m tied; a decision
-* made in the low half before rising edge k is read 10 us after that edge
+* made in the low half before rising edge k is read 10 us after that edge; ten
+* decisions over +-51.2 mV, wider than the trim range, leave 0.1 mV
 alter vmode0 dc = 1.0
 let edge = 21
 foreach pass 1 2
@@ -93,12 +92,12 @@ foreach pass 1 2
     let weight = weight / 2
   end
 
-  let low = -0.08
-  let high = 0.08
+  let low = -0.0512
+  let high = 0.0512
   let middle = 0
   alter vtest dc = 0
   let tries = 0
-  while tries < 13
+  while tries < 10
     delete all
     let stop_at = 62.5e-6 + (edge - 1) * 125e-6 + 10e-6
     stop when time > $&stop_at

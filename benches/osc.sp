@@ -1,5 +1,7 @@
 osc bench: ring oscillator with the controller's clock load, then a drop to 0.65 V
 
+.param tramp=10u
+
 * pA currents on fF nodes need tight charge and current tolerances, or the
 * transient stops with a timestep too small
 .option abstol=1e-15 chgtol=1e-17 trtol=1
@@ -9,9 +11,9 @@ osc bench: ring oscillator with the controller's clock load, then a drop to 0.65
 * oscillator alone (its clock driver included, the load's internal power not).
 * Both fall to 0.65 V after the first record, below every corner's power-on reset
 * fall, where the oscillator must still clock the brown-out sample.
-Vsup sup 0 pwl(0 0 10u {vdd} 3.8m {vdd} 3.9m 0.65)
+Vsup sup 0 pwl(0 0 {tramp} {vdd} 3.8m {vdd} 3.9m 0.65)
 Rsup sup vdd 100
-Vload supl 0 pwl(0 0 10u {vdd} 3.8m {vdd} 3.9m 0.65)
+Vload supl 0 pwl(0 0 {tramp} {vdd} 3.8m {vdd} 3.9m 0.65)
 Rload supl vddl 100
 
 * trim and oscillator
@@ -44,8 +46,9 @@ set num_threads=1
 save v(clk) v(vdd) i(vsup)
 tran 1u 5.6m
 
-* The slow corner's first edge comes about 1.5 ms after the ramp, so the record
-* starts at 2.6 ms. The low-supply record starts 0.7 ms after the drop.
+* The slow corner's first edge comes about 1.5 ms after a 10 us ramp, so the
+* record starts at 2.6 ms. The low-supply record starts 0.7 ms after the drop.
+let t_start = 0
 let t_first = 0
 let t_last = 0
 let t_rise = 0
@@ -58,6 +61,12 @@ meas tran v_top find v(vdd) at=3.7m
 let v_half = 0.5 * v_top
 let v_low = 0.1 * v_top
 let v_high = 0.9 * v_top
+* start-up: the first clock edge through half of VDD once VDD is above 0.75 V.
+* Below that the power-on reset holds the controller, and a 1 ms ramp gives
+* one power-up glitch on clk near 0.5 V that is no oscillation.
+let clk_over_half = v(clk) - 0.5 * v(vdd)
+meas tran t_good when v(vdd)=0.75 rise=1
+meas tran t_start when clk_over_half=0 rise=1 from=$&t_good
 meas tran t_first when v(clk)=$&v_half rise=1 td=2.6m
 meas tran t_last when v(clk)=$&v_half rise=4 td=2.6m
 meas tran t_rise trig v(clk) val=$&v_low rise=1 td=2.6m targ v(clk) val=$&v_high rise=1 td=2.6m
@@ -72,6 +81,10 @@ if t_last > t_first
     echo "freq_khz = $&freq_khz"
     echo "power_nw = $&power_nw"
   end
+end
+if t_start > 0
+  let start_ms = t_start * 1e3
+  echo "start_ms = $&start_ms"
 end
 if t_rise > 0
   if t_fall > 0

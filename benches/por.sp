@@ -1,10 +1,11 @@
-* medsup por: ramp, slow fall, fast dip to 0.4 V, then a fast fall from the released state and a
+* medsup por: ramp, a fall over tfall, fast dip to 0.4 V, then a fast fall from the released state and a
 * fast second power-up, with 12 flip-flop resets as load
 .param tramp=1m
+.param tfall=100m
 .param t0=10u
 .param t1={t0+tramp}
 .param t2={t1+2m}
-.param t3={t2+100m}
+.param t3={t2+tfall}
 .param t4={t3+0.5m}
 .param t5={t4+10u}
 .param t6={t5+2m}

@@ -4,8 +4,8 @@ medsup power: average supply power over four frames after release, controller as
 .include $ROOT/spice/osc_trim.spice
 
 * pA currents on fF nodes need tight charge and current tolerances. reltol stays
-* at 1e-4, because at 1e-3 the oscillator's power came out 2 to 8 % lower.
-.option abstol=1e-15 chgtol=1e-17 trtol=1
+* at 1e-4, because at 1e-3 the oscillator's power comes out a few percent off.
+.option abstol=1e-15 chgtol=1e-17
 
 vsup vdd_src 0 pwl(0 0 100u {vdd})
 rsup vdd_src vdd 1
@@ -22,7 +22,7 @@ xpor vdd_por 0 por_n por
 xosc vdd_osc 0 osc_c1 osc_c0 osc_f2 osc_f1 osc_f0 osc_l1 osc_l0 clk osc
 xctrl vdd_ctrl 0 por_n clk above rst_n bod hdr_n mrst top_a top_b bot hys cmp_clk
 + trim4 trim3 trim2 trim1 trim0 medsup_ctrl
-xcore vdd_core 0 vref hdr_n mrst top_a top_b bot hys cmp_clk trim4 trim3 trim2 trim1 trim0 above core
+xcore vdd_core 0 vref vref hdr_n mrst top_a top_b bot hys cmp_clk trim4 trim3 trim2 trim1 trim0 above core
 
 * rst_n and bod each drive four stdcell inputs, outside the measured blocks
 xlr1 lr1 rst_n vdd 0 sg13g2_inv_1
@@ -34,7 +34,9 @@ xlb2 lb2 bod vdd 0 sg13g2_inv_1
 xlb3 lb3 bod vdd 0 sg13g2_inv_1
 xlb4 lb4 bod vdd 0 sg13g2_inv_1
 
-.tran 2u 9.5m
+* four frames after release need five header turn-ons: the fast corner's slower
+* clock brings the fifth at 9.67 ms, tt's well before 9.5 ms
+.tran 2u {corner_index == 2 ? 10.5m : 9.5m}
 
 .control
 set num_threads=1

@@ -1,12 +1,9 @@
 * bench supply, reference and output loads shared by the whole-circuit decks
 
-* pA currents on fF nodes in the power-on reset and oscillator need tight charge
-* and current tolerances, or the transient stops with a timestep too small.
-* These decks judge sequence and latency, not millivolts, so they run at the
-* default reltol of 1e-3, which takes the oscillator's record to 0.4 of its
-* time at 1e-4 with the same frequency within 0.1 %. The offset and trip
-* benches keep 1e-4.
-.option reltol=1e-3 abstol=1e-15 chgtol=1e-17 trtol=1
+* pA currents on fF nodes need abstol and chgtol far below ngspice's defaults,
+* or the transient stops with a timestep too small. These decks judge sequence
+* and latency, not millivolts, so they keep the default reltol of 1e-3.
+.option reltol=1e-3 abstol=1e-15 chgtol=1e-17
 
 * reference 0.6 V that follows min(vdd, 0.6 V), scaled by ref_on, behind 100 kohm
 bref vref_src 0 v = {0.6} * min(v(vdd_src) / 0.6, 1) * v(ref_on)

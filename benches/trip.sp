@@ -1,9 +1,16 @@
 medsup trip: falling and rising trip by bisection of VDD after the controller's own trim
 .param vtrim={max(vdd, 1.2)}
+* a code of 0 to 31 replaces the controller's own, for the trim drift bench
+.param forced_code=-1
+.csparam forced_code={forced_code}
+* 0 leaves out the rising trip, which the trim drift bench does not read
+.param rise_pass=1
+.csparam rise_pass={rise_pass}
 .include $ROOT/benches/trim_bench.spice
 
-* tight charge and current tolerances, or a decision edge can stop the transient
-.option abstol=1e-15 chgtol=1e-18 trtol=1
+* ngspice's default charge tolerance of 10 fC is coarser than the charge on most
+* nodes of the core
+.option chgtol=1e-15
 
 * the supply powers up from 0 V in 1 us, because an operating point at full
 * supply does not always converge with the controller's bridges
@@ -30,9 +37,9 @@ xctl vdd 0 por_n clk above mode1 mode0 code4 code3 code2 code1 code0
 + rst_n bod hdr_n mrst top_a top_b bot hys cmp_clk trim4 trim3 trim2 trim1 trim0 trim_bench_ctrl
 
 .include $ROOT/spice/core.spice
-xcore vdd 0 vref hdr_n mrst top_a top_b bot hys cmp_clk trim4 trim3 trim2 trim1 trim0 above core
+xcore vdd 0 vref vref hdr_n mrst top_a top_b bot hys cmp_clk trim4 trim3 trim2 trim1 trim0 above core
 
-.tran 0.1u 16.1m 0 5u uic
+.tran 0.1u 12.4m 0 5u uic
 
 .control
 set num_threads=1
@@ -63,26 +70,47 @@ let weight = 16
 foreach line 4 3 2 1 0
   if v(trim$line)[last] > 0.6
     let found = found + weight
-    alter vcode$line dc = 1.0
   end
   let weight = weight / 2
 end
+if forced_code >= 0
+  let found = forced_code
+end
 echo "code = $&found"
+let weight = 16
+let bit = found
+foreach line 4 3 2 1 0
+  if bit >= weight
+    alter vcode$line dc = 1.0
+    let bit = bit - weight
+  end
+  let weight = weight / 2
+end
 
 * bench frames of four cycles with that code: the plates move at edge 4j+2 and
 * the decision is read 5 us before edge 4j+3, where the next VDD is set
 alter vmode1 dc = 1.0
 let edge = 23
+* windows of 102.4 mV reach past the rows' limits on both sides, so a trip outside
+* its window still fails its row; ten frames leave 0.1 mV
 foreach pass 1 2
   if $pass = 2
-    alter vmode0 dc = 1.0
+    if rise_pass < 1
+      break
+    end
   end
-  let low = 0.95
-  let high = 1.15
-  let middle = 1.05
-  alter vsup dc = 1.05
+  if $pass = 1
+    let low = 1.0
+    let high = 1.1024
+  else
+    alter vmode0 dc = 1.0
+    let low = 1.03
+    let high = 1.1324
+  end
+  let middle = (low + high) / 2
+  alter vsup dc = $&middle
   let tries = 0
-  while tries < 13
+  while tries < 10
     delete all
     let stop_at = 62.5e-6 + (edge - 1) * 125e-6 - 5e-6
     stop when time > $&stop_at

@@ -86,7 +86,8 @@ matching row stands in ``signoff/pending``.
      - The datasheet reports the drift from the model, trimmed at 0 C and
        tripped at 70 C and the reverse. A background trim is the first mode
        beyond the specification.
-     - the model record, not built yet
+     - ``drift_trim_cold`` and ``drift_trim_hot`` on transistors; the
+       model record is not built yet
    * - R10
      - Flip-flop clock energy alone is twice the switching budget.
      - high
@@ -106,7 +107,7 @@ matching row stands in ``signoff/pending``.
      - medium
      - The budget line covers trims from 1.2 to 1.32 V, and the trip bench
        trims at the higher of the corner supply and 1.2 V.
-     - ``trip_fall_corners`` at fast
+     - ``trip_fall`` at fast, on 10 mismatch samples
 
 Second review
 -------------
@@ -114,8 +115,7 @@ Second review
 A second reading of the plan, with no simulation behind it, found five more
 cases. S1 and S2 held when worked through the first-cut design and were fixed.
 S3 did not hold when simulated, and stays as a row. S4 was a row that could not
-fail, and now has a binding row of its own. S5 is not built yet and is on the
-pending list.
+fail, and now has a binding row of its own. S5 now has two binding rows.
 
 .. list-table::
    :header-rows: 1
@@ -173,15 +173,109 @@ pending list.
      - medium
      - Binding project rows hold the rising trip, measured by the trip
        bench after the controller's own trim, to 1.05 to 1.12 V on the 10
-       mismatch samples at tt and at every corner with nominal devices.
-     - ``trip_rise`` and ``trip_rise_corners``
+       mismatch samples at every corner.
+     - ``trip_rise``
    * - S5
      - The trim is found once, at start-up. In weak inversion the trim's
        effect scales with temperature, so a part trimmed at 0 C and warmed to
        70 C gets part of its raw offset back, which the 25 mV trip budget
        leaves out.
      - medium
-     - Still to come: the drift goes into the trip budget, the raw offset is
-       held to suit, and binding rows trim at 0 C and measure the trip at
-       70 C, and the reverse, under mismatch.
-     - not built yet; on the pending list as ``trim_drift``
+     - A command bench trims in one ngspice run and measures the falling trip
+       in a second run at the other end of the range, on the same mismatch
+       sample (the runs must agree on the input pair's threshold shifts).
+       The drift has a line of its own in the README's trip budget.
+     - ``drift_trim_cold`` and ``drift_trim_hot``, 5 samples at tt
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists, decks and waveforms, and signed off
+once more from a clean clone. These are its findings, in our words. C1 to C4
+came with new locked rows, and C5 to C9 are repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The sign-off took 80 to 90 minutes with mismatch at tt alone, and a
+       whole-circuit deck spent 191,000 time points on 27 ms. With mismatch
+       at every corner on the extracted core, CI would pass the 120 minutes
+       after which nothing lands.
+     - high
+     - Time points were measured before cutting (``rusage all``). The
+       oscillator's Schmitt trigger, whose internal nodes had no wire
+       capacitance, set the stops and many of the points; it got its
+       estimated wire loads. The comparator's rail gets a pull-down while
+       the header is off, which let the trip deck drop its tight
+       tolerances, and both bisections stop at 0.1 mV. The whole-circuit decks
+       and the power bench are still over their per-run targets, and no
+       sign-off of this circuit has finished yet.
+     - the README's run-time table; ``run_time`` in ``signoff/pending``
+   * - C2
+     - ``trip_fall`` and ``offset_cal`` drew their mismatch samples at tt
+       only.
+     - high
+     - The locked rows and ``trip_rise`` run 10 samples at each corner. The
+       nominal-device ``_corners`` rows went, because the samples cover
+       them.
+     - ``trip_fall``, ``trip_fall_stretch``, ``trip_rise``, ``offset_cal``
+   * - C3
+     - A goal on ``offset.raw_mv`` could never be read, and a ``tool:`` row
+       blamed the sign-off for it.
+     - low
+     - The raw offset is the locked stretch row ``offset_raw``. The goal,
+       the project's own row and the ``tool:`` row went.
+     - ``offset_raw``
+   * - C4
+     - The oscillator's bias starts on its own, and no row showed it.
+     - medium
+     - The osc deck measures the first clock edge after a 10 us and a 1 ms
+       ramp, once VDD is above 0.75 V.
+     - ``osc_start``
+   * - C5
+     - The power-on reset is a divider of hv diodes with an lv/hv threshold
+       comparator, not the specified diode-connected hv NMOS against a
+       long-channel hv PMOS load and a Schmitt trigger.
+     - medium
+     - Three attempts at the specified detector, with their figures at the
+       three corners in ``doc/failures.md``, missed the release window or
+       the power budget, so the first circuit's detector stays and the
+       departure is stated in the README.
+     - ``por_structure`` in ``signoff/pending``
+   * - C6
+     - Schematics carried junction areas but no wire loads.
+     - medium
+     - The oscillator and the power-on reset carry wire capacitance estimated
+       from a floorplan, with the length beside each. The core is drawn and
+       simulated as its extraction.
+     - every bench that holds the oscillator or the power-on reset
+   * - C7
+     - The trim capacitors were strips of one width, so the step from code
+       15 to 16 lost twice a unit's perimeter capacitance.
+     - medium
+     - Every weight is built from 1.2 um unit capacitors, in the schematic
+       and the layout.
+     - ``offset_cal`` on the extracted core
+   * - C8
+     - ``por_fall`` read a 100 ms fall only, and scratch runs re-asserted at
+       0.55 V on a 1 ms fall and 0.48 V on a 10 us fall.
+     - medium
+     - The por deck takes the fall time as a parameter. The monitor's pull-up
+       doubled, which brought the 1 ms fall at tt from 0.55 to 0.64 V. The
+       10 us falls at slow and fast and the 1 ms fall at slow still miss,
+       because only the relative dip sensor sees them, and they are listed.
+     - ``por_fall`` on 10 us, 1 ms and 100 ms falls
+   * - C9
+     - The trip and offset bisections had no known-answer test.
+     - low
+     - Both decks run on stand-ins with known thresholds, tight enough to
+       catch half a step, a swapped decision or a code that is not carried
+       over.
+     - ``tests/test_trip_deck.py`` and ``tests/test_offset_deck.py``

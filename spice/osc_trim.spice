@@ -1,12 +1,12 @@
 * oscillator trim setting for each process corner (corner_index 0 tt, 1 ss, 2 ff)
 
-* Each setting brings its corner to 8 kHz within 5 % at 27 C and 1.2 V: tt 8.23,
-* ss 8.30 and ff 8.34 kHz in scratch runs of the oscillator alone with a 30 fF
-* clock load (2026-12-22).
+* Each setting brings its corner to 8 kHz within 5 % at 27 C and 1.2 V, with the
+* oscillator's estimated wire loads and a 13-pin clock load: tt 7.77 kHz,
+* ss 8.35 kHz and ff 7.83 kHz in scratch runs of the osc deck on 2026-12-22.
 .param osc_coarse1 = {corner_index == 2 ? 1 : 0}
 .param osc_coarse0 = {corner_index == 1 ? 1 : 0}
 .param osc_fine2 = 0
-.param osc_fine1 = {corner_index == 1 ? 1 : 0}
+.param osc_fine1 = 0
 .param osc_fine0 = {corner_index == 2 ? 1 : 0}
 .param osc_load1 = 0
 .param osc_load0 = 0

@@ -11,9 +11,12 @@ XCD2 t4 t3 cap_cmim w=8u l=8u $ 96 fF, divides fast edges like the diodes
 XCD3 t3 t2 cap_cmim w=8u l=8u $ 96 fF, divides fast edges like the diodes
 XCD4 t2 t1 cap_cmim w=8u l=8u $ 96 fF, divides fast edges like the diodes
 XCD5 t1 vss cap_cmim w=8u l=8u $ 96 fF, divides fast edges like the diodes
-XCX2 vdd t2 cap_cmim w=2u l=2u $ balances the gate load on t2
-XCX3 vdd t3 cap_cmim w=2.4u l=2.4u $ balances the gate load on t3
-XCX1 vdd t1 cap_cmim w=1.14u l=1.14u $ balances the gate load on t1
+* a tap at k/5 of VDD that carries C to vss needs C*k/(5-k) more to vdd to keep the diodes' ratio
+* on fast edges. These caps balance the gate loads and the wire estimates below.
+XCX4 vdd t4 cap_cmim w=1.58u l=1.58u $ 4 fF against 1 fF of wire
+XCX3 vdd t3 cap_cmim w=3.11u l=3.11u $ 15 fF for the gate load and 4 fF of wire
+XCX2 vdd t2 cap_cmim w=2.3u l=2.3u $ 8.3 fF for the gate load and 3 fF of wire
+XCX1 vdd t1 cap_cmim w=1.3u l=1.3u $ 2.7 fF for the gate load and 2.5 fF of wire
 * release comparator, on only in reset; lv against hv threshold sets 0.86 to 0.89 V
 XHS hp s vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ header of the release comparator, off once released
 XPD m m hp vdd sg13_hv_pmos w=1u l=1u m=4 ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror, long for nA
@@ -21,8 +24,9 @@ XPM c m hp vdd sg13_hv_pmos w=1u l=1u m=4 ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XLF m t1 vss vss sg13_lv_nmos w=0.5u l=1u m=4 ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ lv side of the threshold difference
 XNF cf t3 vss vss sg13_hv_nmos w=1u l=0.6u m=4 ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ hv side of the threshold difference
 XSF c sb cf vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cuts the release comparator once released
-* always-on monitor, about 0.1 nA at tt, pulls c up when VDD falls after release
-XLM cm vdd vdd vdd sg13_lv_pmos w=1u l=0.3u m=12 ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Vgs = 0 leakage, about 0.1 nA
+* always-on monitor, about 0.2 nA at tt, pulls c up when VDD falls after release. Its current
+* sets how far c lags a falling supply, and 0.1 nA re-asserted only at 0.55 V on a 1 ms fall.
+XLM cm vdd vdd vdd sg13_lv_pmos w=1u l=0.3u m=24 ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Vgs = 0 leakage, about 0.2 nA
 XNM cm t2 vss vss sg13_hv_nmos w=0.3u l=1u m=12 ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hv against the lv leakage, long
 XCM cm sb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds cm low in reset
 XJM c s cm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ joins cm to c once released
@@ -48,4 +52,22 @@ XCSB vdd sb cap_cmim w=2.6u l=2.6u $ holds sb high at low VDD
 XI2P por_n sb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives 12 reset pins in tens of ns
 XI2N por_n sb vss vss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ drives 12 reset pins in tens of ns
 XCPN por_n vss cap_cmim w=8u l=8u $ 96 fF holds por_n low at low VDD
+* estimated wire loads, from a floorplan of about 60 um by 30 um: the divider and output caps
+* in a row along the bottom, devices in rows above. Ideal C elements, because they stand for
+* parasitic wiring (Metal1/Metal2 at minimum width, about 0.1 fF/um), not for devices
+Cw_t4 t4 vss 1f $ 10 um, between the top two divider diodes and their caps
+Cw_t3 t3 vss 4f $ 40 um, divider to the comparator's hv gate and across to the dip sensor
+Cw_t2 t2 vss 3f $ 30 um, divider to the 12 monitor gates
+Cw_t1 t1 vss 2.5f $ 25 um, divider to the comparator's lv gate
+Cw_hp hp vss 0.8f $ 8 um, header to the mirror sources
+Cw_m m vss 1f $ 10 um, mirror gates and the lv side's drain
+Cw_c c vss 2f $ 20 um, comparator output to the monitor joins, lift diode and first inverter
+Cw_cf cf vss 0.4f $ 4 um, between the hv side and its cut-off device
+Cw_cm cm vss 2.5f $ 25 um, across the 36 monitor devices
+Cw_s s vss 2.5f $ 25 um, first inverter to the header, buffer, joins and dip pull-down
+Cw_sb sb vss 3f $ 30 um, buffer to the output stage and back to the comparator and monitor
+Cw_h h vss 1f $ 10 um, dip sensor's charging diode, cap and sensing device
+Cw_ds ds vss 2f $ 20 um, dip sensor to both pull-downs
+Cw_x x vss 0.5f $ 5 um, lift cap to its two diodes
+Cw_pn por_n vss 2.5f $ 25 um, output stage, its cap and the dip pull-down to the block's pin
 .ends por

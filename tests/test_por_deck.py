@@ -4,7 +4,8 @@ The stand-in drives por_n to VDD above a threshold and to 0 V below it, so every
 crossing of por_n with half of VDD falls at that threshold, a known answer. The
 threshold may change after a given time of the deck, which gives the cases the
 deck must catch: por_n following VDD up on the second power-up, no release before
-the fast fall, and no release at all.
+the fast fall, no release at all, and a re-assertion on each length of fall that
+differs from the release.
 """
 
 import re
@@ -18,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "por.sp"
 
 
-def run_deck(tmp_path, threshold):
+def run_deck(tmp_path, threshold, tfall=None):
     """threshold: an expression of time, in volts; returns the printed figures."""
     assert shutil.which("ngspice"), "ngspice is not installed"
     text = DECK.read_text()
@@ -31,6 +32,9 @@ def run_deck(tmp_path, threshold):
     text, found = re.subn(r"^Xdut vpor 0 pn por\n", stand_in, text, flags=re.MULTILINE)
     assert found == 1, "the deck no longer places the power-on reset as Xdut"
     deck = tmp_path / "por_stub.sp"
+    if tfall is not None:
+        text, found = re.subn(r"^\.param tfall=\S+$", ".param tfall=" + tfall, text, flags=re.MULTILINE)
+        assert found == 1, "the deck has no tfall parameter"
     deck.write_text(text.replace(".param tramp=1m", ".param vdd=1.2\n.param tramp=1m", 1))
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                          text=True, timeout=300)
@@ -88,3 +92,27 @@ def test_no_second_release_prints_no_figure(tmp_path):
     figures, log = run_deck(tmp_path, "time > 108.5m ? 2 : 0.85")
     assert "repeat_v" not in figures, log[-2000:]
     assert figures.get("release_v") == pytest.approx(0.85, abs=SLOW)
+
+
+# With tramp = 1m the fall starts at t2 = 3.01 ms and ends at t2 + tfall. The stand-in
+# re-asserts at 0.65 V during the fall and at 0.9 V from 0.4 ms after it, so a rise read
+# for the fall, or a crossing taken after the fall, gives 0.85 or 0.9.
+FALL_ENDS = {"10u": 3.02e-3, "1m": 4.01e-3, "100m": 103.01e-3}
+
+
+def fall_threshold(tfall):
+    return f"time > {FALL_ENDS[tfall] + 0.4e-3} ? 0.9 : (time > 3.0e-3 ? 0.65 : 0.85)"
+
+
+@pytest.mark.parametrize("tfall", ["10u", "1m", "100m"])
+def test_fall_known_threshold(tmp_path, tfall):
+    figures, log = run_deck(tmp_path, fall_threshold(tfall), tfall)
+    assert figures.get("release_v") == pytest.approx(0.85, abs=SLOW), log[-2000:]
+    assert figures.get("fall_v") == pytest.approx(0.65, abs=FAST), log[-2000:]
+    assert figures.get("repeat_v") == pytest.approx(0.9, abs=FAST), log[-2000:]
+
+
+def test_no_fall_fails(tmp_path):
+    # por_n held high through the fast fall must not leave a passing fall_v behind
+    figures, log = run_deck(tmp_path, "time > 3.0m ? -1 : 0.85", "10u")
+    assert figures.get("fall_v", 0) < 0.05, log[-2000:]

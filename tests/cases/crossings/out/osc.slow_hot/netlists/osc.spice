@@ -1,0 +1,3 @@
+* osc, extracted by Magic
+.subckt osc a b
+.ends

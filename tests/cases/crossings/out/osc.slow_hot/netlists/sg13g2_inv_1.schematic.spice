@@ -1,0 +1,2 @@
+.subckt sg13g2_inv_1 A Y VDD VSS
+.ends

@@ -30,43 +30,96 @@ Once a millisecond a switched-capacitor divider compares 4/7 of VDD with a 0.6 V
 | rst_n | out | active-low reset to the core |
 | bod | out | high from a detected brown-out until the supply is good again |
 
+## Blocks
+
+| block | file | what it is |
+|---|---|---|
+| power-on reset | `spice/por.spice` | a divider of five long hv diodes biases an lv/hv threshold-difference comparator that releases por_n near 0.9 V; an always-on leakage monitor and a dip sensor re-assert it |
+| oscillator | `spice/osc.spice`, `spice/osc_trim.spice` | five current-starved hv stages on a temperature-compensated leakage bias, a starved Schmitt trigger and a graded chain to a 10 ns clock edge; static coarse, fine and load pins, one setting per process corner |
+| sampling core | `spice/core.spice`, `spice/divider.spice`, `spice/comparator.spice` | the 4/7 cap_cmim divider (12 + 12 top, 18 bottom and 1 hysteresis unit), the StrongARM with its 5-bit trim array of unit capacitors, 1 pF of vref decoupling, the hv header with a rail pull-down, and the output isolation; drawn by `scripts/layout_core.py` |
+| controller | `rtl/medsup_ctrl.sv` | frames of eight clock cycles, the trim search, the confirming frames, release and brown-out |
+
+The power-on reset is not the specified structure. The specification asks for a diode-connected sg13_hv NMOS against a long-channel subthreshold sg13_hv PMOS load, followed by a Schmitt trigger. Three attempts at that detector missed the 0.75 to 1.0 V release window at some corner or ramp, or drew more than the power budget allows (doc/failures.md, section "Power-on reset"), so the threshold-difference detector of the first circuit stays, and the departure is listed as `por_structure` in `signoff/pending`.
+
+The core is drawn and checked (zero DRC errors, LVS match), and every bench that holds it simulates its capacitance-only extraction. The oscillator and the power-on reset stay schematics, with junction areas and wire capacitance estimated from a floorplan of each block, written beside each capacitor.
+
+![the drawn core](doc/plots/core_layout.png)
+
 ## Results
 
-All figures below are schematic-level, from `signoff run signoff/medsup.toml` as `.ci/run` ran it in a clean clone of commit 9e0bc07 on 2026-12-22 (run C, SIGNOFF OPEN, 5308 s for the sign-off on 8 cores). Every figure that run C shares with the run of c967d6a before it (run B) is the same. Mismatch rows use the 10 fixed-seed samples at tt; the `_corners` rows run each corner with nominal devices. The core is not drawn yet, so no figure comes from an extracted layout.
+Figures come from run D: `signoff run signoff/medsup.toml` in the working tree of commit a9a4f9d, started on 2026-12-23 at 00:46 UTC on 8 cores, with the core simulated as its capacitance-only extraction. Run D is not a clean-clone run, and it was stopped at 02:42 UTC before its power run at tt had finished (about 95 CPU-minutes in), so it printed no verdict. Every other run had finished, and the figures below are read from their run folders. Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The core's own rows come from `signoff run signoff/core.toml` on the tree of commit 8100de5 (2026-12-23, 02:43 UTC, SIGNOFF OPEN; DRC, LVS, extraction and the planted layout fault passed). The oscillator and the power-on reset are schematics with estimated wire loads.
 
-| row | limit | figure | corners met | still open |
+| row | limit | figure | source | still open |
 |---|---|---|---|---|
-| falling trip after trim (`trip_fall`) | 1.025 to 1.075 V | 1.0485 to 1.0524 V over 10 samples | tt samples | |
-| falling trip, stretch (`trip_fall_stretch`) | 1.040 to 1.060 V | 1.0485 to 1.0524 V | tt samples | |
-| falling trip at every corner (`trip_fall_corners`) | 1.025 to 1.075 V | 1.0516 V (tt), 1.0493 V (slow), 1.0552 V (fast) | all | |
-| rising trip after trim (`trip_rise`) | 1.05 to 1.12 V | 1.0734 to 1.0769 V over 10 samples | tt samples | |
-| rising trip at every corner (`trip_rise_corners`) | 1.05 to 1.12 V | 1.0766 V (tt), 1.0742 V (slow), 1.0804 V (fast) | all | |
-| offset after trim (`offset_cal`) | 3 mV or less | 0.30 to 2.16 mV over 10 samples | tt samples | |
-| offset before trim (`offset_raw`, printed only) | reported | -1.22 to +15.6 mV | | |
-| release after 1.12 V (`ramp_release`) | 15 ms or less | 2.85 to 3.63 ms (tt), 4.79 to 5.49 ms (slow), 3.48 to 4.10 ms (fast) | all | |
-| held from 0.7 V (`ramp_hold`) | 0.7 V or less | held wherever examined (0.37 V and up at slow, 0.3 V elsewhere) | all | |
-| never released below 1.05 V (`ramp_no_early_release`) | 1.05 V or more | 1.200 V (tt, slow), 1.320 V (fast) | all | reads the final supply; `trip_rise` holds the rising trip |
-| power-on reset release (`por_release`) | 0.75 to 1.0 V on 10 us, 1 ms and 100 ms ramps | 0.868 to 0.921 V | all | |
-| power-on reset fall (`por_fall`) | 0.6 to 0.9 V | 0.666 to 0.787 V | all | |
-| fast dip to 0.4 V caught (`por_dip_caught`) | 1 | 1 | all | |
-| fast second power-up (`por_repeat`) | 0.75 to 1.0 V | 0.896 V (tt), 0.842 V (slow), 0.847 V (fast) | all | |
-| brown-out flag latency (`dip_flag`) | 5 ms or less | 0.29 ms (tt), 0.60 ms (slow), 0.27 ms (fast) | all | |
-| reset latency (`dip_reset`) | 5 ms or less | 0.29 ms (tt), 0.60 ms (slow), 0.27 ms (fast) | all | |
-| reset after a fast drop to 0.82 V (`dip_low_reset`) | 5 ms or less | 0.63 ms (tt), 1.00 ms (slow), 0.39 ms (fast) | all | |
-| whole circuit at typical (`function_tt`) | no fault | 0 faults | tt | |
-| whole circuit at every corner (`function`) | no fault | 0 faults at each corner | all | |
-| average power (`power_typ`) | 20 nW or less | 18.9 nW: controller 14.4, core 2.07, oscillator 1.88, power-on reset 0.53 | tt | |
-| average power at fast, stretch (`power_fast_stretch`) | 150 nW or less | 498 nW at ff, 1.32 V, 70 C (controller 442) | | stretch missed: stdcell leakage at fast |
-| oscillator frequency (`osc_freq`) | 2.5 to 32 kHz | 8.09 kHz (tt), 6.99 kHz (slow), 6.96 kHz (fast) | all | |
-| oscillator after a drop to 0.65 V (`osc_freq_low`) | 2.5 kHz or more | 16.4 kHz (tt), 7.2 kHz (slow), 18.3 kHz (fast) | all | |
-| clock edge (`osc_slew`) | 20 ns or less | 8.6 ns (tt), 9.8 ns (slow), 12.2 ns (fast) | all | |
-| oscillator power alone, osc bench | in the power budget, 1.5 nW | 2.53 nW (tt), 0.97 nW (slow), 17.9 nW (fast) | | no row; 1.88 nW inside the power bench at tt |
-| model, logic bench, flow, drawn core, trim drift over temperature | see the specification | not built yet | | all, on the pending list |
+| falling trip after trim (`trip_fall`) | 1.025 to 1.075 V | 1.0456 to 1.0530 V (tt), 1.0481 to 1.0520 V (slow), 1.0434 to 1.0517 V (fast) | extracted core | |
+| falling trip, stretch (`trip_fall_stretch`) | 1.040 to 1.060 V | as above, met on all 30 samples | extracted core | |
+| rising trip after trim (`trip_rise`) | 1.05 to 1.12 V | 1.0717 to 1.0787 V (tt), 1.0733 to 1.0805 V (slow), 1.0695 to 1.0779 V (fast) | extracted core | |
+| trip at 70 C after a trim at 0 C (`drift_trim_cold`) | 1.025 to 1.075 V | 1.0439 to 1.0513 V over 5 samples at tt | extracted core | |
+| trip at 0 C after a trim at 70 C (`drift_trim_hot`) | 1.025 to 1.075 V | 1.0466 to 1.0513 V over 5 samples at tt | extracted core | |
+| offset after trim (`offset_cal`) | 3 mV or less | 0.05 to 3.15 mV (tt), 0.05 to 3.25 mV (slow), 0.05 to 6.35 mV (fast) | extracted core | missed, listed |
+| offset before trim (`offset_raw`, stretch) | reported | 5.65 to 15.95 mV (tt), 3.15 to 12.75 mV (slow), 7.95 to 19.25 mV (fast) | extracted core | |
+| release after 1.12 V (`ramp_release`) | 15 ms or less | 2.91 to 3.68 ms (tt), 4.32 to 4.99 ms (slow), 3.70 to 4.23 ms (fast) | extracted core | |
+| held from 0.7 V (`ramp_hold`) | 0.7 V or less | 0.30 to 0.37 V | extracted core | |
+| never released below 1.05 V (`ramp_no_early_release`) | 1.05 V or more | 1.200 V (tt, slow), 1.319 V (fast) | extracted core | reads the final supply; `trip_rise` holds the rising trip |
+| power-on reset release (`por_release`) | 0.75 to 1.0 V on 10 us, 1 ms and 100 ms ramps | 0.861 to 0.925 V | schematic | |
+| power-on reset fall (`por_fall`) | 0.6 to 0.9 V on 10 us, 1 ms and 100 ms falls | 0.639 to 0.839 V (tt), 0.321 to 0.727 V (slow), 0.438 to 0.858 V (fast) | schematic | missed on short falls at slow and fast, listed |
+| fast dip to 0.4 V caught (`por_dip_caught`) | 1 | 1 | schematic | |
+| fast second power-up (`por_repeat`) | 0.75 to 1.0 V | 0.903 V (tt), 0.815 V (slow), 0.851 V (fast) | schematic | |
+| brown-out flag latency (`dip_flag`) | 5 ms or less | 0.65 ms (tt), 0.20 ms (slow), 0.50 ms (fast) | extracted core | |
+| reset latency (`dip_reset`) | 5 ms or less | 0.65 ms (tt), 0.20 ms (slow), 0.50 ms (fast) | extracted core | |
+| reset after a fast drop to 0.88 V (`dip_low_reset`) | 5 ms or less | 0.09 ms (tt), 0.85 ms (slow), 0.42 ms (fast) | extracted core | |
+| whole circuit (`function_tt`, `function`) | no fault | 0 faults at each corner | extracted core | |
+| oscillator start-up (`osc_start`) | 3.5 ms or less | 0.36 to 0.74 ms (tt), 1.01 to 1.44 ms (slow), 0.31 to 0.63 ms (fast) | schematic | |
+| oscillator frequency (`osc_freq`) | 2.5 to 32 kHz | 7.72 kHz (tt), 6.95 kHz (slow), 6.61 kHz (fast) | schematic | |
+| oscillator after a drop to 0.65 V (`osc_freq_low`) | 2.5 kHz or more | 14.3 kHz (tt), 6.1 kHz (slow), 17.2 kHz (fast) | schematic | |
+| clock edge (`osc_slew`) | 20 ns or less | 9.5 ns (tt), 9.5 ns (slow), 13.5 ns (fast) | schematic | |
+| average power (`power_typ`) | 20 nW or less | no figure of this circuit yet: run D was stopped before its tt run ended | | see below |
+| average power at fast, stretch (`power_fast_stretch`) | 150 nW or less | not measured: run D's 9.5 ms window held four frame starts after release at fast, and the window is now 10.5 ms there | | |
+| core alone, offset after trim (`core`: `offset_cal`) | 3 mV or less, nominal devices | 1.55 mV (tt), 3.15 mV (slow), 0.15 mV (fast) | extracted core | missed at slow, listed |
+| core layout | zero DRC errors, LVS match | 0 errors, match; 10,437 um2 (149.9 by 69.6 um), 814 fF of extracted wiring | layout | |
+| model, logic bench and flow | see the specification | not built yet | | all, on the pending list |
 
-The whole-circuit record at typical (function deck) is plotted below. It shows the power-up release, settling, the 0.95 V dip flagged by bod and recovered, a power-down, and a second power-up whose reference arrives 5 ms late.
+The last figures of `power_typ` and `power_fast_stretch` are those of the clean-clone sign-off of 9e0bc07 on 2026-12-22 (run C): 18.9 nW at tt (controller 14.4, core 2.07, oscillator 1.88, power-on reset 0.53) and 498 nW at fast. Since then the oscillator draws 3.0 nW alone on its own deck at tt (2.5 nW before, scratch runs of 2026-12-22 and 23) and the power-on reset 0.64 nW, so the margin of `power_typ` is thinner than run C shows. The power-on reset's short falls and the offset after the trim are the open rows of the circuit; `signoff/pending` gives their figures and causes.
+
+The whole-circuit record at typical (function deck, run D) is plotted below. It shows the power-up release, settling, the 0.95 V dip flagged by bod and recovered, a power-down, and a second power-up whose reference arrives 5 ms late.
 
 ![function deck at tt](doc/plots/function_tt.png)
 
+## Trip error budget
+
+The trip error after calibration, worst case at each corner, in mV at VDD:
+
+| source | mV |
+|---|---|
+| comparator residual, 3 mV times 1.8 | 5.4 |
+| offset shift between the trim (VDD 1.2 to 1.32 V) and the trip (1.05 V) | 3.0 |
+| kickback left after matching the vref decoupling to node m | 1.0 |
+| unit mismatch, 24 against 18 units of about 20 fF, 3 sigma | 1.5 |
+| charge injection and feedthrough of the node m switch | 1.0 |
+| kT/C (0.9 pF) and comparator noise, 3 sigma | 2.5 |
+| leakage of node m and vref settling through 100 kohm | 1.0 |
+| trim drift from 0 to 70 C | 6.6 |
+| total, against 25 | 22.0 |
+
+The drift line is measured by the trim drift bench (run D): on every one of its 5 samples the controller found the same code at 0 C and at 70 C, and the falling trips at the two temperatures with that code differed by up to 6.6 mV (sample 4: 1.0439 V at 70 C, 1.0505 V at 0 C). The comparator residual line assumes the 3 mV of `offset_cal`, which the extracted core does not meet yet.
+
+## Run time
+
+Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores, and no simulation over 20 minutes of CPU. Each ngspice run takes one thread. The table gives the wall time of each run in run D, from the times of its files, with 8 to 10 runs sharing the 8 cores, so CPU time was about 85 % of it.
+
+| bench | runs | minutes per run (least, median, most) | target |
+|---|---|---|---|
+| function | 3 | 25.7, 34.1, 53.3 | 10 |
+| dip | 3 | 24.9, 30.8, 52.0 | 10 |
+| power | 2 | 55.3 (fast); tt stopped after 115 | 15 |
+| ramp | 6 | 3.9, 4.4, 11.8 | 3 |
+| drift | 5 | 6.2, 6.6, 6.8 | |
+| trip | 30 | 2.0, 2.3, 2.8 | 2 |
+| por | 18 | 0.8, 1.5, 2.7 | |
+| offset | 30 | 0.9, 1.0, 1.0 | 1 |
+| osc | 6 | 1.8, 3.1, 3.3 | |
+
+The trip and offset benches meet their targets after the comparator's rail got its pull-down and the bisections stop at 0.1 mV. The whole-circuit decks and the power bench do not, and nothing of run D yields a sign-off wall time, because it was stopped. The clean-clone sign-off of bf04778 (2026-12-22) took 4768 s, with the core as a schematic and mismatch at tt only. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
 
 ## Running it
 
@@ -74,21 +127,24 @@ The whole circuit at typical, with its figures printed (the main job):
 
     make typical
 
-The tests and the sign-off, which is what CI runs:
+The tests and both sign-offs, which is what CI runs:
 
     make check
 
-`make check` builds the controller views from source, runs the pytest suite in `tests/` and then `signoff run signoff/medsup.toml`. The sign-off's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
+`make check` builds the controller views and the core's layout from source, runs the pytest suite in `tests/`, and then `signoff run signoff/medsup.toml` (every block, the whole circuit and the extracted core) and `signoff run signoff/core.toml` (the drawn core alone: DRC, LVS, extraction and its offset). The sign-off's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and CI prints that list first.
+
+Two longer records are make targets outside CI. `make layout` writes the core's GDS to `build/layout/`. `make crossings` runs each block's shortest bench and the function deck at the crossings of process, supply, temperature and passives that the locked corners leave out, and writes `doc/crossings.md`.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| signoff | the project's sign-off: corners, mismatch samples and every row of the specification |
+| signoff | the project's sign-off: corners, mismatch samples, every row of the specification, and DRC, LVS and extraction of the drawn core (it runs KLayout's DRC deck, Magic and Netgen) |
 | ngspice 45 with XSPICE, d_cosim and OSDI | every bench |
 | Verilator | the controller inside ngspice (`ngspice vlnggen`) |
 | Yosys with read_slang | synthesis of the controller to sg13g2 stdcells |
 | Icarus Verilog | the controller's self-checking testbench |
+| KLayout's Python module (`$PYTHON_EXE`) | the core's layout script and its picture |
 | Python 3 with numpy, scipy and pytest | measurement scripts and their tests |
 
 ## Files
@@ -97,8 +153,10 @@ The tests and the sign-off, which is what CI runs:
 |---|---|
 | `spice/` | one subcircuit per block and the top (`medsup.spice`) |
 | `rtl/` | the controller and its d_cosim wrapper |
-| `benches/` | ngspice decks, one per bench |
+| `benches/` | ngspice decks, one per bench, and the trim drift bench (`trim_drift.py`) |
 | `meas/` | measurements on raw waveforms, called after the whole-circuit decks |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `tests/` | pytest suite and the controller testbench |
-| `doc/` | design review table and the design failures met so far |
+| `scripts/` | the core's layout script, the stdcell netlist writer, plots and the crossings runner |
+| `signoff/` | both sign-off configurations, the copies of the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings record |
+| `tests/` | pytest suite, the controller testbench, stand-in cases and planted faults |
+| `doc/` | design review table, crossings record, design failures and plots |

@@ -16,6 +16,26 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **Transient stopped at the header turn-on.** ngspice gave "timestep too small" just after a control edge when a bench source drove a kit buffer input above that buffer's own supply (1.2 V into a buffer at 1.04 V). The bench bridges now scale their output level with VDD.
 
+**The comparator's rail stopped the trip deck when it collapsed.** With the header off, vsw and every node on it fell together at about 22 V/ms through 0.16 V through the latch, and at the fast corner ngspice stopped there with "timestep too small" unless the deck ran with abstol=1e-15 and chgtol=1e-18 (chgtol=1e-15 and 1e-16, trap and rshunt all failed on fixed-seed fast samples). A trip run then took 234 to 271 s. An hv NMOS now pulls vsw to vss while the header is off, and the trip deck runs with chgtol=1e-15 alone in about 100 s on the extracted core at tt and fast.
+
+**Bottom-plate wiring ate the small trim bits.** In the first layout the trim bit 0 to 2 weights came out negative: a clear bit ties its bottom plate to its integration node, so that plate net's wiring to ground adds to the node while the bit is clear and leaves it when set, and tbp0 carried 23 fF against a 2.2 fF unit (tbp4 and tbn4 shared grid columns, 43 fF between them). On the offset bench at tt the trim ended at code 0, raw 19.85 mV, calibrated 11.24 mV. The switches moved into a band under the array, each side got its own half, and the bottom-plate tracks got twice the pitch, which leaves tbp4 at 17.4 fF and tbp0 at 9.4 fF. A scratch sweep of the extracted core then gave a monotonic trim of about 1.7 mV per code, with about 2 mV more at the 7 to 8 and 15 to 16 carries.
+
+**The extracted trim has large steps at its carries, and the offset misses at slow.** On the extracted core a clear trim bit leaves its bottom-plate wiring on the integration node, so each weight is its units less that wiring, and the wiring does not scale with the units. A scratch sweep at tt gave about 2 mV per code from 0 to 7, about 0.7 mV per code from 8 to 15 and about 4 mV at the 7 to 8 and 15 to 16 carries. The wiring also leaves dip with 72 fF against 54 fF on din, which adds about 3 mV of raw offset and moves the trim from code 14 (schematic) to 7, right onto a carry. At slow with nominal devices the offset after the trim is 3.15 mV on the extracted core against 1.25 mV on the schematic (signoff sim of the offset deck, 2026-12-23). Not fixed yet. A switch pair at every unit would make each weight's wiring scale with its units, and the two integration nodes need equal wiring.
+
+**Offset bisections on the extracted core end at power-of-two boundaries.** In the full sign-off of 2026-12-23 (run D), 37 of the 60 offset figures (raw and calibrated, 10 samples at three corners) read 0.1 mV times a power of two less 0.05 mV (0.75, 1.55, 3.15, 6.35, 12.75 mV), which is where a bisection ends when every decision after its first change of direction goes the same way. On the schematic the same deck gave figures off that pattern (4.85 and 0.65 mV at tt). The likely cause is a decision that repeats the previous one through layout coupling between the output latch and the integration nodes, as the schematic once did through charge sharing (above). Many falling trips also read 1.05125 V, one step above the first bisection point. Not fixed yet, and listed with offset_cal.
+
+## Layout
+
+**Node m coupled to the plates.** In the first divider array node m had 8.8 fF to ph and 33 fF to pc, because the Metal4 wires feeding the inner dummies ran 0.45 um beside the plate wires for the array's full height. The inner dummies now short through a TopVia1 under the row strap, and node m leaves on one wire at least 1.8 um from any plate wire.
+
+**vsw's well was left open.** The first LVS found an unmatched well net, because the script routed the vsw tap to a net named vsw while the flattened schematic calls it xcmp/vsw. The script takes every bulk net's name from the flattened netlist.
+
+**Trim ports under the minimum Metal3 area, and exits through other nets.** Once the trim switches moved, the trim ports' tracks shrank to single points, and exits added after the tracks were packed ran through other nets on the same track, which shorted vdd to the trim ports. Every track is now at least 0.5 um long, and exits are placed before packing.
+
+**A failed layout build left the old GDS in place.** signoff then checked the stale file. The make rule deletes its target before the script runs.
+
+**The hv pull-down was drawn as an lv device.** The script knew only hv PMOS devices, so the new vsw pull-down came out as an lv NMOS and LVS failed. It now draws nmosHV for an hv NMOS.
+
 ## Benches
 
 **Offset bisection started on a stale decision.** The first read after the trim stop landed on the same instant as that stop, so it took the last trim decision as the answer to the first trial and confined the search to the wrong half. The loop now starts at the next rising edge.
@@ -30,13 +50,35 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **Offset and trip benches read the code before the trim.** Both benches stop the transient at a fixed time to read the controller's trim code, set for the first controller's sequence (done at rising edge 9). The current controller runs a trip check, a reference check and a second trip check before TRIM, which ends at edge 20, so the benches read the untrimmed code 16 and the calibrated offset equalled the raw one (up to 15.6 mV). The stop moved to 10 us after edge 20 and every later bench edge by the same amount. The offset bench at tt then gave 0.30 to 2.16 mV again.
 
+**Trip bisection finer than its own repeatability.** Thirteen steps over 0.2 V (24 uV) cost 26 frames, yet the rising trip moved by 0.28 mV between two bisection paths with the same tolerances. The windows are now 102.4 mV with ten frames each (0.1 mV), and each reaches past its row's limits.
+
+**Stand-in thresholds on the bisection grid.** The first known-answer cases put the stand-in's trip exactly on a grid point (1.0248 V), so the expected cell depended on rounding. The stand-in thresholds now sit between grid points.
+
+**The oscillator's start-up read a power-up glitch.** On a 1 ms ramp, clk rises with VDD to about 0.52 V near 0.43 ms and falls again before the ring oscillates (first ring edge at 0.87 ms at tt). The first rising crossing of half VDD read that glitch as start-up. The osc deck now takes the first edge once VDD is above 0.75 V, the lowest release of the power-on reset, because earlier edges meet a controller held in reset.
+
+**Offsets below the bisection's step read as a missing unit prefix.** A trim that lands within the last 0.1 mV step prints 0.05 mV, which the sign-off took for a figure printed without its unit's prefix, and the row read as not measured. The offset bench lists cal_mv and raw_mv as printed in mV.
+
+**Crossings record could not tell which circuit ran.** The power-on reset changed between cases while the first batch of crossings ran. Every case now records its commit and a digest of the netlist that it simulated.
+
 ## Power-on reset
 
 **Diode against a PMOS load missed the release window.** A single diode-connected device against a fixed load releases where its threshold lands, and the thresholds move about 100 mV across the corners, which moves release by about 200 mV. The PMOS load with its gate on vss also drew about 150 nA. The power-on reset now releases on the threshold difference of an lv and an hv device, biased from a divider of five hv diodes, and releases between 0.87 and 0.92 V on every corner and ramp.
 
 **Schmitt trigger came up released.** With its hysteresis, the Schmitt trigger could power up in the released state. A plain inverter follows the release comparator, and the hysteresis comes from the release comparator switching off once released.
 
-**Slow fall lagged at the slow corner.** On a 10 ms fall the leakage monitor's current at ss and 0 C is about 30 times lower, and re-assertion came at 0.56 V. The bench falls over 100 ms, which is slow for a supply, and the dip sensor catches faster falls.
+**The monitor lagged a 1 ms fall.** The always-on monitor's pull-up of about 0.1 nA raised c too slowly, and re-assertion came at 0.55 V (tt) and 0.53 V (slow) on a 1 ms fall. XLM went from 12 to 24 unit devices, which gives 0.639 V at tt. Slow still reads 0.507 V, because lv leakage is about 20 times lower at ss and 0 C, and the monitor's trip on a 100 ms fall rose to 0.84 V (tt) and 0.86 V (fast), so the dip deck's fast drop moved from 0.82 to 0.88 V to stay above it.
+
+**The dip sensor misses 10 us falls at both supply ends.** On a 10 us fall only the dip sensor acts, and it is relative: it fires when VDD falls a PMOS threshold below the stored level h. At slow h charges only to 0.79 V from a 1.08 V supply, and at fast the lv sensing device leaks at 70 C and h follows VDD down, so re-assertion comes at 0.32 V (slow) and 0.44 V (fast). Sensing an absolute level within about 2 us needs nanoamperes in the detector, which the 0.7 nW budget does not allow. Not fixed, and listed.
+
+**Wire capacitance on the divider taps unbalanced the capacitive divider.** The estimated wire loads on t1 to t4 raised release at tt from 0.888 to 0.921 V to 0.915 to 0.968 V. The balancing caps to vdd are sized C k/(5-k) against each tap's wire and gate load, with a new one on t4.
+
+**Specified detector, attempt 1: hv NMOS diode against an hv PMOS load with its gate on vss.** The node at VDD 0.85 V sat at 0.43, 0.49 and 0.34 V (tt, slow, fast), because the release adds two thresholds, so release ran from 0.3 V at fast to none below 1.08 V at slow, and the load drew 31 nA at tt (por deck with 12 flip-flop loads, 1 ms ramp and fall, scratch decks of 2026-12-23). Diodes of 8 and 12 um gave 1.17 V and 0.62 V at tt. A gate-on-vss load of 0.3/200 um still drew 7.4 nA at 1.2 V.
+
+**Specified detector, attempt 2: a diode-connected PMOS load.** The node then sits near half of VDD plus a constant, and release came from the dynamics rather than a level: 0.72, 0.94 and 0.41 V (tt, slow, fast), 5.2 nA at tt.
+
+**Specified detector, attempt 3: a subthreshold load biased from the 1/5 tap.** It fits the budget (0.39 nA at tt) and released at 0.78 to 0.90 V on a 1 ms ramp, but at 0.64 to 0.75 V on a 100 ms ramp at every corner, because its picoampere node does not settle at ss and 0 C, and it never re-asserts. The divider-and-threshold-difference detector stays, and the departure is listed.
+
+**The power-on reset re-asserts at 0.902 V at ff with wcs passives.** In the crossings record (27 C, 1.2 V) the fall rises with process speed, 0.777 V at ss, about 0.84 V at tt and 0.902 V at ff, against at most 0.9 V, and those runs took about 124,800 time points against about 11,000 at the other crossings. Cause not found, and listed.
 
 ## Oscillator
 
@@ -64,6 +106,8 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **Flip-flop clock load made the bench seven times longer.** With 12 sg13g2_dfrbpq_1 and a nor2 on the clock, 1.5 ms took 296 s instead of about 40 s, all in the flip-flops' internal nodes. The oscillator bench now loads the clock with 13 sg13g2_inv_1 inputs of the same Liberty pin capacitance, and the power bench keeps the real flip-flops.
 
+**Estimated wire loads slowed the ring to 5.3 kHz.** With about 0.5 fF of wiring on each ring node, 2.5 fF on the node that closes the ring and 10 fF on clk, the tt oscillator ran at 5.31 kHz instead of 8.09 kHz (osc deck, scratch run, 2026-12-22). The base leaker went from 12 to 16 unit fingers and coarse0 from 36 to 54, and the corner settings moved (tt none, ss coarse0, ff coarse1 and fine0), for 7.77, 8.35 and 7.84 kHz at 27 C and 1.2 V.
+
 ## Controller
 
 **14 flip-flops instead of 12.** Yosys's FSM pass re-encoded the mode one-hot. Synthesis runs with `-nofsm`.
@@ -85,6 +129,10 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 ## Simulation
 
 **Slow edges into kit gates stop the transient.** Edges of 20 ns or slower into stdcell inputs, and the whole-circuit decks near the power-on reset's release, stopped with "timestep too small". `.option abstol=1e-15 chgtol=1e-18 trtol=1` lets the whole-circuit, offset and trip decks run through, at two to three times the CPU time.
+
+**The Schmitt trigger's bare nodes stopped the whole-circuit decks.** Every "timestep too small" of the dip deck with looser tolerances (default abstol and chgtol, chgtol=1e-15 or 1e-16, trap, reltol=3e-3) fell on a regenerative edge of the oscillator's Schmitt trigger, with node x leaving a rail while a5 sat near 1.1 or 0.9 V. Its internal nodes carried only junction capacitance, well under a femtofarad, on picoampere currents. With the oscillator's estimated wire loads the same 1.5 ms of the dip deck at tt took 7,994 time points instead of 13,282 at the committed tolerances, and reltol=3e-3 ran through. ngspice's default abstol (1 pA, the size of the starved currents) still stops the deck, so the whole-circuit decks keep abstol=1e-15 and chgtol=1e-17.
+
+**The power bench stopped at node vdd with looser tolerances.** The power bench (stdcell controller, about 3,500 equations, 5 ms of device evaluation per Newton iteration) took 20,073 time points and 731 s for its first 1.5 ms at abstol=1e-15, chgtol=1e-17 and trtol=1. reltol=1e-3, reltol=2e-4, trap, chgtol=1e-16 and chgtol=1e-15 all stopped between 37 us and 0.92 ms with "timestep too small, trouble with node vdd", with and without a 1 nF decoupling capacitor on the rail (scratch decks of 2026-12-22 and 23). Dropping trtol=1 alone gave 11,239 points on the same 1.5 ms and ran through, so the bench keeps abstol=1e-15 and chgtol=1e-17 at ngspice's default trtol. bypass=1 and maxord=4 changed nothing.
 
 **The same tolerances voided two offset runs.** With `abstol=1e-15 chgtol=1e-18 trtol=1` in the offset deck, 2 of 10 mismatch samples stopped at a decision edge in the full sign-off run. The offset deck runs with the project's default options again, where 10 of 10 samples finished in two runs. The trip deck keeps the tight tolerances, which it needs at the fast corner.
 
