@@ -3,9 +3,10 @@ medsup power: average supply power over four frames after release, controller as
 .include $ROOT/build/ctrl/medsup_ctrl_cells.spice
 .include $ROOT/spice/osc_trim.spice
 
-* pA currents on fF nodes need tight charge and current tolerances. reltol stays
-* at 1e-4, because at 1e-3 the oscillator's power comes out a few percent off.
-.option abstol=1e-15 chgtol=1e-17
+* pA currents on fF nodes need a tight charge tolerance, and reltol stays at
+* 1e-4. abstol=1e-14 halves the Newton iterations against 1e-15, and both
+* stay within the oscillator's own spread of about 0.2 nA between tolerances.
+.option abstol=1e-14 chgtol=1e-17
 
 vsup vdd_src 0 pwl(0 0 100u {vdd})
 rsup vdd_src vdd 1

@@ -5,7 +5,7 @@ CROSSINGS_ONLY ?=
 .PHONY: crossings crossings-record
 
 # Each case is one ngspice run on one core. Two at once by default, because the
-# function cases take 10 to 15 minutes each and the machine is shared.
+# function cases take 35 to 50 minutes each and the machine is shared.
 crossings: all
 	$(PYTHON) scripts/crossings.py run --jobs $(CROSSINGS_JOBS) $(if $(CROSSINGS_ONLY),--only $(CROSSINGS_ONLY))
 

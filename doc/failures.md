@@ -134,6 +134,12 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **The power bench stopped at node vdd with looser tolerances.** The power bench (stdcell controller, about 3,500 equations, 5 ms of device evaluation per Newton iteration) took 20,073 time points and 731 s for its first 1.5 ms at abstol=1e-15, chgtol=1e-17 and trtol=1. reltol=1e-3, reltol=2e-4, trap, chgtol=1e-16 and chgtol=1e-15 all stopped between 37 us and 0.92 ms with "timestep too small, trouble with node vdd", with and without a 1 nF decoupling capacitor on the rail (scratch decks of 2026-12-22 and 23). Dropping trtol=1 alone gave 11,239 points on the same 1.5 ms and ran through, so the bench keeps abstol=1e-15 and chgtol=1e-17 at ngspice's default trtol. bypass=1 and maxord=4 changed nothing.
 
+**The power bench spent ten Newton iterations on each time point.** With `rusage all` on the power bench at tt (scratch copies of the signoff deck, 2026-12-23), its first 1.5 ms took 21,281 time points, 6,226 of them rejected, and 188,460 iterations in 968 s, with 4.4 ms of device evaluation per iteration. The points gather at the oscillator's clock edges, 400 to 700 of them for each edge, where the controller's flip-flops switch. abstol=1e-14 cut the iterations to about five per point and the time for the first millisecond from about 10.6 to 4.4 minutes, with the same time points. Every looser setting tried on top of it stopped with "timestep too small" (chgtol=1e-16 at 0.98 ms, chgtol=1e-15 and abstol=1e-13 or 1e-12 during the supply ramp). The reported node is only the first one in the list that fails its voltage test, not the cause: with the bench supply wired straight to vdd the report moved to vref, and in the oscillator bench to the trim pins. The power bench now runs at abstol=1e-14.
+
+**The oscillator's power moves with the tolerances.** On the oscillator bench at tt, three cycles after a 10 us ramp read 3.16 nW at abstol=1e-15 and chgtol=1e-17, 2.84 nW at abstol=1e-16, 2.76 nW at abstol=1e-14, 2.93 nW at chgtol=1e-18 and 3.15 nW at reltol=1e-5, with the frequency the same to 0.01 % (scratch runs, 2026-12-23). A charge integrator on the supply (a current-controlled source into 1 F) gave the same figures to 0.1 %, so the spread is in the simulated circuit and not in the averaging. It has no trend with tighter tolerances, so we read it as numerical noise of about 0.2 nA on the oscillator's power.
+
+**Loose charge tolerance let steps jump the Schmitt edge.** At reltol=1e-3 and chgtol=1e-15 the oscillator bench took 1 us steps through the ring, then steps of 125 to 250 ns that moved node y of the output chain by 0.28 V each, and stopped at that edge. chgtol sets the truncation limit on nodes whose whole charge is near 1e-16 C, so anything above about 1e-17 stops limiting them. A maximum step of 30 ns did not help, which places the failure in the Newton iteration at the edge, not in the step size ahead of it.
+
 **The same tolerances voided two offset runs.** With `abstol=1e-15 chgtol=1e-18 trtol=1` in the offset deck, 2 of 10 mismatch samples stopped at a decision edge in the full sign-off run. The offset deck runs with the project's default options again, where 10 of 10 samples finished in two runs. The trip deck keeps the tight tolerances, which it needs at the fast corner.
 
 **A second power-up read 0.96 V instead of 0.90 V.** In `signoff sim signoff/medsup.toml por --corner tt` of 2026-12-22, the por deck first found the second release time with one measure and read VDD at it with another. Passed back through `$&`, the time kept 7 digits, 0.5 us at 0.108 s, which is 60 mV on a 10 us ramp; at tramp = 100m the same release read 0.84 V. The deck now reads VDD in the same measure that finds the crossing (`find v(vdd) when ...`). `tests/test_por_deck.py` runs the deck on a stand-in with a known threshold, and fails on the old pair of measures.
