@@ -290,7 +290,40 @@ def _figures(item, corner):
     return ", ".join(shown)
 
 
-def render(config, results, keep=""):
+def earlier_cases(text):
+    """Table lines of an earlier record, by case, for cases that have no run folder now."""
+    earlier = {}
+    section = None
+    for line in text.split("\n"):
+        if line.startswith("## "):
+            section = line[3:].strip()
+            continue
+        if line.startswith("Files changed from the commit when "):
+            names = line[len("Files changed from the commit when "):].split(" ran: ")[0].split(", ")
+            for case in names:
+                earlier.setdefault(case, {}).setdefault("changed", []).append(line)
+            continue
+        if not line.startswith("| ") or line.startswith("|---"):
+            continue
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if section and section.endswith(" deck"):
+            if cells[0] == "corner" or cells[1:2] == ["every row"]:
+                continue
+            case = case_name(section[:-len(" deck")], cells[0])
+            kind = "rows"
+        elif section in ("Missed rows and failed cases", "Runs that stopped", "Runs"):
+            if cells[0] == "case":
+                continue
+            case = cells[0]
+            kind = {"Missed rows and failed cases": "missed", "Runs that stopped": "stopped",
+                    "Runs": "runs"}[section]
+        else:
+            continue
+        earlier.setdefault(case, {}).setdefault(kind, []).append(line)
+    return earlier
+
+
+def render(config, results, keep="", earlier=None):
     corners = {corner["name"]: corner for corner in config["corner"]}
     lines = ["# Crossings", "",
              "The sign-off holds medsup at three locked corners, where process, supply, temperature and "
@@ -304,7 +337,9 @@ def render(config, results, keep=""):
              f"drawn core from its extraction.",
              "",
              "Every limit is the one that the sign-off applies to the same row. A stopped run "
-             "(timestep too small) is recorded with the time and the node that ngspice named.",
+             "(timestep too small) is recorded with the time and the node that ngspice named. "
+             "A case with no run folder in build/crossings keeps its rows from the previous "
+             "record, with the start time and netlist of the run that made them.",
              "", "## Corners", "",
              "| corner | process | supply | temperature | resistors, capacitors, bipolars | oscillator trim |",
              "|---|---|---|---|---|---|"]
@@ -313,7 +348,8 @@ def render(config, results, keep=""):
         lines.append(f"| {name} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C | "
                      f"{passives} | {corner.get('params', {}).get('corner_index', '')} |")
 
-    missed, stopped, not_run = [], [], []
+    earlier = earlier or {}
+    missed, stopped, not_run, carried = [], [], [], []
     for bench in [b["name"] for b in config["bench"]]:
         bench_cases = [(b, c) for b, c in cases(config) if b == bench]
         if not bench_cases:
@@ -322,6 +358,11 @@ def render(config, results, keep=""):
                   "| corner | row | limit | figures (setting) | status | started |", "|---|---|---|---|---|---|"]
         for _, corner in bench_cases:
             result = results.get((bench, corner))
+            kept = earlier.get(case_name(bench, corner), {})
+            if result is None and kept.get("rows"):
+                lines += kept["rows"]
+                carried.append(case_name(bench, corner))
+                continue
             if result is None:
                 not_run.append(case_name(bench, corner))
                 lines.append(f"| {corner} | every row | | | not run | |")
@@ -343,18 +384,23 @@ def render(config, results, keep=""):
             for problem in result["problems"]:
                 missed.append((case_name(bench, corner), "", problem, ""))
 
+    def kept(kind):
+        return [line for case in carried for line in earlier[case].get(kind, [])]
+
     lines += ["", "## Missed rows and failed cases", ""]
-    if missed:
+    if missed or kept("missed"):
         lines += ["| case | row | status | figures |", "|---|---|---|---|"]
         lines += [f"| {case} | {row} | {status} | {figures} |" for case, row, status, figures in missed]
+        lines += kept("missed")
     else:
         lines.append("Every row of every case that ran is met.")
 
     lines += ["", "## Runs that stopped", ""]
-    if stopped:
+    if stopped or kept("stopped"):
         lines += ["| case | run | stopped at | node that ngspice named |", "|---|---|---|---|"]
         lines += [f"| {case} | {run} | {stop['time'] * 1e3:.4g} ms | {stop['at']} |"
                   for case, run, stop in stopped]
+        lines += kept("stopped")
     else:
         lines.append("No run stopped.")
 
@@ -369,6 +415,7 @@ def render(config, results, keep=""):
               "stdcells have none); the extracted column names the cells that ran from their layout.", "",
               "| case | started | finished | exit | commit | netlist | extracted | command |",
               "|---|---|---|---|---|---|---|---|"]
+    lines += kept("runs")
     changed = {}
     for (bench, corner), result in results.items():
         entry = result["entry"]
@@ -381,6 +428,10 @@ def render(config, results, keep=""):
                      f"`{entry['command']}` |")
     for files, names in changed.items():
         lines += ["", f"Files changed from the commit when {', '.join(names)} ran: {files}."]
+    for line in dict.fromkeys(kept("changed")):
+        names = line[len("Files changed from the commit when "):].split(" ran: ")[0].split(", ")
+        if set(names) <= set(carried):
+            lines += ["", line]
     lines.append("")
     if keep:
         lines += [keep.rstrip(), ""]
@@ -393,13 +444,15 @@ def write_record(config, out, record):
         result = collect(config, bench, corner, out)
         if result is not None:
             results[(bench, corner)] = result
-    keep = ""
+    keep, earlier = "", {}
     if record.exists():
         text = record.read_text()
         if NOTES in text:
             keep = text[text.index(NOTES):]
-    record.write_text(render(config, results, keep))
-    return results
+            text = text[:text.index(NOTES)]
+        earlier = earlier_cases(text)
+    record.write_text(render(config, results, keep, earlier))
+    return results, {case for case, kinds in earlier.items() if kinds.get("rows")}
 
 
 def main(argv=None):
@@ -434,11 +487,13 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             list(pool.map(lambda case: run_case(*case, out), chosen))
 
-    results = write_record(config, out, ROOT / RECORD)
-    missing = [case_name(*case) for case in chosen if case not in results]
+    results, carried = write_record(config, out, ROOT / RECORD)
+    missing = [case_name(*case) for case in chosen
+               if case not in results and case_name(*case) not in carried]
     failed = [case_name(*case) for case in chosen if case in results and not clean(results[case])]
-    print(f"record written to {RECORD}: {len(chosen) - len(missing) - len(failed)} cases clean, "
-          f"{len(failed)} failed, {len(missing)} not run")
+    kept = [case_name(*case) for case in chosen if case not in results and case_name(*case) in carried]
+    print(f"record written to {RECORD}: {len(chosen) - len(missing) - len(failed) - len(kept)} cases clean, "
+          f"{len(failed)} failed, {len(kept)} kept from the previous record, {len(missing)} not run")
     for name in failed:
         print(f"failed: {name}")
     return 1 if failed or missing else 0

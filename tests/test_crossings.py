@@ -187,6 +187,40 @@ def test_record_lists_misses_stops_and_cases_not_run(config, out, tmp_path):
     assert "old table" not in text
 
 
+
+def test_record_keeps_cases_whose_folders_are_gone(config, out, tmp_path):
+    record = tmp_path / "crossings.md"
+    crossings.write_record(config, out, record)
+    first = record.read_text()
+
+    shutil.rmtree(out / "osc.slow_hot")
+    (out / "osc.slow_hot.json").unlink()
+    results, carried = crossings.write_record(config, out, record)
+    second = record.read_text()
+    assert ("osc", "slow_hot") not in results and "osc.slow_hot" in carried
+    for line in first.split("\n"):
+        if line.startswith("| slow_hot | osc_") or line.startswith("| osc.slow_hot |"):
+            assert line in second
+    assert "- osc.slow_hot" not in second
+
+    # a case whose folder is back replaces its carried rows
+    shutil.copytree(CASES / "out" / "osc.slow_hot", out / "osc.slow_hot")
+    shutil.copy(CASES / "out" / "osc.slow_hot.json", out / "osc.slow_hot.json")
+    crossings.write_record(config, out, record)
+    assert record.read_text().count("| osc.slow_hot | slow_hot_tramp_1m | 6.277 ms | xosc.x |") == 1
+
+
+def test_record_without_earlier_rows_lists_the_case_not_run(config, out, tmp_path):
+    record = tmp_path / "crossings.md"
+    record.write_text("# Crossings\n\n## osc deck\n\n| corner | row |\n|---|---|\n"
+                      "| slow_hot | every row | | | not run | |\n")
+    shutil.rmtree(out / "osc.slow_hot")
+    (out / "osc.slow_hot.json").unlink()
+    results, carried = crossings.write_record(config, out, record)
+    assert "osc.slow_hot" not in carried
+    assert "- osc.slow_hot" in record.read_text()
+
+
 # limits against the sign-off's rows
 
 def test_limit_drift_found(config):

@@ -2,7 +2,7 @@
 
 The sign-off holds medsup at three locked corners, where process, supply, temperature and passives move together. The specification's ranges allow more combinations than those, so each block's shortest bench runs once at the crossings below, and the whole circuit (function deck) at all eight combinations of slow or fast process, 0 or 70 C and 1.08 or 1.32 V. These runs are too long for CI. They run with `make crossings`, through `signoff sim crossings/crossings.toml` at one corner each, with nominal devices, and `scripts/crossings.py` writes this record from signoff's own tables. The cells and benches are those of the sign-off, so the offset and function decks simulate the drawn core from its extraction.
 
-Every limit is the one that the sign-off applies to the same row. A stopped run (timestep too small) is recorded with the time and the node that ngspice named.
+Every limit is the one that the sign-off applies to the same row. A stopped run (timestep too small) is recorded with the time and the node that ngspice named. A case with no run folder in build/crossings keeps its rows from the previous record, with the start time and netlist of the run that made them.
 
 ## Corners
 
@@ -104,10 +104,10 @@ Every limit is the one that the sign-off applies to the same row. A stopped run 
 | ss_cold_1v32 | function | at most 0 | 0 | met on the schematic | 2026-12-23 00:59 UTC |
 | ss_hot_1v08 | function | at most 0 | 0 | met on the schematic | 2026-12-23 01:38 UTC |
 | ss_hot_1v32 | function | at most 0 | 0 | met on the schematic | 2026-12-23 01:41 UTC |
-| ff_cold_1v08 | every row | | | not run | |
-| ff_cold_1v32 | every row | | | not run | |
-| ff_hot_1v08 | every row | | | not run | |
-| ff_hot_1v32 | every row | | | not run | |
+| ff_cold_1v08 | function | at most 0 | 0 | met on the schematic | 2026-12-23 06:47 UTC |
+| ff_cold_1v32 | function | at most 0 | 0 | met on the schematic | 2026-12-23 06:47 UTC |
+| ff_hot_1v08 | function | at most 0 | 0 | met on the schematic | 2026-12-23 06:47 UTC |
+| ff_hot_1v32 | function | at most 0 | 0 | met on the schematic | 2026-12-23 06:47 UTC |
 
 ## Missed rows and failed cases
 
@@ -126,10 +126,7 @@ No run stopped.
 
 ## Not run
 
-- function.ff_cold_1v08
-- function.ff_cold_1v32
-- function.ff_hot_1v08
-- function.ff_hot_1v32
+Every case has run.
 
 ## Runs
 
@@ -159,6 +156,12 @@ Each case is one command, run from the project's root. Times are UTC. The netlis
 | function.ss_cold_1v32 | 2026-12-23 00:59 UTC | 2026-12-23 01:41 UTC | 0 | a9a4f9d and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ss_cold_1v32 --samples 0 -j 1 --out build/crossings/function.ss_cold_1v32` |
 | function.ss_hot_1v08 | 2026-12-23 01:38 UTC | 2026-12-23 02:16 UTC | 0 | a9a4f9d and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ss_hot_1v08 --samples 0 -j 1 --out build/crossings/function.ss_hot_1v08` |
 | function.ss_hot_1v32 | 2026-12-23 01:41 UTC | 2026-12-23 02:16 UTC | 0 | a9a4f9d and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ss_hot_1v32 --samples 0 -j 1 --out build/crossings/function.ss_hot_1v32` |
+| function.ff_cold_1v08 | 2026-12-23 06:47 UTC | 2026-12-23 07:18 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_cold_1v08 --samples 0 -j 1 --out build/crossings/function.ff_cold_1v08` |
+| function.ff_cold_1v32 | 2026-12-23 06:47 UTC | 2026-12-23 07:18 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_cold_1v32 --samples 0 -j 1 --out build/crossings/function.ff_cold_1v32` |
+| function.ff_hot_1v08 | 2026-12-23 06:47 UTC | 2026-12-23 07:11 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_hot_1v08 --samples 0 -j 1 --out build/crossings/function.ff_hot_1v08` |
+| function.ff_hot_1v32 | 2026-12-23 06:47 UTC | 2026-12-23 07:10 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_hot_1v32 --samples 0 -j 1 --out build/crossings/function.ff_hot_1v32` |
+
+Files changed from the commit when function.ff_cold_1v08, function.ff_cold_1v32, function.ff_hot_1v08, function.ff_hot_1v32 ran: benches/power.sp, signoff/pending.
 
 Files changed from the commit when osc.tt_bcs, offset.ss_cold_1v32, offset.ff_hot_1v08, offset.ff_wcs, offset.ss_bcs, offset.tt_wcs, offset.tt_bcs, function.ss_cold_1v08, function.ss_cold_1v32 ran: crossings/crossings.toml.
 
@@ -177,10 +180,10 @@ These notes are kept by hand, and `scripts/crossings.py` keeps everything from t
 
 The fall of 0.902 V misses the 0.9 V limit of `por_fall` by 2 mV. Each of these runs also took about 17 minutes and 124,800 time points, against about 11,000 points and 1 to 2 minutes for the same deck at the other crossings, so something in the block moves slowly or chatters at this corner. At 27 C the fall rises with process speed on the same netlist (83b3921b): 0.777 V at ss_bcs, 0.837 and 0.839 V at tt, 0.902 V at ff_wcs. The hot ff crossing gave 0.788 V, but on the earlier netlist (67ee0ee0). No block case runs ff at 0 C, and that corner should be checked next, because a colder fast part is the likelier place for a higher fall.
 
-**Offset after trim reads 0.05 mV.** In the first pass (00:47 to 00:48) `offset_cal` was not measured at five of the six crossings, because signoff took cal_mv = 0.05 for a figure that lacks its unit prefix. The bench's search steps by 0.1 mV and prints the midpoint of its last step, so 0.05 mV is an offset below one step. The offset bench in crossings/crossings.toml now says `as_printed = ["cal_mv"]`, and the second pass (00:55 to 00:59) met the row everywhere. The offset benches of signoff/medsup.toml and signoff/core.toml do not say this yet, so a nominal sample that trims below 0.1 mV reads as not measured there too.
+**Offset after trim reads 0.05 mV.** In the first pass (00:47 to 00:48) `offset_cal` was not measured at five of the six crossings, because signoff took cal_mv = 0.05 for a figure that lacks its unit prefix. The bench's search steps by 0.1 mV and prints the midpoint of its last step, so 0.05 mV is an offset below one step. The offset bench in crossings/crossings.toml now says `as_printed = ["cal_mv"]`, and the second pass (00:55 to 00:59) met the row everywhere. The offset benches of signoff/medsup.toml and signoff/core.toml say the same since.
 
-**Circuit in the tree.** The power-on reset changed between the first two por cases and the rest (netlists 67ee0ee0 and 83b3921b). The device lines of 83b3921b are those of spice/por.spice as committed in 02ba147, so the miss at ff_wcs holds for the committed block. The first eleven cases ran before the script recorded the commit. They ran on 3b868e5 with uncommitted changes to the oscillator, the power-on reset and their decks, which were committed as 02ba147 while the cases ran.
+**Circuit in the tree.** The power-on reset changed between the first two por cases and the rest (netlists 67ee0ee0 and 83b3921b). The device lines of 83b3921b are those of spice/por.spice as committed in 02ba147, so the miss at ff_wcs holds for the committed block. The first eleven cases ran before the script recorded the commit. They ran on 3b868e5 with uncommitted changes to the oscillator, the power-on reset and their decks, which were committed as 02ba147 while the cases ran. Commits 3b868e5, 02ba147 and a9a4f9d, named here and in the table of runs, belong to a session whose commits did not land. Their content landed with the rest of that session's work in d1d0e2b.
 
-**Whole circuit.** The four slow-process function cases ran to their end with no fault. The cold ones took 39 and 42 minutes on one core with 180,000 to 185,000 time points (the machine carried about 10 runs on 8 cores at the time), and the hot ones 35 minutes with 366,000 to 385,000 points. That is three to four times the 8 to 15 minutes expected, so the eight cases take about 2.5 hours two at a time. The four fast-process cases (ff_cold_1v08, ff_cold_1v32, ff_hot_1v08, ff_hot_1v32) have not run. The session's time ran out at 02:16, so they were stopped as they started and are listed above as not run. `make crossings CROSSINGS_ONLY="function.ff_cold_1v08 function.ff_cold_1v32 function.ff_hot_1v08 function.ff_hot_1v32"` runs them.
+**Whole circuit.** The four slow-process function cases ran to their end with no fault. The cold ones took 39 and 42 minutes on one core with 180,000 to 185,000 time points (the machine carried about 10 runs on 8 cores at the time), and the hot ones 35 minutes with 366,000 to 385,000 points. The four fast-process cases ran on 2026-12-23 from 06:47 to 07:18 UTC, four at once beside about three other runs, and also ended with no fault, the hot ones after 23 minutes and the cold ones after 31 minutes. They ran after the slow ones had been recorded, so the script now keeps a case's rows from the previous record when its run folder is gone.
 
 **Not yet rerun.** por.ff_wcs must run again to a finish (about 50 minutes on one core) for signoff to judge its rows.
