@@ -47,7 +47,7 @@ The core is drawn and checked (zero DRC errors, LVS match), and every bench that
 
 ## Results
 
-Figures come from run D: `signoff run signoff/medsup.toml` in the working tree of commit a9a4f9d, started on 2026-12-23 at 00:46 UTC on 8 cores, with the core simulated as its capacitance-only extraction. Run D is not a clean-clone run, and it was stopped at 02:42 UTC before its power run at tt had finished (about 95 CPU-minutes in), so it printed no verdict. Every other run had finished, and the figures below are read from their run folders. Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The core's own rows come from `signoff run signoff/core.toml` on the tree of commit 8100de5 (2026-12-23, 02:43 UTC, SIGNOFF OPEN; DRC, LVS, extraction and the planted layout fault passed). The oscillator and the power-on reset are schematics with estimated wire loads.
+Figures come from run D: `signoff run signoff/medsup.toml` in the working tree of commit a9a4f9d of an earlier session, started on 2026-12-23 at 00:46 UTC on 8 cores, with the core simulated as its capacitance-only extraction. Run D is not a clean-clone run, and it was stopped at 02:42 UTC before its power run at tt had finished (about 95 CPU-minutes in), so it printed no verdict. Every other run had finished, and the figures below are read from their run folders. Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The core's own rows come from `signoff run signoff/core.toml` on the tree of commit 8100de5 of the same session (2026-12-23, 02:43 UTC, SIGNOFF OPEN; DRC, LVS, extraction and the planted layout fault passed). The oscillator and the power-on reset are schematics with estimated wire loads. That session's commits did not land, and their content landed as d1d0e2b.
 
 | row | limit | figure | source | still open |
 |---|---|---|---|---|
