@@ -51,13 +51,13 @@ Figures come from run D: `signoff run signoff/medsup.toml` in the working tree o
 
 | row | limit | figure | source | still open |
 |---|---|---|---|---|
-| falling trip after trim (`trip_fall`) | 1.025 to 1.075 V | 1.0569 to 1.0618 V (tt), 1.0505 to 1.0554 V (slow), 1.0663 to 1.0703 V (fast), see below | extracted core | |
-| falling trip, stretch (`trip_fall_stretch`) | 1.040 to 1.060 V | as above, missed on 5 samples at tt and 10 at fast | extracted core | listed |
-| rising trip after trim (`trip_rise`) | 1.05 to 1.12 V | 1.0835 to 1.0881 V (tt), 1.0768 to 1.0819 V (slow), 1.0934 to 1.0970 V (fast), see below | extracted core | |
+| falling trip after trim (`trip_fall`) | 1.025 to 1.075 V | 1.0456 to 1.0530 V (tt), 1.0481 to 1.0520 V (slow), 1.0434 to 1.0517 V (fast) | extracted core | |
+| falling trip, stretch (`trip_fall_stretch`) | 1.040 to 1.060 V | as above, met on all 30 samples | extracted core | |
+| rising trip after trim (`trip_rise`) | 1.05 to 1.12 V | 1.0717 to 1.0787 V (tt), 1.0733 to 1.0805 V (slow), 1.0695 to 1.0779 V (fast) | extracted core | |
 | trip at 70 C after a trim at 0 C (`drift_trim_cold`) | 1.025 to 1.075 V | 1.0439 to 1.0513 V over 5 samples at tt | extracted core | |
 | trip at 0 C after a trim at 70 C (`drift_trim_hot`) | 1.025 to 1.075 V | 1.0466 to 1.0513 V over 5 samples at tt | extracted core | |
-| offset after trim (`offset_cal`) | 3 mV or less | 0.15 to 2.15 mV (tt), 0.05 to 1.95 mV (slow), 0.55 to 2.65 mV (fast), see below | extracted core | |
-| offset before trim (`offset_raw`, stretch) | reported | -2.95 to 10.15 mV (tt), -1.65 to 10.15 mV (slow), -4.55 to 10.05 mV (fast), see below | extracted core | |
+| offset after trim (`offset_cal`) | 3 mV or less | 0.05 to 3.15 mV (tt), 0.05 to 3.25 mV (slow), 0.05 to 6.35 mV (fast) | extracted core | missed, listed |
+| offset before trim (`offset_raw`, stretch) | reported | 5.65 to 15.95 mV (tt), 3.15 to 12.75 mV (slow), 7.95 to 19.25 mV (fast) | extracted core | |
 | release after 1.12 V (`ramp_release`) | 15 ms or less | 2.91 to 3.68 ms (tt), 4.32 to 4.99 ms (slow), 3.70 to 4.23 ms (fast) | extracted core | |
 | held from 0.7 V (`ramp_hold`) | 0.7 V or less | 0.30 to 0.37 V | extracted core | |
 | never released below 1.05 V (`ramp_no_early_release`) | 1.05 V or more | 1.200 V (tt, slow), 1.319 V (fast) | extracted core | reads the final supply; `trip_rise` holds the rising trip |
@@ -75,13 +75,11 @@ Figures come from run D: `signoff run signoff/medsup.toml` in the working tree o
 | clock edge (`osc_slew`) | 20 ns or less | 9.5 ns (tt), 9.5 ns (slow), 13.5 ns (fast) | schematic | |
 | average power (`power_typ`) | 20 nW or less | no figure of this circuit yet: run D was stopped before its tt run ended | | see below |
 | average power at fast, stretch (`power_fast_stretch`) | 150 nW or less | not measured: run D's 9.5 ms window held four frame starts after release at fast, and the window is now 10.5 ms there | | |
-| core alone, offset after trim (`core`: `offset_cal`) | 3 mV or less, nominal devices | 2.05 mV (tt), 0.05 mV (slow), 1.05 mV (fast), see below | extracted core | |
-| core layout | zero DRC errors, LVS match | 0 errors, match; 12,586 um2 (174.1 by 72.3 um), 871 fF of extracted wiring, see below | layout | |
+| core alone, offset after trim (`core`: `offset_cal`) | 3 mV or less, nominal devices | 1.55 mV (tt), 3.15 mV (slow), 0.15 mV (fast) | extracted core | missed at slow, listed |
+| core layout | zero DRC errors, LVS match | 0 errors, match; 10,437 um2 (149.9 by 69.6 um), 814 fF of extracted wiring | layout | |
 | model, logic bench and flow | see the specification | not built yet | | all, on the pending list |
 
-The last figures of `power_typ` and `power_fast_stretch` are those of the clean-clone sign-off of 9e0bc07 on 2026-12-22 (run C): 18.9 nW at tt (controller 14.4, core 2.07, oscillator 1.88, power-on reset 0.53) and 498 nW at fast. Since then the oscillator draws 3.0 nW alone on its own deck at tt (2.5 nW before, scratch runs of 2026-12-22 and 23) and the power-on reset 0.64 nW, so the margin of `power_typ` is thinner than run C shows. The power-on reset's short falls and the stretch row of the falling trip are the open rows of the circuit; `signoff/pending` gives their figures and causes.
-
-The trip, offset and core layout rows come from runs after run D, once the comparator's memory and the trim's wiring were fixed (doc/failures.md): `signoff sim signoff/medsup.toml offset` and `trip` with 10 samples at each corner and `signoff run signoff/core.toml`, all on 2026-12-23. The other rows of run D have not been run again on that comparator.
+The last figures of `power_typ` and `power_fast_stretch` are those of the clean-clone sign-off of 9e0bc07 on 2026-12-22 (run C): 18.9 nW at tt (controller 14.4, core 2.07, oscillator 1.88, power-on reset 0.53) and 498 nW at fast. Since then the oscillator draws 3.0 nW alone on its own deck at tt (2.5 nW before, scratch runs of 2026-12-22 and 23) and the power-on reset 0.64 nW, so the margin of `power_typ` is thinner than run C shows. The power-on reset's short falls and the offset after the trim are the open rows of the circuit; `signoff/pending` gives their figures and causes.
 
 The whole-circuit record at typical (function deck, run D) is plotted below. It shows the power-up release, settling, the 0.95 V dip flagged by bod and recovered, a power-down, and a second power-up whose reference arrives 5 ms late.
 
@@ -103,7 +101,7 @@ The trip error after calibration, worst case at each corner, in mV at VDD:
 | trim drift from 0 to 70 C | 6.6 |
 | total, against 25 | 22.0 |
 
-The drift line is measured by the trim drift bench (run D): on every one of its 5 samples the controller found the same code at 0 C and at 70 C, and the falling trips at the two temperatures with that code differed by up to 6.6 mV (sample 4: 1.0439 V at 70 C, 1.0505 V at 0 C). The comparator residual line assumes the 3 mV of `offset_cal`.
+The drift line is measured by the trim drift bench (run D): on every one of its 5 samples the controller found the same code at 0 C and at 70 C, and the falling trips at the two temperatures with that code differed by up to 6.6 mV (sample 4: 1.0439 V at 70 C, 1.0505 V at 0 C). The comparator residual line assumes the 3 mV of `offset_cal`, which the extracted core does not meet yet.
 
 ## Run time
 

@@ -20,13 +20,9 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **Bottom-plate wiring ate the small trim bits.** In the first layout the trim bit 0 to 2 weights came out negative: a clear bit ties its bottom plate to its integration node, so that plate net's wiring to ground adds to the node while the bit is clear and leaves it when set, and tbp0 carried 23 fF against a 2.2 fF unit (tbp4 and tbn4 shared grid columns, 43 fF between them). On the offset bench at tt the trim ended at code 0, raw 19.85 mV, calibrated 11.24 mV. The switches moved into a band under the array, each side got its own half, and the bottom-plate tracks got twice the pitch, which leaves tbp4 at 17.4 fF and tbp0 at 9.4 fF. A scratch sweep of the extracted core then gave a monotonic trim of about 1.7 mV per code, with about 2 mV more at the 7 to 8 and 15 to 16 carries.
 
-**The extracted trim has large steps at its carries, and the offset misses at slow.** On the extracted core a clear trim bit leaves its bottom-plate wiring on the integration node, so each weight is its units less that wiring, and the wiring does not scale with the units. A scratch sweep at tt gave about 2 mV per code from 0 to 7, about 0.7 mV per code from 8 to 15 and about 4 mV at the 7 to 8 and 15 to 16 carries. The wiring also leaves dip with 72 fF against 54 fF on din, which adds about 3 mV of raw offset and moves the trim from code 14 (schematic) to 7, right onto a carry. At slow with nominal devices the offset after the trim is 3.15 mV on the extracted core against 1.25 mV on the schematic (signoff sim of the offset deck, 2026-12-23). That sweep still ran on the comparator with memory (next entry).
+**The extracted trim has large steps at its carries, and the offset misses at slow.** On the extracted core a clear trim bit leaves its bottom-plate wiring on the integration node, so each weight is its units less that wiring, and the wiring does not scale with the units. A scratch sweep at tt gave about 2 mV per code from 0 to 7, about 0.7 mV per code from 8 to 15 and about 4 mV at the 7 to 8 and 15 to 16 carries. The wiring also leaves dip with 72 fF against 54 fF on din, which adds about 3 mV of raw offset and moves the trim from code 14 (schematic) to 7, right onto a carry. At slow with nominal devices the offset after the trim is 3.15 mV on the extracted core against 1.25 mV on the schematic (signoff sim of the offset deck, 2026-12-23). Not fixed yet. A switch pair at every unit would make each weight's wiring scale with its units, and the two integration nodes need equal wiring.
 
-**The trim was not monotonic once the memory was gone.** After the memory fix, a scratch sweep of all 32 codes on the extracted core with nominal devices (offset bench in mode 1, one bisection per code, 2026-12-23) gave steps from -2.3 to +4.7 mV at tt, and 3 of the 10 mismatch samples at tt still ended 3.35 to 3.55 mV off. The capacitance between two bottom-plate nets counts on the node only while one of the two bits is set, so each bit's weight depended on the others. Bit 0 weighed +3.3 mV with every other bit clear and -2.3 mV with bits 1 to 3 set. Most of that coupling, 3.5 to 4.8 fF between tbp0 and tbp1, tbp1 and tbp2, and tbp2 and tbp3, came from neighbouring Metal4 columns in one grid column, where bit 0 sat in the top row and ran its column beside the others over the array's full height. The small bits now sit in the lower rows with short columns, the two longest columns of a grid column take its edges, and the plate nets' tracks are four times the pitch apart and have no exit. Each switch has its plate on the source side, which moves its gate column away from the plate (trim gate to plate fell from about 1.7 to 0.9 fF). A static sum of the extracted capacitances predicted the sweep's steps to within about 0.6 mV per fF. With the wiring left, bits 3 and 4 were still heavy against the bits below them, so they now have 7 and 15 units, which takes the 7 to 8 carry from about 5.2 to 3.0 fF. The drawn dip then still carried 16 fF more than din at code 16, about +10 mV of raw offset at tt, and one slow sample trimmed to code 0, so din is tied to code 20 instead of 16. On the extracted core with 10 samples the offset after the trim is 0.15 to 2.15 mV at tt, 0.05 to 1.95 mV at slow and 0.55 to 2.65 mV at fast, with raw offsets of -4.55 to 10.15 mV over the three corners (signoff sim of the offset deck, 2026-12-23).
-
-**Offset bisections on the extracted core end at power-of-two boundaries.** In the full sign-off of 2026-12-23 (run D), 37 of the 60 offset figures (raw and calibrated, 10 samples at three corners) read 0.1 mV times a power of two less 0.05 mV (0.75, 1.55, 3.15, 6.35, 12.75 mV), which is where a bisection ends when every decision after its first change of direction goes the same way. On the schematic the same deck gave figures off that pattern (4.85 and 0.65 mV at tt). Many falling trips also read 1.05125 V, one step above the first bisection point. A scratch deck on the offset bench put a decision at +40 mV or -40 mV before each test value (tt, nominal devices, code 16). The extracted core read above from 8.5 mV after an above decision and only from 10.75 mV after a below one, so it had about 2.25 mV of memory, and the schematic switched between 4.75 and 5.0 mV both ways. The output latch opens two gate delays before the StrongARM clock, and after an above decision it falls back to its reset reading (below) just as the integration starts. On the drawn core dip has 12.4 fF to vsw against 1.85 fF on din, so that kick reaches the two integration nodes unequally. Deleting the latch nets' own coupling capacitors to dip, din and m from the extracted netlist left the memory unchanged. Four long-channel inverters now delay the StrongARM clock behind the latch enable, so the latch settles while the reset devices still hold the integration nodes. The same scratch deck then found one threshold at 0.25 mV resolution, and the offset deck with nominal devices gave 1.05 mV (tt), 1.75 mV (slow) and 2.05 mV (fast) after the trim, none of them on the power-of-two pattern.
-
-**The falling trip rose with the offset fixes.** With the comparator's delay, the new trim array and din at code 20, the falling trip reads 1.0569 to 1.0618 V at tt, 1.0505 to 1.0554 V at slow and 1.0663 to 1.0703 V at fast over 10 samples (signoff sim of the trip deck, 2026-12-23), against 1.0456 to 1.0530, 1.0481 to 1.0520 and 1.0434 to 1.0517 V in run D. trip_fall holds at every corner, but trip_fall_stretch misses on 5 samples at tt and all 10 at fast. Run D's figures came from a comparator with memory, which drew many falls to 1.05125 V, so part of the move may be that memory leaving. The cause of the rest, which grows with process speed, was not looked into.
+**Offset bisections on the extracted core end at power-of-two boundaries.** In the full sign-off of 2026-12-23 (run D), 37 of the 60 offset figures (raw and calibrated, 10 samples at three corners) read 0.1 mV times a power of two less 0.05 mV (0.75, 1.55, 3.15, 6.35, 12.75 mV), which is where a bisection ends when every decision after its first change of direction goes the same way. On the schematic the same deck gave figures off that pattern (4.85 and 0.65 mV at tt). The likely cause is a decision that repeats the previous one through layout coupling between the output latch and the integration nodes, as the schematic once did through charge sharing (above). Many falling trips also read 1.05125 V, one step above the first bisection point. Not fixed yet, and listed with offset_cal.
 
 ## Layout
 
