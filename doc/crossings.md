@@ -33,10 +33,10 @@ Every limit is the one that the sign-off applies to the same row. A stopped run 
 | ff_hot_1v08 | por_fall | at least 0.6, at most 0.9 V | 0.7883 V (tramp=1m) | met on the schematic | 2026-12-23 00:02 UTC |
 | ff_hot_1v08 | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 00:02 UTC |
 | ff_hot_1v08 | por_repeat | at least 0.75, at most 1 V | 0.8633 V (tramp=1m) | met on the schematic | 2026-12-23 00:02 UTC |
-| ff_wcs | por_release | at least 0.75, at most 1 V | none | not measured | 2026-12-23 00:06 UTC |
-| ff_wcs | por_fall | at least 0.6, at most 0.9 V | none | not measured | 2026-12-23 00:06 UTC |
-| ff_wcs | por_dip_caught | at least 1 | none | not measured | 2026-12-23 00:06 UTC |
-| ff_wcs | por_repeat | at least 0.75, at most 1 V | none | not measured | 2026-12-23 00:06 UTC |
+| ff_wcs | por_release | at least 0.75, at most 1 V | 0.8944 V (tramp=10u), 0.8806 V (tramp=1m), 0.8626 V (tramp=100m) | met on the schematic | 2026-12-23 07:21 UTC |
+| ff_wcs | por_fall | at least 0.6, at most 0.9 V | 0.902 V (tramp=1m) | missed on the schematic | 2026-12-23 07:21 UTC |
+| ff_wcs | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 07:21 UTC |
+| ff_wcs | por_repeat | at least 0.75, at most 1 V | 0.8639 V (tramp=1m) | met on the schematic | 2026-12-23 07:21 UTC |
 | ss_bcs | por_release | at least 0.75, at most 1 V | 0.9561 V (tramp=10u), 0.8951 V (tramp=1m), 0.8863 V (tramp=100m) | met on the schematic | 2026-12-23 00:08 UTC |
 | ss_bcs | por_fall | at least 0.6, at most 0.9 V | 0.7766 V (tramp=1m) | met on the schematic | 2026-12-23 00:08 UTC |
 | ss_bcs | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 00:08 UTC |
@@ -113,12 +113,8 @@ Every limit is the one that the sign-off applies to the same row. A stopped run 
 
 | case | row | status | figures |
 |---|---|---|---|
-| por.ff_wcs | por_release | not measured | none |
-| por.ff_wcs | por_fall | not measured | none |
-| por.ff_wcs | por_dip_caught | not measured | none |
-| por.ff_wcs | por_repeat | not measured | none |
-| por.ff_wcs |  | no readable results: signoff wrote no spec/table.md |  |
-| por.ff_wcs |  | signoff sim exited with 143, stopped from outside by signal 15 |  |
+| por.ff_wcs | por_fall | missed on the schematic | 0.902 V (tramp=1m) |
+| por.ff_wcs |  | signoff sim exited with 1 |  |
 
 ## Runs that stopped
 
@@ -136,7 +132,6 @@ Each case is one command, run from the project's root. Times are UTC. The netlis
 |---|---|---|---|---|---|---|---|
 | por.ss_cold_1v32 | 2026-12-23 00:02 UTC | 2026-12-23 00:08 UTC | 0 | unknown | 67ee0ee0 |  | `signoff sim crossings/crossings.toml por --corner ss_cold_1v32 --samples 0 -j 1 --out build/crossings/por.ss_cold_1v32` |
 | por.ff_hot_1v08 | 2026-12-23 00:02 UTC | 2026-12-23 00:06 UTC | 0 | unknown | 67ee0ee0 |  | `signoff sim crossings/crossings.toml por --corner ff_hot_1v08 --samples 0 -j 1 --out build/crossings/por.ff_hot_1v08` |
-| por.ff_wcs | 2026-12-23 00:06 UTC | 2026-12-23 00:45 UTC | 143 | unknown | 83b3921b |  | `signoff sim crossings/crossings.toml por --corner ff_wcs --samples 0 -j 1 --out build/crossings/por.ff_wcs` |
 | por.ss_bcs | 2026-12-23 00:08 UTC | 2026-12-23 00:13 UTC | 0 | unknown | 83b3921b |  | `signoff sim crossings/crossings.toml por --corner ss_bcs --samples 0 -j 1 --out build/crossings/por.ss_bcs` |
 | por.tt_wcs | 2026-12-23 00:13 UTC | 2026-12-23 00:17 UTC | 0 | unknown | 83b3921b |  | `signoff sim crossings/crossings.toml por --corner tt_wcs --samples 0 -j 1 --out build/crossings/por.tt_wcs` |
 | por.tt_bcs | 2026-12-23 00:17 UTC | 2026-12-23 00:21 UTC | 0 | unknown | 83b3921b |  | `signoff sim crossings/crossings.toml por --corner tt_bcs --samples 0 -j 1 --out build/crossings/por.tt_bcs` |
@@ -156,10 +151,13 @@ Each case is one command, run from the project's root. Times are UTC. The netlis
 | function.ss_cold_1v32 | 2026-12-23 00:59 UTC | 2026-12-23 01:41 UTC | 0 | a9a4f9d and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ss_cold_1v32 --samples 0 -j 1 --out build/crossings/function.ss_cold_1v32` |
 | function.ss_hot_1v08 | 2026-12-23 01:38 UTC | 2026-12-23 02:16 UTC | 0 | a9a4f9d and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ss_hot_1v08 --samples 0 -j 1 --out build/crossings/function.ss_hot_1v08` |
 | function.ss_hot_1v32 | 2026-12-23 01:41 UTC | 2026-12-23 02:16 UTC | 0 | a9a4f9d and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ss_hot_1v32 --samples 0 -j 1 --out build/crossings/function.ss_hot_1v32` |
+| por.ff_wcs | 2026-12-23 07:21 UTC | 2026-12-23 08:09 UTC | 1 | 6a57c3a and changes | 83b3921b |  | `signoff sim crossings/crossings.toml por --corner ff_wcs --samples 0 -j 1 --out build/crossings/por.ff_wcs` |
 | function.ff_cold_1v08 | 2026-12-23 06:47 UTC | 2026-12-23 07:18 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_cold_1v08 --samples 0 -j 1 --out build/crossings/function.ff_cold_1v08` |
 | function.ff_cold_1v32 | 2026-12-23 06:47 UTC | 2026-12-23 07:18 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_cold_1v32 --samples 0 -j 1 --out build/crossings/function.ff_cold_1v32` |
 | function.ff_hot_1v08 | 2026-12-23 06:47 UTC | 2026-12-23 07:11 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_hot_1v08 --samples 0 -j 1 --out build/crossings/function.ff_hot_1v08` |
 | function.ff_hot_1v32 | 2026-12-23 06:47 UTC | 2026-12-23 07:10 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_hot_1v32 --samples 0 -j 1 --out build/crossings/function.ff_hot_1v32` |
+
+Files changed from the commit when por.ff_wcs ran: signoff/pending.
 
 Files changed from the commit when function.ff_cold_1v08, function.ff_cold_1v32, function.ff_hot_1v08, function.ff_hot_1v32 ran: benches/power.sp, signoff/pending.
 
@@ -186,4 +184,4 @@ The fall of 0.902 V misses the 0.9 V limit of `por_fall` by 2 mV. Each of these 
 
 **Whole circuit.** The four slow-process function cases ran to their end with no fault. The cold ones took 39 and 42 minutes on one core with 180,000 to 185,000 time points (the machine carried about 10 runs on 8 cores at the time), and the hot ones 35 minutes with 366,000 to 385,000 points. The four fast-process cases ran on 2026-12-23 from 06:47 to 07:18 UTC, four at once beside about three other runs, and also ended with no fault, the hot ones after 23 minutes and the cold ones after 31 minutes. They ran after the slow ones had been recorded, so the script now keeps a case's rows from the previous record when its run folder is gone.
 
-**Not yet rerun.** por.ff_wcs must run again to a finish (about 50 minutes on one core) for signoff to judge its rows.
+**Rerun.** por.ff_wcs ran again to its end from 07:21 to 08:09 UTC on 2026-12-23, 48 minutes on one core beside about eight other runs. signoff judged `por_fall` missed at 0.902 V and met the other rows, with the same figures as the stopped run's logs.

@@ -24,6 +24,8 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **Offset bisections on the extracted core end at power-of-two boundaries.** In the full sign-off of 2026-12-23 (run D), 37 of the 60 offset figures (raw and calibrated, 10 samples at three corners) read 0.1 mV times a power of two less 0.05 mV (0.75, 1.55, 3.15, 6.35, 12.75 mV), which is where a bisection ends when every decision after its first change of direction goes the same way. On the schematic the same deck gave figures off that pattern (4.85 and 0.65 mV at tt). The likely cause is a decision that repeats the previous one through layout coupling between the output latch and the integration nodes, as the schematic once did through charge sharing (above). Many falling trips also read 1.05125 V, one step above the first bisection point. Not fixed yet, and listed with offset_cal.
 
+**A slow StrongARM clock removed the memory but released the part at 0.98 V.** A scratch deck that put a decision of +40 or -40 mV before each test value (offset bench, tt, nominal devices, code 16) showed about 2.25 mV of memory on the drawn core: it read above from 8.5 mV after an above decision and only from 10.75 mV after a below one, where the schematic switched between 4.75 and 5.0 mV both ways. The output latch opens two gate delays before the StrongARM clock and falls back to its reset reading as the integration starts. Four long-channel inverters (l = 2 um) between the latch enable and the StrongARM clock removed the memory, and with a new trim placement (short columns for the small bits, bits 3 and 4 one unit short, din at code 20) offset_cal came to 2.15 mV (tt), 1.95 mV (slow) and 2.65 mV (fast) on 10 samples. The falling trip rose by about 9 mV at tt and 19 mV at fast with it, and in the clean-clone CI of that tree (commit 4617b10, 2026-12-23) the function deck at slow released reset at 0.982 V during the power-down at 19.18 ms. The delay chain runs from the switched rail, so at low supply and slow process it may push the decision past the frame's sample. The change was taken back out, and the memory is still open.
+
 ## Layout
 
 **Node m coupled to the plates.** In the first divider array node m had 8.8 fF to ph and 33 fF to pc, because the Metal4 wires feeding the inner dummies ran 0.45 um beside the plate wires for the array's full height. The inner dummies now short through a TopVia1 under the row strap, and node m leaves on one wire at least 1.8 um from any plate wire.
