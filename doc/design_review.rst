@@ -192,7 +192,9 @@ Review of the first circuit
 
 The first circuit was read as netlists, decks and waveforms, and signed off
 once more from a clean clone. These are its findings, in our words. C1 to C4
-came with new locked rows, and C5 to C9 are repairs.
+came with new locked rows, and C5 to C9 are repairs. Every row named in the
+last column ran in run E, the clean-clone CI of 2026-12-23 whose figures the
+README's results table gives.
 
 .. list-table::
    :header-rows: 1
@@ -214,9 +216,10 @@ came with new locked rows, and C5 to C9 are repairs.
        capacitance, set the stops and many of the points; it got its
        estimated wire loads. The comparator's rail gets a pull-down while
        the header is off, which let the trip deck drop its tight
-       tolerances, and both bisections stop at 0.1 mV. The whole-circuit decks
-       and the power bench are still over their per-run targets, and no
-       sign-off of this circuit has finished yet.
+       tolerances, and both bisections stop at 0.1 mV. The power bench spent
+       ten Newton iterations on each time point, and abstol=1e-14 halved them.
+       Run E took 51.8 minutes on 8 cores. The whole-circuit decks and the
+       power bench are still over their per-run targets.
      - the README's run-time table; ``run_time`` in ``signoff/pending``
    * - C2
      - ``trip_fall`` and ``offset_cal`` drew their mismatch samples at tt

@@ -47,14 +47,14 @@ The core is drawn and checked (zero DRC errors, LVS match), and every bench that
 
 ## Results
 
-Figures come from run D: `signoff run signoff/medsup.toml` in the working tree of commit a9a4f9d of an earlier session, started on 2026-12-23 at 00:46 UTC on 8 cores, with the core simulated as its capacitance-only extraction. Run D is not a clean-clone run, and it was stopped at 02:42 UTC before its power run at tt had finished (about 95 CPU-minutes in), so it printed no verdict. Every other run had finished, and the figures below are read from their run folders. Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The core's own rows come from `signoff run signoff/core.toml` on the tree of commit 8100de5 of the same session (2026-12-23, 02:43 UTC, SIGNOFF OPEN; DRC, LVS, extraction and the planted layout fault passed). The oscillator and the power-on reset are schematics with estimated wire loads. That session's commits did not land, and their content landed as d1d0e2b.
+Figures come from run E, the clean-clone run of `.ci/run` on commit dc77cda with an empty HOME, started on 2026-12-23 at 08:53 UTC on 8 cores, with the core simulated as its capacitance-only extraction (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`). Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The oscillator and the power-on reset are schematics with estimated wire loads. signoff's own table labels every whole-circuit figure schematic, because the kit's stdcells in those benches have no layout; the source column below names the core's view.
 
 | row | limit | figure | source | still open |
 |---|---|---|---|---|
-| falling trip after trim (`trip_fall`) | 1.025 to 1.075 V | 1.0456 to 1.0530 V (tt), 1.0481 to 1.0520 V (slow), 1.0434 to 1.0517 V (fast) | extracted core | |
+| falling trip after trim (`trip_fall`) | 1.025 to 1.075 V | 1.0455 to 1.0530 V (tt), 1.0480 to 1.0519 V (slow), 1.0433 to 1.0516 V (fast) | extracted core | |
 | falling trip, stretch (`trip_fall_stretch`) | 1.040 to 1.060 V | as above, met on all 30 samples | extracted core | |
-| rising trip after trim (`trip_rise`) | 1.05 to 1.12 V | 1.0717 to 1.0787 V (tt), 1.0733 to 1.0805 V (slow), 1.0695 to 1.0779 V (fast) | extracted core | |
-| trip at 70 C after a trim at 0 C (`drift_trim_cold`) | 1.025 to 1.075 V | 1.0439 to 1.0513 V over 5 samples at tt | extracted core | |
+| rising trip after trim (`trip_rise`) | 1.05 to 1.12 V | 1.0716 to 1.0787 V (tt), 1.0733 to 1.0804 V (slow), 1.0695 to 1.0778 V (fast) | extracted core | |
+| trip at 70 C after a trim at 0 C (`drift_trim_cold`) | 1.025 to 1.075 V | 1.0438 to 1.0513 V over 5 samples at tt | extracted core | |
 | trip at 0 C after a trim at 70 C (`drift_trim_hot`) | 1.025 to 1.075 V | 1.0466 to 1.0513 V over 5 samples at tt | extracted core | |
 | offset after trim (`offset_cal`) | 3 mV or less | 0.05 to 3.15 mV (tt), 0.05 to 3.25 mV (slow), 0.05 to 6.35 mV (fast) | extracted core | missed, listed |
 | offset before trim (`offset_raw`, stretch) | reported | 5.65 to 15.95 mV (tt), 3.15 to 12.75 mV (slow), 7.95 to 19.25 mV (fast) | extracted core | |
@@ -73,15 +73,15 @@ Figures come from run D: `signoff run signoff/medsup.toml` in the working tree o
 | oscillator frequency (`osc_freq`) | 2.5 to 32 kHz | 7.72 kHz (tt), 6.95 kHz (slow), 6.61 kHz (fast) | schematic | |
 | oscillator after a drop to 0.65 V (`osc_freq_low`) | 2.5 kHz or more | 14.3 kHz (tt), 6.1 kHz (slow), 17.2 kHz (fast) | schematic | |
 | clock edge (`osc_slew`) | 20 ns or less | 9.5 ns (tt), 9.5 ns (slow), 13.5 ns (fast) | schematic | |
-| average power (`power_typ`) | 20 nW or less | no figure of this circuit yet: run D was stopped before its tt run ended | | see below |
-| average power at fast, stretch (`power_fast_stretch`) | 150 nW or less | not measured: run D's 9.5 ms window held four frame starts after release at fast, and the window is now 10.5 ms there | | |
+| average power (`power_typ`) | 20 nW or less | 20.59 nW (tt) | extracted core | missed, listed |
+| average power at fast, stretch (`power_fast_stretch`) | 150 nW or less | 496.2 nW (fast) | extracted core | missed |
 | core alone, offset after trim (`core`: `offset_cal`) | 3 mV or less, nominal devices | 1.55 mV (tt), 3.15 mV (slow), 0.15 mV (fast) | extracted core | missed at slow, listed |
 | core layout | zero DRC errors, LVS match | 0 errors, match; 10,437 um2 (149.9 by 69.6 um), 814 fF of extracted wiring | layout | |
 | model, logic bench and flow | see the specification | not built yet | | all, on the pending list |
 
-The last figures of `power_typ` and `power_fast_stretch` are those of the clean-clone sign-off of 9e0bc07 on 2026-12-22 (run C): 18.9 nW at tt (controller 14.4, core 2.07, oscillator 1.88, power-on reset 0.53) and 498 nW at fast. Since then the oscillator draws 3.0 nW alone on its own deck at tt (2.5 nW before, scratch runs of 2026-12-22 and 23) and the power-on reset 0.64 nW, so the margin of `power_typ` is thinner than run C shows. The power-on reset's short falls and the offset after the trim are the open rows of the circuit; `signoff/pending` gives their figures and causes.
+Average power at tt is 20.59 nW, of which the controller draws 14.13 nW (9.5 nA of its 11.8 nA is stdcell leakage), the core 3.31 nW, the oscillator 2.51 nW and the power-on reset 0.65 nW (the same tree's power deck run alone with `rusage`, 2026-12-23, whose total run E repeats). Against 18.9 nW with the core as a schematic (run C, 2026-12-22), the extracted core's wiring added about 1.2 nW and the oscillator's wire loads about 0.6 nW, so `power_typ` misses by 0.6 nW and is listed. The power-on reset's short falls, the offset after the trim and the average power are the open rows of the circuit, and `signoff/pending` gives their figures and causes.
 
-The whole-circuit record at typical (function deck, run D) is plotted below. It shows the power-up release, settling, the 0.95 V dip flagged by bod and recovered, a power-down, and a second power-up whose reference arrives 5 ms late.
+The whole-circuit record at typical (function deck of the same circuit, run D of an earlier session) is plotted below. It shows the power-up release, settling, the 0.95 V dip flagged by bod and recovered, a power-down, and a second power-up whose reference arrives 5 ms late.
 
 ![function deck at tt](doc/plots/function_tt.png)
 
@@ -101,25 +101,25 @@ The trip error after calibration, worst case at each corner, in mV at VDD:
 | trim drift from 0 to 70 C | 6.6 |
 | total, against 25 | 22.0 |
 
-The drift line is measured by the trim drift bench (run D): on every one of its 5 samples the controller found the same code at 0 C and at 70 C, and the falling trips at the two temperatures with that code differed by up to 6.6 mV (sample 4: 1.0439 V at 70 C, 1.0505 V at 0 C). The comparator residual line assumes the 3 mV of `offset_cal`, which the extracted core does not meet yet.
+The drift line is measured by the trim drift bench (run E): on every one of its 5 samples the controller found the same code at 0 C and at 70 C, and the falling trips at the two temperatures with that code differed by up to 6.6 mV (sample 4: 1.0438 V at 70 C, 1.0505 V at 0 C). The comparator residual line assumes the 3 mV of `offset_cal`, which the extracted core does not meet yet.
 
 ## Run time
 
-Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores, and no simulation over 20 minutes of CPU. Each ngspice run takes one thread. The table gives the wall time of each run in run D, from the times of its files, with 8 to 10 runs sharing the 8 cores, so CPU time was about 85 % of it.
+Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores, and no simulation over 20 minutes of CPU. Each ngspice run takes one thread. The table gives the wall time of each run in run E, from the times of its files, with 8 runs sharing the 8 cores most of the time, so it is close to the run's CPU time.
 
 | bench | runs | minutes per run (least, median, most) | target |
 |---|---|---|---|
-| function | 3 | 25.7, 34.1, 53.3 | 10 |
-| dip | 3 | 24.9, 30.8, 52.0 | 10 |
-| power | 2 | 55.3 (fast); tt stopped after 115 | 15 |
-| ramp | 6 | 3.9, 4.4, 11.8 | 3 |
-| drift | 5 | 6.2, 6.6, 6.8 | |
-| trip | 30 | 2.0, 2.3, 2.8 | 2 |
-| por | 18 | 0.8, 1.5, 2.7 | |
-| offset | 30 | 0.9, 1.0, 1.0 | 1 |
-| osc | 6 | 1.8, 3.1, 3.3 | |
+| power | 2 | 33.1 (fast), 46.7 (tt) | 15 |
+| function | 3 | 19.3, 24.3, 36.6 | 10 |
+| dip | 3 | 17.6, 21.7, 35.5 | 10 |
+| ramp | 6 | 2.5, 3.0, 7.6 | 3 |
+| drift | 5 | 4.1, 4.2, 4.3 | |
+| osc | 6 | 1.4, 2.2, 2.4 | |
+| trip | 30 | 1.6, 1.6, 1.8 | 2 |
+| por | 18 | 0.6, 1.0, 1.6 | |
+| offset | 30 | 0.7, 0.7, 0.8 | 1 |
 
-The trip and offset benches meet their targets after the comparator's rail got its pull-down and the bisections stop at 0.1 mV. The whole-circuit decks and the power bench do not, and nothing of run D yields a sign-off wall time, because it was stopped. The clean-clone sign-off of bf04778 (2026-12-22) took 4768 s, with the core as a schematic and mismatch at tt only. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
+Run E took 51.8 minutes from the start of `.ci/run` to its last verdict. In the sign-off of signoff/medsup.toml the rows took 2913 s and the planted fault 104 s, and the checks of signoff/core.toml about one minute. The trip and offset benches meet their targets. The power bench, the whole-circuit decks and one ramp run do not, and the first three are over the 20-minute limit for one simulation, so `run_time` stays in `signoff/pending`. The power bench's Newton iterations were halved by abstol=1e-14. The whole-circuit decks spend about 1,050 time points on each oscillator cycle, 240 of them on each of the oscillator's output edges, and every looser tolerance tried stops them at those edges. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
 
 ## Running it
 
