@@ -306,6 +306,10 @@ def earlier_cases(text):
         if not line.startswith("| ") or line.startswith("|---"):
             continue
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        widths = {"Missed rows and failed cases": 4, "Runs that stopped": 4, "Runs": 8}
+        wanted = 6 if section and section.endswith(" deck") else widths.get(section, 0)
+        if len(cells) != wanted and wanted and cells[0] not in ("corner", "case"):
+            raise RecordError(f"earlier record has a garbled line under {section}: {line}")
         if section and section.endswith(" deck"):
             if cells[0] == "corner" or cells[1:2] == ["every row"]:
                 continue

@@ -221,6 +221,15 @@ def test_record_without_earlier_rows_lists_the_case_not_run(config, out, tmp_pat
     assert "- osc.slow_hot" in record.read_text()
 
 
+
+@pytest.mark.parametrize("line", ["| slow_hot | osc_start | at most 3.5 |", "| slow_hot | osc_start | a | b | c | d | e |"])
+def test_garbled_earlier_record_fails(config, out, tmp_path, line):
+    record = tmp_path / "crossings.md"
+    record.write_text(f"# Crossings\n\n## osc deck\n\n{line}\n")
+    with pytest.raises(crossings.RecordError):
+        crossings.write_record(config, out, record)
+
+
 # limits against the sign-off's rows
 
 def test_limit_drift_found(config):
