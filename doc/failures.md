@@ -68,9 +68,23 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **Schmitt trigger came up released.** With its hysteresis, the Schmitt trigger could power up in the released state. A plain inverter follows the release comparator, and the hysteresis comes from the release comparator switching off once released.
 
-**The monitor lagged a 1 ms fall.** The always-on monitor's pull-up of about 0.1 nA raised c too slowly, and re-assertion came at 0.55 V (tt) and 0.53 V (slow) on a 1 ms fall. XLM went from 12 to 24 unit devices, which gives 0.639 V at tt. Slow still reads 0.507 V, because lv leakage is about 20 times lower at ss and 0 C, and the monitor's trip on a 100 ms fall rose to 0.84 V (tt) and 0.86 V (fast), so the dip deck's fast drop moved from 0.82 to 0.88 V to stay above it.
+**Short falls, attempt 1: the monitor lagged a 1 ms fall.** The always-on monitor's pull-up of about 0.1 nA raised c too slowly, and re-assertion came at 0.55 V (tt) and 0.53 V (slow) on a 1 ms fall. XLM went from 12 to 24 unit devices, which gives 0.639 V at tt. Slow still reads 0.507 V, because lv leakage is about 20 times lower at ss and 0 C, and the monitor's trip on a 100 ms fall rose to 0.84 V (tt) and 0.86 V (fast), so the dip deck's fast drop moved from 0.82 to 0.88 V to stay above it.
 
-**The dip sensor misses 10 us falls at both supply ends.** On a 10 us fall only the dip sensor acts, and it is relative: it fires when VDD falls a PMOS threshold below the stored level h. At slow h charges only to 0.79 V from a 1.08 V supply, and at fast the lv sensing device leaks at 70 C and h follows VDD down, so re-assertion comes at 0.32 V (slow) and 0.44 V (fast). Sensing an absolute level within about 2 us needs nanoamperes in the detector, which the 0.7 nW budget does not allow. Not fixed, and listed.
+**Short falls, attempt 2: the dip sensor misses 10 us falls at both supply ends.** On a 10 us fall only the dip sensor acts, and it is relative: it fires when VDD falls a PMOS threshold below the stored level h. At slow h charges only to 0.79 V from a 1.08 V supply, and at fast the lv sensing device leaks at 70 C and h follows VDD down, so re-assertion comes at 0.32 V (slow) and 0.44 V (fast). Sensing an absolute level within about 2 us needs nanoamperes in the detector, which the 0.7 nW budget does not allow. Not fixed, and listed.
+
+**Short falls, attempt 3: a stored level that stops following VDD.** The dip sensor was replaced by a node n on the 49 fF capacitor, pulled along with VDD by an hv PMOS whose gate sits on t3, and an lv PMOS from n to ds with its gate on vdd. On a fast fall n can only follow down to t3 plus the hv device's Vsg, so the lv device sees n - VDD = Vsg(hv) - 0.4 VDD, the same threshold difference over 0.4 VDD that the release comparator uses. The ds clear device moved to t2, because on t3 it held ds down with tens of nanoamperes at fast. Detection itself tracks well: with the first variant below, ds leaves ground at 0.76 V (slow) and 0.86 V (fast) on a 10 us fall. The output does not, because ds has to reach an hv threshold (about 0.5 V at ss) on the nanoamperes of the sensing device, and por_n follows 0.15 to 0.25 V later. Figures on 10 us falls:
+
+| variant | tt | slow | fast | por idle at tt |
+|---|---|---|---|---|
+| committed block | 0.666 V | 0.321 V | 0.438 V | 0.532 nA |
+| hv 0.3/0.45 um, lv 1/0.13 um | | 0.546 V | 0.589 V | |
+| hv 0.3/0.8 um, lv 1/0.13 um | 0.682 V | 0.589 V (first 3.6 ms only) | 0.660 V | 0.575 nA |
+| hv 0.3/0.45 um, lv 2/0.13 um | 0.599 V | did not finish | 0.631 V | 0.610 nA |
+| hv 0.3/0.8 um, lv 2/1 um | | did not finish | 0.554 V | |
+
+The figures come from scratch copies of the por deck (run.sp of `signoff sim`, block replaced, 2026-12-23 12:40 to 13:17 UTC), which reproduced the signoff figures of the committed block at slow and fast. The 1 ms and 100 ms falls were not run for these variants. The idle figure is the deck's own (the block's mean supply current over the 0.5 ms before the fall), so 0.532 nA is 0.64 nW at 1.2 V. A sensing device strong enough costs its own off-current at Vgs = 0 (about 35 pA per micrometre at tt), which puts the block over its 0.65 nW. Only the first variant finished the whole slow deck (its second power-up read 0.757 V). The others ran for 150 s to 12 minutes without finishing, while the first 3.6 ms of the slow deck ran in 27 s, so the stall lies in the dip or the second power-up and was not located. Two side effects were seen on the way. A 10 um long clear device on t3 added about 20 fF of gate to the tap, which moved release to 0.918 to 0.928 V and the fast repeat to 0.528 V. With only wire capacitance on n, the lv device's gate coupling dragged n down with VDD and the fast corner never re-asserted during the fall. Not committed.
+
+**Short falls, attempt 4: the stored level driving c directly.** With the lv sensing device's drain on c instead of ds, the comparator's own inverter would flip on a small current. At slow, coupling from the falling rail pulled c 0.13 V below ground, and at fast the monitor's XNM held c down, so the 10 us fall read 0.480 V (slow) and 0.475 V (fast) with a 1 um device and 0.481 and 0.529 V with 2 um. At slow the dip was no longer caught and the second power-up released at 0.3 V (same scratch decks). Dropping XK1 in attempt 3 instead gave 0.187 V at slow, because below about 0.6 V at ss the buffer chain can no longer pull por_n down without it. Not committed.
 
 **Wire capacitance on the divider taps unbalanced the capacitive divider.** The estimated wire loads on t1 to t4 raised release at tt from 0.888 to 0.921 V to 0.915 to 0.968 V. The balancing caps to vdd are sized C k/(5-k) against each tap's wire and gate load, with a new one on t4.
 
