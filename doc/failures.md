@@ -81,8 +81,10 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 | hv 0.3/0.8 um, lv 1/0.13 um | 0.682 V | 0.589 V (first 3.6 ms only) | 0.660 V | 0.575 nA |
 | hv 0.3/0.45 um, lv 2/0.13 um | 0.599 V | did not finish | 0.631 V | 0.610 nA |
 | hv 0.3/0.8 um, lv 2/1 um | | did not finish | 0.554 V | |
+| hv 0.3/0.8 um, lv 1/0.3 um | | did not finish | | |
+| hv 0.3/0.45 um, lv 1/0.3 um | | 0.584 V | 0.455 V | |
 
-The figures come from scratch copies of the por deck (run.sp of `signoff sim`, block replaced, 2026-12-23 12:40 to 13:17 UTC), which reproduced the signoff figures of the committed block at slow and fast. The 1 ms and 100 ms falls were not run for these variants. The idle figure is the deck's own (the block's mean supply current over the 0.5 ms before the fall), so 0.532 nA is 0.64 nW at 1.2 V. A sensing device strong enough costs its own off-current at Vgs = 0 (about 35 pA per micrometre at tt), which puts the block over its 0.65 nW. Only the first variant finished the whole slow deck (its second power-up read 0.757 V). The others ran for 150 s to 12 minutes without finishing, while the first 3.6 ms of the slow deck ran in 27 s, so the stall lies in the dip or the second power-up and was not located. Two side effects were seen on the way. A 10 um long clear device on t3 added about 20 fF of gate to the tap, which moved release to 0.918 to 0.928 V and the fast repeat to 0.528 V. With only wire capacitance on n, the lv device's gate coupling dragged n down with VDD and the fast corner never re-asserted during the fall. Not committed.
+The figures come from scratch copies of the por deck (run.sp of `signoff sim`, block replaced, 2026-12-23 12:40 to 13:25 UTC), which reproduced the signoff figures of the committed block at slow and fast. The 1 ms and 100 ms falls were not run for these variants. The idle figure is the deck's own (the block's mean supply current over the 0.5 ms before the fall), so 0.532 nA is 0.64 nW at 1.2 V. A sensing device strong enough costs its own off-current at Vgs = 0 (about 35 pA per micrometre at tt), which puts the block over its 0.65 nW. Only the two variants with a 0.45 um hv device and a 1 um sensing device finished the whole slow deck (their second power-up read 0.757 and 0.758 V). The others ran for 150 s to 12 minutes without finishing. For the 0.3/0.8 um variant the slow deck ran to 3.6 ms in 27 s and to 4.5 ms in 22 s (4,272 time points), but did not reach 6.1 ms within 100 s, so the stall lies in the fast dip to 0.4 V, where n and ds float above VDD on femtoampere currents. Its cause was not found. Two side effects were seen on the way. A 10 um long clear device on t3 added about 20 fF of gate to the tap, which moved release to 0.918 to 0.928 V and the fast repeat to 0.528 V. With only wire capacitance on n, the lv device's gate coupling dragged n down with VDD and the fast corner never re-asserted during the fall. Not committed.
 
 **Short falls, attempt 4: the stored level driving c directly.** With the lv sensing device's drain on c instead of ds, the comparator's own inverter would flip on a small current. At slow, coupling from the falling rail pulled c 0.13 V below ground, and at fast the monitor's XNM held c down, so the 10 us fall read 0.480 V (slow) and 0.475 V (fast) with a 1 um device and 0.481 and 0.529 V with 2 um. At slow the dip was no longer caught and the second power-up released at 0.3 V (same scratch decks). Dropping XK1 in attempt 3 instead gave 0.187 V at slow, because below about 0.6 V at ss the buffer chain can no longer pull por_n down without it. Not committed.
 
