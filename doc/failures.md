@@ -96,7 +96,7 @@ The figures come from scratch copies of the por deck (run.sp of `signoff sim`, b
 
 **Specified detector, attempt 3: a subthreshold load biased from the 1/5 tap.** It fits the budget (0.39 nA at tt) and released at 0.78 to 0.90 V on a 1 ms ramp, but at 0.64 to 0.75 V on a 100 ms ramp at every corner, because its picoampere node does not settle at ss and 0 C, and it never re-asserts. The divider-and-threshold-difference detector stays, and the departure is listed.
 
-**The power-on reset chatters at ff with wcs passives.** In the crossings record (27 C, 1.2 V) the fall rises with process speed, 0.777 V at ss, about 0.84 V at tt and 0.902 V at ff, against at most 0.9 V, and those runs took about 124,800 time points against about 11,000 at the other crossings. A scratch copy of the por deck at that crossing (100 ms fall, 2026-12-23 13:20 to 13:35 UTC) shows why. por_n was asserted 129 times and released again 128 times between 0.902 V and 0.844 V, and 114,500 of its 124,723 time points fall in those 5 ms, while the same deck crossed once at tt (0.839 V) and once at the fast corner (0.858 V, 70 C, against a release at 0.884 V on a 1 ms ramp). At ff and 27 C the monitor asserts above the release comparator's own trip (0.863 V on a 100 ms ramp at that crossing). Its assertion turns the comparator's header on, the comparator sees VDD above its trip and releases again, the header turns off and the monitor asserts again, until VDD drops below the comparator's trip. The monitor's trip rose above the comparator's when XLM went from 12 to 24 units (short falls, attempt 1). The monitor's trip must stay below the release comparator's at every corner and crossing, or the comparator must be kept from releasing until VDD has risen again. Not fixed, and listed.
+**The power-on reset chatters at ff with wcs passives.** In the crossings record (27 C, 1.2 V) the fall rises with process speed, 0.777 V at ss, about 0.84 V at tt and 0.902 V at ff, against at most 0.9 V, and those runs took about 124,800 time points against about 11,000 at the other crossings. A scratch copy of the por deck at that crossing (100 ms fall, 2026-12-23 13:20 to 13:35 UTC) shows why. por_n was asserted 129 times and released again 128 times between 0.902 V and 0.844 V, and 114,500 of its 124,723 time points fall in those 5 ms, while the same deck crossed once at tt (0.839 V) and once at the fast corner (0.858 V, 70 C, against a release at 0.884 V on a 1 ms ramp). At ff and 27 C the monitor asserts above the release comparator's own trip (0.863 V on a 100 ms ramp at that crossing). Its assertion turns the comparator's header on, the comparator sees VDD above its trip and releases again, the header turns off and the monitor asserts again, until VDD drops below the comparator's trip. Doubling XLM in short falls, attempt 1, raised the monitor's trip, but the crossing was not run with 12 units, so whether it chattered before is not known. The monitor's trip must stay below the release comparator's at every corner and crossing, or the comparator must be kept from releasing until VDD has risen again. Not fixed, and listed.
 
 ## Oscillator
 
