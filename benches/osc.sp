@@ -22,24 +22,8 @@ Xtrim vdd 0 c1 c0 f2 f1 f0 l1 l0 osc_trim
 Xosc vdd 0 c1 c0 f2 f1 f0 l1 l0 clk osc
 
 * clock load
-* Each of the controller's 13 clock pins (12 sg13g2_dfrbpq_1 and one nor2) is
-* stood in for by an sg13g2_inv_1 input, whose Liberty pin capacitance is within
-* 4 % of the flip-flop's clock pin (2.87 against 2.77 fF). The flip-flops' own
-* internal nodes made this run seven times longer. The power bench clocks the
-* real flip-flops.
-Xld1 n1 clk vddl 0 sg13g2_inv_1
-Xld2 n2 clk vddl 0 sg13g2_inv_1
-Xld3 n3 clk vddl 0 sg13g2_inv_1
-Xld4 n4 clk vddl 0 sg13g2_inv_1
-Xld5 n5 clk vddl 0 sg13g2_inv_1
-Xld6 n6 clk vddl 0 sg13g2_inv_1
-Xld7 n7 clk vddl 0 sg13g2_inv_1
-Xld8 n8 clk vddl 0 sg13g2_inv_1
-Xld9 n9 clk vddl 0 sg13g2_inv_1
-Xld10 n10 clk vddl 0 sg13g2_inv_1
-Xld11 n11 clk vddl 0 sg13g2_inv_1
-Xld12 n12 clk vddl 0 sg13g2_inv_1
-Xld13 n13 clk vddl 0 sg13g2_inv_1
+* The controller reads clk through one sg13g2_buf_1, the only cell on the net.
+Xld n1 clk vddl 0 sg13g2_buf_1
 
 .control
 set num_threads=1

@@ -16,8 +16,9 @@ CTRL_DONT_USE := sg13g2_*_2 sg13g2_*_4 sg13g2_*_8 sg13g2_*_16 sg13g2_dlygate* \
 CTRL_ABC := strash; dc2; &get -n; &dch -f; &nf -R 1000; &put; topo
 
 # Outputs leave straight from their cells with no port buffers. After the purge, insbuf
-# only separates ports that would share a net (bot and top_a).
-CTRL_YOSYS := read_slang $(CTRL_RTL);
+# separates ports that would share a net (bot and top_a), and it is also what puts the
+# clock buffer's cell between the ports of its kept module.
+CTRL_YOSYS := read_slang --keep-hierarchy $(CTRL_RTL);
 CTRL_YOSYS += synth -top medsup_ctrl -flatten -nofsm;
 CTRL_YOSYS += dfflibmap -liberty $(CTRL_LIB);
 CTRL_YOSYS += abc -liberty $(CTRL_LIB) $(addprefix -dont_use ,$(CTRL_DONT_USE)) -script $(CTRL_DIR)/synth.abc;
@@ -25,6 +26,8 @@ CTRL_YOSYS += opt_clean;
 CTRL_YOSYS += hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO;
 CTRL_YOSYS += opt_clean -purge;
 CTRL_YOSYS += insbuf -buf sg13g2_buf_1 A X;
+CTRL_YOSYS += setattr -mod -unset keep_hierarchy medsup_clock_buffer*;
+CTRL_YOSYS += flatten -noscopeinfo;
 CTRL_YOSYS += tee -o $(CTRL_DIR)/synth_stat.txt stat -liberty $(CTRL_LIB);
 CTRL_YOSYS += write_verilog -noattr $(CTRL_DIR)/medsup_ctrl_synth.v;
 CTRL_YOSYS += write_json $(CTRL_DIR)/medsup_ctrl_synth.json

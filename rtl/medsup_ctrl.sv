@@ -55,15 +55,23 @@ module medsup_ctrl (
 
   assign cmp_en = trip_end || (reference_end && !rst_n) || (trimming && !count[1]);
 
+  // Clock input. The oscillator's edge takes about 10 ns, and every gate on it draws
+  // crowbar current for that long, so one buffer reads clk and its sharp output
+  // clocks everything else. The buffer sits in a module of its own, which synthesis
+  // keeps apart until the cells are mapped, because a wire alone would be merged away.
+  logic clock;
+
+  medsup_clock_buffer clock_buffer (.clk, .clock);
+
   // Gated clocks. The mode, reset and flag registers only take the edge that ends a
   // comparator decision, and the code only takes edges in TRIM. Each enable comes from
   // registers and settles while clk is high, where the OR holds the clock high, so
-  // neither clock can glitch. Both run one gate behind clk, so the count always moves
+  // neither clock can glitch. Both run one gate behind clock, so the count always moves
   // before the mode does.
   (* keep *) logic decision_clk, code_clk;
 
-  assign decision_clk = clk || !cmp_en;
-  assign code_clk     = clk || !trimming;
+  assign decision_clk = clock || !cmp_en;
+  assign code_clk     = clock || !trimming;
   assign cmp_clk      = !decision_clk;
 
   // Header and switches. While rst_n is low the header stays on throughout, and once
@@ -84,7 +92,7 @@ module medsup_ctrl (
   assign out_of_range = above ? !code_msb_n && code_low[3:1] == 3'b111
                               : code_msb_n && code_low[3:1] == 3'b000;
 
-  always_ff @(posedge clk or negedge por_n) begin
+  always_ff @(posedge clock or negedge por_n) begin
     if (!por_n) begin
       count <= 3'b000;
     end else begin
@@ -135,5 +143,15 @@ module medsup_ctrl (
       code_low[0] <= !count[2] && count[0] && (!count[1] || above);
     end
   end
+
+endmodule
+
+(* keep_hierarchy *)
+module medsup_clock_buffer (
+  input  logic clk,
+  output logic clock
+);
+
+  assign clock = clk;
 
 endmodule

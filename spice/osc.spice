@@ -112,7 +112,7 @@ Xs5fs s5f vn vss vss sg13_hv_nmos w=15u l=0.45u ng=1 as=5.1p ad=5.1p ps=30.68u p
 * clock driver
 Xop clk u vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unstarved rise, fast because u falls in a few ns
 Xon clk u of vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum lv, starved by ofs
-Xofs of vn vss vss sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ lv foot, about 2 uA for a 10 ns fall into 13 clock pins
+Xofs of vn vss vss sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ lv foot, about 2 uA, a 2 to 3 ns edge into the controller's clock buffer and its wire
 
 * estimated wire loads
 * Plain capacitors to vss stand for wiring, as an extraction would give them.
@@ -168,5 +168,5 @@ Cw_w w vss 0.5f $ 5 um stage to stage
 Cw_s5f s5f vss 0.3f $ 3 um beside the wide foot
 Cw_u u vss 0.5f $ 5 um to the clock driver
 Cw_of of vss 0.2f $ 2 um strap
-Cw_clk clk vss 10f $ 100 um of clock wiring to the controller's 13 clock pins
+Cw_clk clk vss 10f $ 100 um of clock wiring to the controller's clock buffer
 .ends osc

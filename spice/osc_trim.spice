@@ -1,8 +1,10 @@
 * oscillator trim setting for each process corner (corner_index 0 tt, 1 ss, 2 ff)
 
 * Each setting brings its corner to 8 kHz within 5 % at 27 C and 1.2 V, with the
-* oscillator's estimated wire loads and a 13-pin clock load: tt 7.77 kHz,
-* ss 8.35 kHz and ff 7.83 kHz in scratch runs of the osc deck on 2026-12-22.
+* oscillator's estimated wire loads: tt 7.77 kHz, ss 8.35 kHz and ff 7.83 kHz in
+* scratch runs of the osc deck on 2026-12-22, with 13 stdcell inputs on clk. The
+* single clock buffer of the controller that replaced them left the tt frequency
+* the same to 0.01 % (osc deck at tt, 2026-12-23).
 .param osc_coarse1 = {corner_index == 2 ? 1 : 0}
 .param osc_coarse0 = {corner_index == 1 ? 1 : 0}
 .param osc_fine2 = 0

@@ -128,6 +128,12 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **53 logic cells against 45.** The reference check before the trim needs four modes besides rst_n and bod, and the logic first came out at 66 to 72 cells. Sum-of-products from the reachable states with every unreachable one left as a don't care, all six encodings of the four modes, and several ABC scripts each gained one or two cells. Clocking the mode and flag registers only on comparator decisions and the code only in TRIM removed their hold terms and brought it to 53 logic cells and one port buffer. The search (about 14 cells) and the out-of-range check (about 5) are the largest parts left.
 
+**The oscillator's slow clock edge drew crowbar current in five gates.** The clock reached the three count flip-flops and the two gated-clock NAND gates directly, and each input stage conducted from rail to rail through every edge of about 10 ns. The synthesized controller alone (kit stdcell transistors at tt, 27 C and 1.2 V, por_n high, above low, an 8 kHz source clock, 1 ms) drew 12.30 nA with 12 ns edges and 10.53 nA with 1 ns edges, against 9.17 nA of leakage, so the slow edge cost 1.8 nA (scratch ngspice runs, 2026-12-23). One sg13g2_buf_1 now reads clk and clocks the rest. The same run then draws 11.12 nA with 12 ns edges and 10.87 nA with 3 ns edges, its leakage 9.36 nA. The lighter clock node also gives a 2.4 ns edge at tt and drops the oscillator from 3.13 to 2.35 nW on its own bench.
+
+**Yosys merged the clock buffer away.** Two inverters on kept wires in the RTL came out wrong both ways. Written as a NAND of the inverted clock and an enable, each gated clock became one NAND for each flip-flop again (23 nand2_1). Written as an OR of the buffered clock, Yosys removed the double inversion, put the count flip-flops back on clk and gave the kept wire a buffer of its own. The buffer is now a module of its own, which read_slang keeps (`--keep-hierarchy`) until insbuf has put a cell between its ports, and the design is flattened after that.
+
+**A leakage-weighted library gave ABC no gain.** A copy of the typ Liberty with each cell's area replaced by its leakage mapped the controller to 54 logic cells and 5.25 nW of Liberty leakage, against 53 cells and 5.04 nW with the kit's areas and the same script. Of seven ABC scripts tried with either library, the best gave 4.93 nW with 55 cells, 0.11 nW less for two more cells, so the mapping stays as it was. Moving the five code registers to latches (0.11 nW less each) was weighed and not tried, because each latch would need an enable of its own to break the hold term of the search, and five enable gates leak about as much as the latches save.
+
 ## Simulation
 
 **Slow edges into kit gates stop the transient.** Edges of 20 ns or slower into stdcell inputs, and the whole-circuit decks near the power-on reset's release, stopped with "timestep too small". `.option abstol=1e-15 chgtol=1e-18 trtol=1` lets the whole-circuit, offset and trip decks run through, at two to three times the CPU time.
