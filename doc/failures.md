@@ -110,6 +110,8 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **Estimated wire loads slowed the ring to 5.3 kHz.** With about 0.5 fF of wiring on each ring node, 2.5 fF on the node that closes the ring and 10 fF on clk, the tt oscillator ran at 5.31 kHz instead of 8.09 kHz (osc deck, scratch run, 2026-12-22). The base leaker went from 12 to 16 unit fingers and coarse0 from 36 to 54, and the corner settings moved (tt none, ss coarse0, ff coarse1 and fine0), for 7.77, 8.35 and 7.84 kHz at 27 C and 1.2 V.
 
+**Over its budget line of 1.5 nW.** With the controller's clock buffer as its only load, the oscillator draws 2.01 nA (2.4 nW) at tt, 27 C and 1.2 V. Split by supply group over six cycles (scratch copy of the osc deck with one ammeter for each group, 2026-12-23), the leakers and the hv diode draw 0.42 nA, the compensator 0.20 nA, the PMOS mirror 0.20 nA, the ring 0.28 nA, the Schmitt trigger 0.26 nA, the four graded stages 0.46 nA and the clock driver 0.18 nA. No single group holds the excess. The bias alone (leakers, compensator and mirror) is 0.82 nA, and the budget line leaves about 1.25 nA for everything.
+
 ## Controller
 
 **14 flip-flops instead of 12.** Yosys's FSM pass re-encoded the mode one-hot. Synthesis runs with `-nofsm`.
