@@ -130,7 +130,9 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **53 logic cells against 45.** The reference check before the trim needs four modes besides rst_n and bod, and the logic first came out at 66 to 72 cells. Sum-of-products from the reachable states with every unreachable one left as a don't care, all six encodings of the four modes, and several ABC scripts each gained one or two cells. Clocking the mode and flag registers only on comparator decisions and the code only in TRIM removed their hold terms and brought it to 53 logic cells and one port buffer. The search (about 14 cells) and the out-of-range check (about 5) are the largest parts left.
 
-**The oscillator's slow clock edge drew crowbar current in five gates.** The clock reached the three count flip-flops and the two gated-clock NAND gates directly, and each input stage conducted from rail to rail through every edge of about 10 ns. The synthesized controller alone (kit stdcell transistors at tt, 27 C and 1.2 V, por_n high, above low, an 8 kHz source clock, 1 ms) drew 12.30 nA with 12 ns edges and 10.53 nA with 1 ns edges, against 9.17 nA of leakage, so the slow edge cost 1.8 nA (scratch ngspice runs, 2026-12-23). One sg13g2_buf_1 now reads clk and clocks the rest. The same run then draws 11.12 nA with 12 ns edges and 10.87 nA with 3 ns edges, its leakage 9.36 nA. The lighter clock node also gives a 2.4 ns edge at tt and drops the oscillator from 3.13 to 2.35 nW on its own bench.
+**The oscillator's slow clock edge drew crowbar current in five gates.** The clock reached the three count flip-flops and the two gated-clock NAND gates directly, and each input stage conducted from rail to rail through every edge. The synthesized controller alone (kit stdcell transistors at tt, 27 C and 1.2 V, por_n high, above low, an 8 kHz source clock, 1 ms) drew 12.30 nA with 12 ns edges and 10.53 nA with 1 ns edges, against 9.17 nA of leakage (scratch ngspice runs, 2026-12-23). One sg13g2_buf_1 now reads clk and clocks the rest, and the same run then draws 11.12 nA with 12 ns edges and 10.87 nA with 3 ns edges, its leakage 9.36 nA. The lighter clock node gives a 2.4 ns edge at tt and drops the oscillator from 3.13 to 2.35 nW on its own bench.
+
+**The clock buffer saved a third of what the scratch runs promised.** The scratch runs above took the 9.5 ns edge of the osc bench, whose 13 stand-in pins (37 fF) were the clock load of the controller before its clocks were gated. In the power bench the clock carried only five pins, its edge was already faster, and the buffer took the controller from 14.13 to 13.65 nW and the oscillator from 2.51 to 2.33 nW, for 19.94 nW in all (`signoff sim` of the power bench at tt, commit ee43dea, 2026-12-23 12:41 to 13:28 UTC). What is left of the controller is 9.63 nA of leakage and 1.67 nA of switching. Counting alone costs about 170 fC a cycle (54 fC on the clock edge that moves nothing, 110 to 130 fC on the edge that moves the count), and the sampling cycles 0 to 4 add about 270 fC a frame for the outputs that drive the core.
 
 **Yosys merged the clock buffer away.** Two inverters on kept wires in the RTL came out wrong both ways. Written as a NAND of the inverted clock and an enable, each gated clock became one NAND for each flip-flop again (23 nand2_1). Written as an OR of the buffered clock, Yosys removed the double inversion, put the count flip-flops back on clk and gave the kept wire a buffer of its own. The buffer is now a module of its own, which read_slang keeps (`--keep-hierarchy`) until insbuf has put a cell between its ports, and the design is flattened after that.
 
