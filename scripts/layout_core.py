@@ -220,11 +220,11 @@ def trim_bits(row, column):
     Columns 0 to 3 are dip's and 4 to 7 din's, so the bottom plate nets of the two sides never
     run side by side. Bit 4 takes the outer columns, bit 3 the upper half of the inner ones and
     bits 2, 1 and 0 the lower half, so the small bits' bottom-plate columns stay short. Bits 4
-    and 3 leave their top places to dummies, three and two of them.
+    and 3 each leave their top place to a dummy.
     """
     if column > 3:
         return trim_bits(row, 7 - column)
-    if (row == 7 and column in (0, 1, 2, 3)) or (row == 6 and column == 0):
+    if row == 7 and column in (2, 3):
         return None
     if column in (0, 3):
         return 4

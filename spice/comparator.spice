@@ -72,10 +72,9 @@ XCFN din vss cap_cmim w=8.1u l=8.1u $ 100 fF sets the trim step, and gives back 
 * Each switch has its plate on the source side. The layout then draws its gate column
 * beside vss or the integration node instead of beside the plate.
 * dip side, from 2.2 fF units, switch width scaled with weight
-* Bits 4 and 3 have 13 and 6 units, three and two less than binary. A clear bit leaves
-* its plate wiring on the node, so the small bits weigh less than their units. Binary bits
-* left steps of 3 to 4 mV at the 7 to 8 and 15 to 16 carries of the drawn core, and 15
-* and 7 units still left 4 mV at 15 to 16 at fast.
+* Bits 4 and 3 have 15 and 7 units, one less than binary. A clear bit leaves its plate
+* wiring on the node, so the small bits weigh less than their units, and binary bits 3
+* and 4 left steps of 3 to 4 mV at the 7 to 8 and 15 to 16 carries of the drawn core.
 XCTp4_0 dip tbp4 cap_cmim w=1.2u l=1.2u $ one 2.2 fF unit; a weight is units, so area and perimeter scale alike
 XCTp4_1 dip tbp4 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTp4_2 dip tbp4 cap_cmim w=1.2u l=1.2u $ unit of its weight
@@ -89,6 +88,8 @@ XCTp4_9 dip tbp4 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTp4_10 dip tbp4 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTp4_11 dip tbp4 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTp4_12 dip tbp4 cap_cmim w=1.2u l=1.2u $ unit of its weight
+XCTp4_13 dip tbp4 cap_cmim w=1.2u l=1.2u $ unit of its weight
+XCTp4_14 dip tbp4 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XMTp4 vss trim4 tbp4 vss sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ width scaled with weight
 XMSp4 dip trim4 tbp4 vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ ties a clear plate to its node, minimum
 XCTp3_0 dip tbp3 cap_cmim w=1.2u l=1.2u $ one 2.2 fF unit; a weight is units, so area and perimeter scale alike
@@ -97,6 +98,7 @@ XCTp3_2 dip tbp3 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTp3_3 dip tbp3 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTp3_4 dip tbp3 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTp3_5 dip tbp3 cap_cmim w=1.2u l=1.2u $ unit of its weight
+XCTp3_6 dip tbp3 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XMTp3 vss trim3 tbp3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ width scaled with weight
 XMSp3 dip trim3 tbp3 vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ ties a clear plate to its node, minimum
 XCTp2_0 dip tbp2 cap_cmim w=1.2u l=1.2u $ one 2.2 fF unit; a weight is units, so area and perimeter scale alike
@@ -127,6 +129,8 @@ XCTn4_9 din tbn4 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTn4_10 din tbn4 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTn4_11 din tbn4 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTn4_12 din tbn4 cap_cmim w=1.2u l=1.2u $ unit of its weight
+XCTn4_13 din tbn4 cap_cmim w=1.2u l=1.2u $ unit of its weight
+XCTn4_14 din tbn4 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XMTn4 vss vdd tbn4 vss sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ width scaled with weight
 XMSn4 din vdd tbn4 vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ ties a clear plate to its node, minimum
 XCTn3_0 din tbn3 cap_cmim w=1.2u l=1.2u $ one 2.2 fF unit; a weight is units, so area and perimeter scale alike
@@ -135,6 +139,7 @@ XCTn3_2 din tbn3 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTn3_3 din tbn3 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTn3_4 din tbn3 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTn3_5 din tbn3 cap_cmim w=1.2u l=1.2u $ unit of its weight
+XCTn3_6 din tbn3 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XMTn3 vss vss tbn3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ width scaled with weight
 XMSn3 din vss tbn3 vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ ties a clear plate to its node, minimum
 XCTn2_0 din tbn2 cap_cmim w=1.2u l=1.2u $ one 2.2 fF unit; a weight is units, so area and perimeter scale alike

@@ -22,7 +22,7 @@ def test_divider_groups_share_the_centre():
 @pytest.mark.parametrize("columns", [range(4), range(4, 8)])
 def test_trim_bits_keep_small_bits_low(columns):
     bits = {(column, row): layout_core.trim_bits(row, column) for column in columns for row in range(8)}
-    assert Counter(bits.values()) == {4: 13, 3: 6, 2: 4, 1: 2, 0: 1, None: 6}
+    assert Counter(bits.values()) == {4: 15, 3: 7, 2: 4, 1: 2, 0: 1, None: 3}
     assert all(row < 4 for (_, row), bit in bits.items() if bit in (0, 1, 2))
 
 
@@ -48,4 +48,4 @@ def test_drawn_netlist_has_every_unit():
     flat = layout_core.devices(layout_core.subcircuits())
     names = Counter(device["name"].split(".")[-1].rstrip("0123456789_") for device in flat)
     assert names["XCA"] + names["XCB"] + names["XCC"] + names["XCH"] == 43
-    assert sum(count for name, count in names.items() if name.startswith("XCT")) == 52
+    assert sum(count for name, count in names.items() if name.startswith("XCT")) == 58
