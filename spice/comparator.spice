@@ -28,22 +28,6 @@ XMG2N gn clks vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.
 XMC4P clks clkd vsw vsw sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives tail and four reset gates
 XMC4N clks clkd vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives tail and four reset gates
 
-* output latch, transparent while clkl is high, so it reads below until regeneration
-* It sits beside the clock buffer and the isolation, which keeps q_n and the latch nodes
-* short. A long q_n drew its charge from vsw just before the integration whenever the
-* last decision read above.
-XML1N xd clkl lat vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
-XML1P xd clkb lat vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
-XML2P latb lat vsw vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
-XML2N latb lat vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
-* weak feedback inverter
-XML3P latf latb vsw vsw sg13_lv_pmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
-XML3N latf latb vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
-XML4N latf clkb lat vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
-XML4P latf clkl lat vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
-XML5P q_n latb vsw vsw sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ a fast rise of q_n starts the next decision sooner
-XML5N q_n latb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
-
 * tail switch
 XMT tail clks vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ decision within a few ns
 
@@ -174,6 +158,19 @@ XMB4P xb x vsw vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u
 XMB4N xb x vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
 XMB5P xd xb vsw vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
 XMB5N xd xb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
+
+* output latch, transparent while clkl is high, so it reads below until regeneration
+XML1N xd clkl lat vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
+XML1P xd clkb lat vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
+XML2P latb lat vsw vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
+XML2N latb lat vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
+* weak feedback inverter
+XML3P latf latb vsw vsw sg13_lv_pmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
+XML3N latf latb vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
+XML4N latf clkb lat vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
+XML4P latf clkl lat vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
+XML5P q_n latb vsw vsw sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ a fast rise of q_n starts the next decision sooner
+XML5N q_n latb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic on the switched rail, minimum
 
 * isolation on the always-on rail: reads below while the header is off
 XMI1P above_s hdr_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ isolation, always on, minimum
