@@ -28,7 +28,7 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **The latch's return to its reset reading kicked the next decision.** The scratch memory deck (offset bench at tt, nominal devices, code 16, a decision of +40 or -40 mV before each test value, 2026-12-23) read above from 8.45 mV after an above decision and from 10.55 mV after a below one on the core of 25aa889. With the wiring capacitance of the latch nets (lat, latb, latf, q_n, above_s, above) taken out of an extracted netlist the two thresholds were equal, so the memory comes from the latch switching back to below, not from the StrongARM. The StrongARM clock now comes from a gate, clkd = not(clkl and (q_n or clks)), so it waits until the opened latch reads below and then holds itself through the decision. It adds three gate delays only after an above decision, and none after a below one. With quiet tracks for dip and din (see Layout) the memory fell to 0.7 mV (12.55 and 13.25 mV), and on the committed core (a7f1de7) it is 1.3 mV (-6.85 and -5.55 mV). The latch still switches just before the integration, and on the committed core q_n carries about 50 fF (15 fF to vdd, 14 fF to clkb), which it draws from vsw. With the latch placed beside the clock buffer q_n fell to 32 fF and the memory to 0.6 mV, and with the latch on an ideal separate rail it read -0.4 mV, so about 1 mV of it is the droop of vsw and the rest another path not found yet. That placement was not kept, because it moved the trim onto the 15 to 16 carry (next entry).
 
-**Offset after the trim, attempt 3: the latch-ready clock gate, quiet tracks and a redundant trim.** Against attempt 2 (the slow clock above), this keeps the decision fast and changes the layout instead. The committed core (a7f1de7) gave offset_cal of 0.05 to 2.45 mV at tt, 0.05 to 2.85 mV at slow and 0.05 to 3.15 mV at fast, where sample 8 stayed at code 16 with 3.15 mV (signoff sim of the offset deck, 10 samples each, 2026-12-23). The latch beside the clock buffer (commit 117d37f) gave up to 3.95 mV at fast (sample 9, code 15, a 4 mV step at 15 to 16), and bits 4 and 3 at 13 and 6 units on top of it (90152b9) gave up to 3.15 mV at fast (sample 10, code 11, the 11 to 12 carry). Both were taken back out. The row is still missed because the trim's steps reach 3 to 4 mV on the drawn core and the search can keep a whole step, and because about 1 mV of memory is left.
+**Offset after the trim, attempt 3: the latch-ready clock gate, quiet tracks and a redundant trim.** Against attempt 2 (the slow clock above), this keeps the decision fast and changes the layout instead. The committed core (a7f1de7) gave offset_cal of 0.05 to 2.45 mV at tt, 0.05 to 2.85 mV at slow and 0.05 to 3.15 mV at fast, where sample 8 stayed at code 16 with 3.15 mV (signoff sim of the offset deck, 10 samples each, 2026-12-23). The latch beside the clock buffer (commit 117d37f) gave up to 3.95 mV at fast (sample 9, code 15, a 4 mV step at 15 to 16), and bits 4 and 3 at 13 and 6 units on top of it (90152b9) gave up to 3.15 mV at fast (sample 10, code 11, the 11 to 12 carry). Both were taken back out. The committed core also charges more capacitance in every frame. From its extraction, dip and din carry about 213 and 207 fF at the nominal trim (code 19, din at 20) against 188 and 185 fF on the core of 25aa889 (code 7, din at 16), and the wiring on vsw rose from 102 to 133 fF with the wider quiet tracks, so the core's energy per frame grows by about 0.1 pJ (0.1 nW). The power bench was not run on it. The row is still missed because the trim's steps reach 3 to 4 mV on the drawn core and the search can keep a whole step, and because about 1 mV of memory is left.
 
 ## Layout
 
