@@ -218,25 +218,20 @@ def trim_bits(row, column):
     """Trim bit of a unit in the 8 x 8 array, None for a dummy.
 
     Columns 0 to 3 are dip's and 4 to 7 din's, so the bottom plate nets of the two sides never
-    run side by side. Bit 4 takes the outer columns, bit 3 the upper half of the inner ones and
-    bits 2, 1 and 0 the lower half, so the small bits' bottom-plate columns stay short. Bits 4
-    and 3 each leave their top place to a dummy.
+    run side by side. In each half, bits 4, 3 and 2 are point-symmetric about the half's centre,
+    bit 1 too, and bit 0 faces a dummy.
     """
     if column > 3:
         return trim_bits(row, 7 - column)
-    if row == 7 and column in (2, 3):
-        return None
     if column in (0, 3):
         return 4
-    if row >= 4:
+    if (row < 4) == (column == 1):
         return 3
-    if row == 0:
-        return 0 if column == 1 else None
-    return {1: 1, 2: 2, 3: 2}[row]
+    return {4: 2, 5: 2, 3: 2, 2: 2, 6: 1, 1: 1, 7: 0, 0: None}[row]
 
 
 def trim_array(sheet, units, x0, stubs):
-    """Both trim arrays in one 8 x 8 grid, with dummies in the empty places."""
+    """Both trim arrays in one 8 x 8 grid, with a dummy in each side's empty place."""
     pitch_x, pitch_y, base = 4.0, 3.4, 5.0
     by_bit = {}
     for unit in units:
@@ -262,11 +257,8 @@ def trim_array(sheet, units, x0, stubs):
     assert not any(by_bit.values()), "trim units left over"
 
     # bottom plates: one Metal4 column for each net in a grid column, spread across the plate
-    # The two longest columns take the edges, so long columns never run side by side.
     for column, nets in columns.items():
-        tallest = sorted(nets.items(), key=lambda item: (-max(item[1]), item[0]))
-        placed = tallest[:1] + tallest[2:] + tallest[1:2]
-        for k, (net, rows) in enumerate(placed):
+        for k, (net, rows) in enumerate(sorted(nets.items())):
             x = start + column * pitch_x + (k * 2.1 / (len(nets) - 1) - 1.05 if len(nets) > 1 else 0.0)
             for cy in rows:
                 sheet.square("v4", x, cy, 0.19)
@@ -368,22 +360,19 @@ def band(layout, name, sections, stubs, exits=()):
     nmos_depth = max(d["w"] for d in mos if "nmos" in d["model"])
     pmos_height = max(d["w"] for d in mos if "pmos" in d["model"])
 
-    # Both comparator inputs (node m and vref_cmp), the integration nodes and the trim plates'
-    # bottom nets get quiet tracks at four times the pitch, nearest the capacitors. Any wire
-    # capacitance of a bottom plate net to ground takes from its trim step, any to another plate
-    # net makes the step depend on that bit, and a switching neighbour of an input or of dip
-    # or din moves the offset.
+    # Node m and the trim plates' bottom nets get quiet tracks at twice the pitch, nearest the
+    # capacitors: any wire capacitance of a bottom plate net to ground takes from its trim step.
     spans = {}
     for net, cx, *_ in ends + stubs:
         low, high = spans.get(net, (cx, cx))
         spans[net] = (min(low, cx), max(high, cx, low + 0.5))
-    quiet = {net for net in spans if re.search(r"^m$|^vref_cmp$|\.di[pn]$|\.tb[pn]\d$", net)}
+    quiet = {net for net in spans if net == "m" or re.search(r"\.tb[pn]\d$", net)}
     normal = pack({net: span for net, span in spans.items() if net not in quiet})
     calm = pack({net: span for net, span in spans.items() if net in quiet})
     channel = 0.8
     track_y = {net: channel + k * TRACK_PITCH for net, k in normal.items()}
     calm_y = channel + (max(normal.values(), default=-1) + 2) * TRACK_PITCH
-    track_y |= {net: calm_y + k * 4 * TRACK_PITCH for net, k in calm.items()}
+    track_y |= {net: calm_y + k * 2 * TRACK_PITCH for net, k in calm.items()}
     prow_y = max(track_y.values()) + 0.8
     ntap_y = pmos_height + 1.45
     top_edge = prow_y + ntap_y + 0.6
@@ -445,8 +434,6 @@ def main(out):
     single(beside, find["XCFN"], spine_right - 1.0 + 0.03, middle - size / 2, trim_stubs, drop=False)
     shift, lift = spine_left + 3.0, 1.0
     others = {d["pins"][k] for section, _ in trim_sections for d in section for k in (1, 2, 3)}
-    # plate nets leave upwards to the array only, since an exit would stretch their tracks
-    others = {net for net in others if not re.search(r"\.tb[pn]\d$", net)}
     switches, switches_top, _, drops = band(layout, "core_trim", trim_sections,
                                             [(net, x - shift, lift + y) for net, x, y in trim_stubs],
                                             others | {"xcmp.dip", "xcmp.din", "vss"})

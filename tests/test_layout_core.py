@@ -19,16 +19,12 @@ def test_divider_groups_share_the_centre():
         assert centroid([place for place, name in pattern.items() if name == net]) == (4.0, 4.0)
 
 
-@pytest.mark.parametrize("columns", [range(4), range(4, 8)])
-def test_trim_bits_keep_small_bits_low(columns):
+@pytest.mark.parametrize("columns, middle", [(range(4), 1.5), (range(4, 8), 5.5)])
+def test_trim_bits_are_binary_and_centred(columns, middle):
     bits = {(column, row): layout_core.trim_bits(row, column) for column in columns for row in range(8)}
-    assert Counter(bits.values()) == {4: 15, 3: 7, 2: 4, 1: 2, 0: 1, None: 3}
-    assert all(row < 4 for (_, row), bit in bits.items() if bit in (0, 1, 2))
-
-
-def test_trim_halves_mirror():
-    assert all(layout_core.trim_bits(row, column) == layout_core.trim_bits(row, 7 - column)
-               for column in range(4) for row in range(8))
+    assert Counter(bits.values()) == {4: 16, 3: 8, 2: 4, 1: 2, 0: 1, None: 1}
+    for bit in (4, 3, 2, 1):
+        assert centroid([place for place, value in bits.items() if value == bit]) == (middle, 3.5)
 
 
 def test_flattening_keeps_sizes_and_nets():
@@ -48,4 +44,4 @@ def test_drawn_netlist_has_every_unit():
     flat = layout_core.devices(layout_core.subcircuits())
     names = Counter(device["name"].split(".")[-1].rstrip("0123456789_") for device in flat)
     assert names["XCA"] + names["XCB"] + names["XCC"] + names["XCH"] == 43
-    assert sum(count for name, count in names.items() if name.startswith("XCT")) == 58
+    assert sum(count for name, count in names.items() if name.startswith("XCT")) == 62

@@ -20,15 +20,15 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **Bottom-plate wiring ate the small trim bits.** In the first layout the trim bit 0 to 2 weights came out negative: a clear bit ties its bottom plate to its integration node, so that plate net's wiring to ground adds to the node while the bit is clear and leaves it when set, and tbp0 carried 23 fF against a 2.2 fF unit (tbp4 and tbn4 shared grid columns, 43 fF between them). On the offset bench at tt the trim ended at code 0, raw 19.85 mV, calibrated 11.24 mV. The switches moved into a band under the array, each side got its own half, and the bottom-plate tracks got twice the pitch, which leaves tbp4 at 17.4 fF and tbp0 at 9.4 fF. A scratch sweep of the extracted core then gave a monotonic trim of about 1.7 mV per code, with about 2 mV more at the 7 to 8 and 15 to 16 carries.
 
-**The extracted trim has large steps at its carries, and the offset misses at slow.** On the extracted core a clear trim bit leaves its bottom-plate wiring on the integration node, so each weight is its units less that wiring, and the wiring does not scale with the units. A scratch sweep at tt gave about 2 mV per code from 0 to 7, about 0.7 mV per code from 8 to 15 and about 4 mV at the 7 to 8 and 15 to 16 carries. The wiring also leaves dip with 72 fF against 54 fF on din, which adds about 3 mV of raw offset and moves the trim from code 14 (schematic) to 7, right onto a carry. At slow with nominal devices the offset after the trim is 3.15 mV on the extracted core against 1.25 mV on the schematic (signoff sim of the offset deck, 2026-12-23). Bits 4 and 3 now have 15 and 7 units, the small bits' columns are short, din sits at code 20, and dip and din run on quiet tracks (54 and 45 fF of wiring). A scratch sweep at tt with nominal devices, on a cut that still had 84 fF integration capacitors and vref_cmp on an ordinary track, still gave steps of 2.9 mV at 7 to 8 and 3.6 mV at 15 to 16, with -0.4 and -0.8 mV at 6 to 7 and 14 to 15, so the weights are neither binary nor monotonic. Because the search ends on the code below the crossing, a sample can keep a whole step as its residual. A switch pair at every unit would make each weight's wiring scale with its units.
+**The extracted trim has large steps at its carries, and the offset misses at slow.** On the extracted core a clear trim bit leaves its bottom-plate wiring on the integration node, so each weight is its units less that wiring, and the wiring does not scale with the units. A scratch sweep at tt gave about 2 mV per code from 0 to 7, about 0.7 mV per code from 8 to 15 and about 4 mV at the 7 to 8 and 15 to 16 carries. The wiring also leaves dip with 72 fF against 54 fF on din, which adds about 3 mV of raw offset and moves the trim from code 14 (schematic) to 7, right onto a carry. At slow with nominal devices the offset after the trim is 3.15 mV on the extracted core against 1.25 mV on the schematic (signoff sim of the offset deck, 2026-12-23). Attempt 3 below gave bits 4 and 3 15 and 7 units, short columns for the small bits, din at code 20, and quiet tracks for dip and din (54 and 45 fF of wiring). A scratch sweep at tt with nominal devices, on a cut that still had 84 fF integration capacitors and vref_cmp on an ordinary track, still gave steps of 2.9 mV at 7 to 8 and 3.6 mV at 15 to 16, with -0.4 and -0.8 mV at 6 to 7 and 14 to 15, so the weights are neither binary nor monotonic. Because the search ends on the code below the crossing, a sample can keep a whole step as its residual. A switch pair at every unit would make each weight's wiring scale with its units.
 
-**Offset bisections on the extracted core end at power-of-two boundaries.** In the full sign-off of 2026-12-23 (run D), 37 of the 60 offset figures (raw and calibrated, 10 samples at three corners) read 0.1 mV times a power of two less 0.05 mV (0.75, 1.55, 3.15, 6.35, 12.75 mV), which is where a bisection ends when every decision after its first change of direction goes the same way. On the schematic the same deck gave figures off that pattern (4.85 and 0.65 mV at tt). The cause is a decision that repeats the previous one (see the next two entries). Many falling trips also read 1.05125 V, one step above the first bisection point. Reduced, not removed, and listed with offset_cal.
+**Offset bisections on the extracted core end at power-of-two boundaries.** In the full sign-off of 2026-12-23 (run D), 37 of the 60 offset figures (raw and calibrated, 10 samples at three corners) read 0.1 mV times a power of two less 0.05 mV (0.75, 1.55, 3.15, 6.35, 12.75 mV), which is where a bisection ends when every decision after its first change of direction goes the same way. On the schematic the same deck gave figures off that pattern (4.85 and 0.65 mV at tt). The cause is a decision that repeats the previous one (see the next two entries). Many falling trips also read 1.05125 V, one step above the first bisection point. Reduced in attempt 3, which was not kept, and listed with offset_cal.
 
 **A slow StrongARM clock removed the memory but released the part at 0.98 V.** A scratch deck that put a decision of +40 or -40 mV before each test value (offset bench, tt, nominal devices, code 16) showed about 2.25 mV of memory on the drawn core: it read above from 8.5 mV after an above decision and only from 10.75 mV after a below one, where the schematic switched between 4.75 and 5.0 mV both ways. The output latch opens two gate delays before the StrongARM clock and falls back to its reset reading as the integration starts. Four long-channel inverters (l = 2 um) between the latch enable and the StrongARM clock removed the memory, and with a new trim placement (short columns for the small bits, bits 3 and 4 one unit short, din at code 20) offset_cal came to 2.15 mV (tt), 1.95 mV (slow) and 2.65 mV (fast) on 10 samples. The falling trip rose by about 9 mV at tt and 19 mV at fast with it, and in the clean-clone CI of that tree (commit 4617b10, 2026-12-23) the function deck at slow released reset at 0.982 V during the power-down at 19.18 ms. The delay chain runs from the switched rail, so at low supply and slow process it may push the decision past the frame's sample. The change was taken back out, and the memory is still open.
 
-**The latch's return to its reset reading kicked the next decision.** The scratch memory deck (offset bench at tt, nominal devices, code 16, a decision of +40 or -40 mV before each test value, 2026-12-23) read above from 8.45 mV after an above decision and from 10.55 mV after a below one on the core of 25aa889. With the wiring capacitance of the latch nets (lat, latb, latf, q_n, above_s, above) taken out of an extracted netlist the two thresholds were equal, so the memory comes from the latch switching back to below, not from the StrongARM. The StrongARM clock now comes from a gate, clkd = not(clkl and (q_n or clks)), so it waits until the opened latch reads below and then holds itself through the decision. It adds three gate delays only after an above decision, and none after a below one. With quiet tracks for dip and din (see Layout) the memory fell to 0.7 mV (12.55 and 13.25 mV), and on the committed core (a7f1de7) it is 1.3 mV (-6.85 and -5.55 mV). The latch still switches just before the integration, and on the committed core q_n carries about 50 fF (15 fF to vdd, 14 fF to clkb), which it draws from vsw. With the latch placed beside the clock buffer q_n fell to 32 fF and the memory to 0.6 mV, and with the latch on an ideal separate rail it read -0.4 mV, so about 1 mV of it is the droop of vsw and the rest another path not found yet. That placement was not kept, because it moved the trim onto the 15 to 16 carry (next entry).
+**The latch's return to its reset reading kicked the next decision.** The scratch memory deck (offset bench at tt, nominal devices, code 16, a decision of +40 or -40 mV before each test value, 2026-12-23) read above from 8.45 mV after an above decision and from 10.55 mV after a below one on the core of 25aa889. With the wiring capacitance of the latch nets (lat, latb, latf, q_n, above_s, above) taken out of an extracted netlist the two thresholds were equal, so the memory comes from the latch switching back to below, not from the StrongARM. In attempt 3 the StrongARM clock came from a gate, clkd = not(clkl and (q_n or clks)), so it waited until the opened latch reads below and then held itself through the decision. It added three gate delays only after an above decision, and none after a below one. With quiet tracks for dip and din (see Layout) the memory fell to 0.7 mV (12.55 and 13.25 mV), and on the core of attempt 3 (a7f1de7) it was 1.3 mV (-6.85 and -5.55 mV). The latch still switched just before the integration, and on that core q_n carried about 50 fF (15 fF to vdd, 14 fF to clkb), which it draws from vsw. With the latch placed beside the clock buffer q_n fell to 32 fF and the memory to 0.6 mV, and with the latch on an ideal separate rail it read -0.4 mV, so about 1 mV of it is the droop of vsw and the rest another path not found yet. That placement was not kept, because it moved the trim onto the 15 to 16 carry (next entry).
 
-**Offset after the trim, attempt 3: the latch-ready clock gate, quiet tracks and a redundant trim.** Against attempt 2 (the slow clock above), this keeps the decision fast and changes the layout instead. The committed core (a7f1de7) gave offset_cal of 0.05 to 2.45 mV at tt, 0.05 to 2.85 mV at slow and 0.05 to 3.15 mV at fast, where sample 8 stayed at code 16 with 3.15 mV (signoff sim of the offset deck, 10 samples each, 2026-12-23). The latch beside the clock buffer (commit 117d37f) gave up to 3.95 mV at fast (sample 9, code 15, a 4 mV step at 15 to 16), and bits 4 and 3 at 13 and 6 units on top of it (90152b9) gave up to 3.15 mV at fast (sample 10, code 11, the 11 to 12 carry). Both were taken back out. The committed core also charges more capacitance in every frame. From its extraction, dip and din carry about 213 and 207 fF at the nominal trim (code 19, din at 20) against 188 and 185 fF on the core of 25aa889 (code 7, din at 16), and the wiring on vsw rose from 102 to 133 fF with the wider quiet tracks, so the core's energy per frame grows by about 0.1 pJ (0.1 nW). The power bench was not run on it. The row is still missed because the trim's steps reach 3 to 4 mV on the drawn core and the search can keep a whole step, and because about 1 mV of memory is left.
+**Offset after the trim, attempt 3: the latch-ready clock gate, quiet tracks and a redundant trim.** Against attempt 2 (the slow clock above), this keeps the decision fast and changes the layout instead. Its core (a7f1de7) gave offset_cal of 0.05 to 2.45 mV at tt, 0.05 to 2.85 mV at slow and 0.05 to 3.15 mV at fast, where sample 8 stayed at code 16 with 3.15 mV (signoff sim of the offset deck, 10 samples each, 2026-12-23). The latch beside the clock buffer (commit 117d37f) gave up to 3.95 mV at fast (sample 9, code 15, a 4 mV step at 15 to 16), and bits 4 and 3 at 13 and 6 units on top of it (90152b9) gave up to 3.15 mV at fast (sample 10, code 11, the 11 to 12 carry). Both were taken back out. The core of a7f1de7 also charges more capacitance in every frame. From its extraction, dip and din carry about 213 and 207 fF at the nominal trim (code 19, din at 20) against 188 and 185 fF on the core of 25aa889 (code 7, din at 16), and the wiring on vsw rose from 102 to 133 fF with the wider quiet tracks, so the core's energy per frame grows by about 0.1 pJ (0.1 nW). The power bench was not run on it. The row was still missed, because the trim's steps reach 3 to 4 mV on the drawn core and the search can keep a whole step, and because about 1 mV of memory was left. With power_typ met by only 0.06 nW on the core of 25aa889 (signoff sim of the power bench at tt, 2026-12-23), a core that misses the offset row as well and adds about 0.1 nW was not merged, and the comparator and layout of 25aa889 stay. Its figures are the best offset_cal figures so far. A next try can keep the gate and the quiet tracks with 84 fF integration capacitors and din at code 16, which was not run, and give each unit its own switch pair.
 
 ## Layout
 
@@ -42,7 +42,7 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **The hv pull-down was drawn as an lv device.** The script knew only hv PMOS devices, so the new vsw pull-down came out as an lv NMOS and LVS failed. It now draws nmosHV for an hv NMOS.
 
-**A new net moved switching tracks beside dip and din.** The Metal3 tracks of the comparator band are packed in the order of their nets' spans, so the clock gate's new nets reshuffled them. dip then ran beside on (3.4 fF) and din beside opb (2.8 fF), and the offset bench at tt read 27 to 40 mV raw, with the trim at code 0 and up to 14.45 mV after it (signoff sim of the offset deck, 2026-12-23). clkl also ran beside vref_cmp (3.3 fF on the core of 25aa889, 4.5 fF with the gate), which kicks the reference input at the start of every decision. Both comparator inputs, dip and din now get quiet tracks with node m and the trim plate nets, at four times the pitch. That took dip and din from 71 and 53 fF of wiring to 54 and 45 fF, clks to dip from 5.0 to 0.9 fF and clkl to vref_cmp to 0.07 fF, so each integration capacitor grew from 84 to 100 fF to keep the charge per decision at its earlier figure.
+**A new net moved switching tracks beside dip and din.** The Metal3 tracks of the comparator band are packed in the order of their nets' spans, so the clock gate's new nets reshuffled them. dip then ran beside on (3.4 fF) and din beside opb (2.8 fF), and the offset bench at tt read 27 to 40 mV raw, with the trim at code 0 and up to 14.45 mV after it (signoff sim of the offset deck, 2026-12-23). clkl also ran beside vref_cmp (3.3 fF on the core of 25aa889, 4.5 fF with the gate), which kicks the reference input at the start of every decision. In attempt 3 both comparator inputs, dip and din got quiet tracks with node m and the trim plate nets, at four times the pitch. That took dip and din from 71 and 53 fF of wiring to 54 and 45 fF, clks to dip from 5.0 to 0.9 fF and clkl to vref_cmp to 0.07 fF, so each integration capacitor grew from 84 to 100 fF to keep the charge per decision at its earlier figure. It went out with attempt 3, so the clock gate's nets are not in the layout.
 
 ## Benches
 
