@@ -30,8 +30,9 @@ matching row stands in ``signoff/pending``.
        10 nW to 1 uW of crowbar current.
      - high
      - The oscillator ends in a starved regenerative stage with an edge of
-       20 ns or less at the clock pins. The power bench clocks the stdcell
-       controller from the transistor oscillator.
+       20 ns or less at the clock pins. The controller reads clk through one
+       buffer, so only that buffer sees the oscillator's edge. The power bench
+       clocks the stdcell controller from the transistor oscillator.
      - ``osc_slew`` and ``power_typ``
    * - R3
      - A power-on reset that re-asserts near 0.96 V clears the controller

@@ -35,9 +35,9 @@ Once a millisecond a switched-capacitor divider compares 4/7 of VDD with a 0.6 V
 | block | file | what it is |
 |---|---|---|
 | power-on reset | `spice/por.spice` | a divider of five long hv diodes biases an lv/hv threshold-difference comparator that releases por_n near 0.9 V; an always-on leakage monitor and a dip sensor re-assert it |
-| oscillator | `spice/osc.spice`, `spice/osc_trim.spice` | five current-starved hv stages on a temperature-compensated leakage bias, a starved Schmitt trigger and a graded chain to a 10 ns clock edge; static coarse, fine and load pins, one setting per process corner |
+| oscillator | `spice/osc.spice`, `spice/osc_trim.spice` | five current-starved hv stages on a temperature-compensated leakage bias, a starved Schmitt trigger and a graded chain to a clock edge of a few nanoseconds; static coarse, fine and load pins, one setting per process corner |
 | sampling core | `spice/core.spice`, `spice/divider.spice`, `spice/comparator.spice` | the 4/7 cap_cmim divider (12 + 12 top, 18 bottom and 1 hysteresis unit), the StrongARM with its 5-bit trim array of unit capacitors, 1 pF of vref decoupling, the hv header with a rail pull-down, and the output isolation; drawn by `scripts/layout_core.py` |
-| controller | `rtl/medsup_ctrl.sv` | frames of eight clock cycles, the trim search, the confirming frames, release and brown-out |
+| controller | `rtl/medsup_ctrl.sv` | frames of eight clock cycles, the trim search, the confirming frames, release and brown-out, all clocked through one buffer that alone reads the oscillator's clk |
 
 The power-on reset is not the specified structure. The specification asks for a diode-connected sg13_hv NMOS against a long-channel subthreshold sg13_hv PMOS load, followed by a Schmitt trigger. Three attempts at that detector missed the 0.75 to 1.0 V release window at some corner or ramp, or drew more than the power budget allows (doc/failures.md, section "Power-on reset"), so the threshold-difference detector of the first circuit stays, and the departure is listed as `por_structure` in `signoff/pending`.
 
