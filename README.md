@@ -47,7 +47,7 @@ The core is drawn and checked (zero DRC errors, LVS match), and every bench that
 
 ## Results
 
-Figures come from run E, the clean-clone run of `.ci/run` on commit dc77cda with an empty HOME, started on 2026-12-23 at 08:53 UTC on 8 cores, with the core simulated as its capacitance-only extraction (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`). Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The oscillator and the power-on reset are schematics with estimated wire loads. signoff's own table labels every whole-circuit figure schematic, because the kit's stdcells in those benches have no layout; the source column below names the core's view.
+Figures come from run G, the clean-clone run of `.ci/run` on commit 0d5f081 with an empty HOME, started on 2026-12-23 at 15:14 UTC on 8 cores, with the core simulated as its capacitance-only extraction (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`). Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The oscillator and the power-on reset are schematics with estimated wire loads. signoff's own table labels every whole-circuit figure schematic, because the kit's stdcells in those benches have no layout; the source column below names the core's view.
 
 | row | limit | figure | source | still open |
 |---|---|---|---|---|
@@ -72,14 +72,14 @@ Figures come from run E, the clean-clone run of `.ci/run` on commit dc77cda with
 | oscillator start-up (`osc_start`) | 3.5 ms or less | 0.36 to 0.74 ms (tt), 1.01 to 1.44 ms (slow), 0.31 to 0.63 ms (fast) | schematic | |
 | oscillator frequency (`osc_freq`) | 2.5 to 32 kHz | 7.72 kHz (tt), 6.95 kHz (slow), 6.61 kHz (fast) | schematic | |
 | oscillator after a drop to 0.65 V (`osc_freq_low`) | 2.5 kHz or more | 14.3 kHz (tt), 6.1 kHz (slow), 17.2 kHz (fast) | schematic | |
-| clock edge (`osc_slew`) | 20 ns or less | 9.5 ns (tt), 9.5 ns (slow), 13.5 ns (fast) | schematic | |
-| average power (`power_typ`) | 20 nW or less | 20.59 nW (tt) | extracted core | missed, listed |
-| average power at fast, stretch (`power_fast_stretch`) | 150 nW or less | 496.2 nW (fast) | extracted core | missed |
+| clock edge (`osc_slew`) | 20 ns or less | 2.4 ns (tt), 6.2 ns (slow), 2.9 ns (fast) | schematic | |
+| average power (`power_typ`) | 20 nW or less | 19.94 nW (tt) | extracted core | met by 0.06 nW |
+| average power at fast, stretch (`power_fast_stretch`) | 150 nW or less | 496.1 nW (fast) | extracted core | missed |
 | core alone, offset after trim (`core`: `offset_cal`) | 3 mV or less, nominal devices | 1.55 mV (tt), 3.15 mV (slow), 0.15 mV (fast) | extracted core | missed at slow, listed |
 | core layout | zero DRC errors, LVS match | 0 errors, match; 10,437 um2 (149.9 by 69.6 um), 814 fF of extracted wiring | layout | |
 | model, logic bench and flow | see the specification | not built yet | | all, on the pending list |
 
-Average power at tt is 20.59 nW, of which the controller draws 14.13 nW (9.5 nA of its 11.8 nA is stdcell leakage), the core 3.31 nW, the oscillator 2.51 nW and the power-on reset 0.65 nW (the same tree's power deck run alone with `rusage`, 2026-12-23, whose total run E repeats). Against 18.9 nW with the core as a schematic (run C, 2026-12-22), the extracted core's wiring added about 1.2 nW and the oscillator's wire loads about 0.6 nW, so `power_typ` misses by 0.6 nW and is listed. The power-on reset's short falls, the offset after the trim and the average power are the open rows of the circuit, and `signoff/pending` gives their figures and causes.
+Average power at tt is 19.94 nW, so `power_typ` is met with 0.06 nW to spare. The controller draws 13.65 nW (9.6 nA of it stdcell leakage), the core 3.31 nW, the oscillator 2.33 nW and the power-on reset 0.65 nW (signoff sim of the power bench at tt on commit ee43dea, 2026-12-23, whose total run G repeats). Against run E's 20.59 nW, one clock buffer in the controller took about 0.5 nW off the controller and 0.2 nW off the oscillator, because the oscillator's edge now reaches one gate instead of 13 clock pins. The routed netlist of the flow will add wire capacitance, so the margin is thin. The power-on reset's short falls and the offset after the trim are the open rows of the circuit, and `signoff/pending` gives their figures and causes.
 
 The whole-circuit record at typical (function deck of the same circuit, run D of an earlier session) is plotted below. It shows the power-up release, settling, the 0.95 V dip flagged by bod and recovered, a power-down, and a second power-up whose reference arrives 5 ms late.
 
@@ -105,21 +105,21 @@ The drift line is measured by the trim drift bench (run E): on every one of its 
 
 ## Run time
 
-Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores, and no simulation over 20 minutes of CPU. Each ngspice run takes one thread. The table gives the wall time of each run in run E, from the times of its files, with 8 runs sharing the 8 cores most of the time, so it is close to the run's CPU time.
+Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores, and no simulation over 20 minutes of CPU. Each ngspice run takes one thread. The table gives the wall time of each run in run G, from the times of its files, with 8 runs sharing the 8 cores most of the time, so it is close to the run's CPU time.
 
 | bench | runs | minutes per run (least, median, most) | target |
 |---|---|---|---|
-| power | 2 | 33.1 (fast), 46.7 (tt) | 15 |
-| function | 3 | 19.3, 24.3, 36.6 | 10 |
-| dip | 3 | 17.6, 21.7, 35.5 | 10 |
-| ramp | 6 | 2.5, 3.0, 7.6 | 3 |
-| drift | 5 | 4.1, 4.2, 4.3 | |
-| osc | 6 | 1.4, 2.2, 2.4 | |
-| trip | 30 | 1.6, 1.6, 1.8 | 2 |
-| por | 18 | 0.6, 1.0, 1.6 | |
-| offset | 30 | 0.7, 0.7, 0.8 | 1 |
+| power | 2 | 41.2 (fast), 57.9 (tt) | 15 |
+| function | 3 | 20.8, 25.8, 40.9 | 10 |
+| dip | 3 | 19.3, 24.3, 40.0 | 10 |
+| ramp | 6 | 3.1, 3.3, 9.4 | 3 |
+| drift | 5 | not read from this run | |
+| osc | 6 | 1.2, 1.8, 2.0 | |
+| trip | 30 | 1.8, 1.9, 2.2 | 2 |
+| por | 18 | 0.6, 1.1, 2.0 | |
+| offset | 30 | 0.7, 0.8, 0.8 | 1 |
 
-Run E took 51.8 minutes from the start of `.ci/run` to its last verdict. In the sign-off of signoff/medsup.toml the rows took 2913 s and the planted fault 104 s, and the checks of signoff/core.toml about one minute. The trip and offset benches meet their targets. The power bench, the whole-circuit decks and one ramp run do not, and the first three are over the 20-minute limit for one simulation, so `run_time` stays in `signoff/pending`. The power bench's Newton iterations were halved by abstol=1e-14. The whole-circuit decks spend about 1,050 time points on each oscillator cycle, 240 of them on each of the oscillator's output edges, and every looser tolerance tried stops them at those edges. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
+Run G took 61.0 minutes from the start of `.ci/run` to its last verdict. That is over the 60-minute budget, because the power bench at tt ran for 57.9 minutes against 46.7 in run E, on the same deck with one more clock buffer. In the sign-off of signoff/medsup.toml the rows took 3472 s and the planted fault 98 s, and the checks of signoff/core.toml about one minute. The offset bench meets its target, and the trip bench is at 2.2 minutes at most against 2. The power bench, the whole-circuit decks and one ramp run do not, and the first three are over the 20-minute limit for one simulation, so `run_time` stays in `signoff/pending`. The power bench's Newton iterations were halved by abstol=1e-14. The whole-circuit decks spend about 1,050 time points on each oscillator cycle, 240 of them on each of the oscillator's output edges, and every looser tolerance tried stops them at those edges. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
 
 ## Running it
 
