@@ -55,7 +55,7 @@ module medsup_ctrl (
 
   assign cmp_en = trip_end || (reference_end && !rst_n) || (trimming && !count[1]);
 
-  // Clock input. The oscillator's edge takes about 10 ns, and every gate on it draws
+  // Clock input. The oscillator's edge takes several nanoseconds, and every gate on it draws
   // crowbar current for that long, so one buffer reads clk and its sharp output
   // clocks everything else. The buffer sits in a module of its own, which synthesis
   // keeps apart until the cells are mapped, because a wire alone would be merged away.

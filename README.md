@@ -113,7 +113,7 @@ Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores
 | function | 3 | 20.8, 25.8, 40.9 | 10 |
 | dip | 3 | 19.3, 24.3, 40.0 | 10 |
 | ramp | 6 | 3.1, 3.3, 9.4 | 3 |
-| drift | 5 | not read from this run | |
+| drift | 5 | 4.3, 4.3, 4.5 | |
 | osc | 6 | 1.2, 1.8, 2.0 | |
 | trip | 30 | 1.8, 1.9, 2.2 | 2 |
 | por | 18 | 0.6, 1.1, 2.0 | |
