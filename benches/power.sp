@@ -3,10 +3,11 @@ medsup power: average supply power over four frames after release, controller as
 .include $ROOT/build/ctrl/medsup_ctrl_cells.spice
 .include $ROOT/spice/osc_trim.spice
 
-* pA currents on fF nodes need a tight charge tolerance, and reltol stays at
-* 1e-4. abstol=1e-14 halves the Newton iterations against 1e-15, and both
-* stay within the oscillator's own spread of about 0.2 nA between tolerances.
-.option abstol=1e-14 chgtol=1e-17
+* pA currents on fF nodes need a tight charge tolerance. abstol=1e-14 halves
+* the Newton iterations against 1e-15. reltol=2e-4 takes a fifth of the time
+* points off each clock edge, where the stdcells' bare internal nodes set the
+* step, and every block's power stays within 0.01 nW of reltol=1e-4.
+.option abstol=1e-14 chgtol=1e-17 reltol=2e-4
 
 vsup vdd_src 0 pwl(0 0 100u {vdd})
 rsup vdd_src vdd 1
@@ -36,8 +37,10 @@ xlb3 lb3 bod vdd 0 sg13g2_inv_1
 xlb4 lb4 bod vdd 0 sg13g2_inv_1
 
 * four frames after release need five header turn-ons: the fast corner's slower
-* clock brings the fifth at 9.67 ms, tt's well before 9.5 ms
-.tran 2u {corner_index == 2 ? 10.5m : 9.5m}
+* clock brings the fifth at 9.67 ms, tt's well before 9.5 ms. At reltol=2e-4 a
+* 1.6 us step runs into the oscillator's first edge at fast and Newton never
+* recovers, so the step is held to 0.5 us.
+.tran 2u {corner_index == 2 ? 10.5m : 9.5m} 0 0.5u
 
 .control
 set num_threads=1

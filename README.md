@@ -119,7 +119,7 @@ Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores
 | por | 18 | 0.6, 1.1, 2.0 | |
 | offset | 30 | 0.7, 0.8, 0.8 | 1 |
 
-Run G took 61.0 minutes from the start of `.ci/run` to its last verdict. That is over the 60-minute budget, because the power bench at tt ran for 57.9 minutes against 46.7 in run E, on the same deck with one more clock buffer. In the sign-off of signoff/medsup.toml the rows took 3472 s and the planted fault 98 s, and the checks of signoff/core.toml about one minute. The offset bench meets its target, and the trip bench is at 2.2 minutes at most against 2. The power bench, the whole-circuit decks and one ramp run do not, and the first three are over the 20-minute limit for one simulation, so `run_time` stays in `signoff/pending`. The power bench's Newton iterations were halved by abstol=1e-14. The whole-circuit decks spend about 1,050 time points on each oscillator cycle, 240 of them on each of the oscillator's output edges, and every looser tolerance tried stops them at those edges. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
+Run G took 61.0 minutes from the start of `.ci/run` to its last verdict. That is over the 60-minute budget, because the power bench at tt ran for 57.9 minutes against 46.7 in run E, on the same deck with one more clock buffer. In the sign-off of signoff/medsup.toml the rows took 3472 s and the planted fault 98 s, and the checks of signoff/core.toml about one minute. The offset bench meets its target, and the trip bench is at 2.2 minutes at most against 2. The power bench, the whole-circuit decks and one ramp run do not, and the first three are over the 20-minute limit for one simulation, so `run_time` stays in `signoff/pending`. The power bench's Newton iterations were halved by abstol=1e-14. Since then it runs at reltol=2e-4 with a 0.5 us maximum step, and `signoff sim` of it took 34.5 minutes at tt and 27.6 at fast (2026-12-23, both corners at once on the shared machine), with every block's power within 0.01 nW of the figures above. That is still over both the target and the limit. The whole-circuit decks spend about 1,050 time points on each oscillator cycle, 240 of them on each of the oscillator's output edges, and every looser tolerance tried stops them at those edges. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
 
 ## Running it
 

@@ -177,3 +177,11 @@ The figures come from scratch copies of the por deck (run.sp of `signoff sim`, b
 **The same tolerances voided two offset runs.** With `abstol=1e-15 chgtol=1e-18 trtol=1` in the offset deck, 2 of 10 mismatch samples stopped at a decision edge in the full sign-off run. The offset deck runs with the project's default options again, where 10 of 10 samples finished in two runs. The trip deck keeps the tight tolerances, which it needs at the fast corner.
 
 **A second power-up read 0.96 V instead of 0.90 V.** In `signoff sim signoff/medsup.toml por --corner tt` of 2026-12-22, the por deck first found the second release time with one measure and read VDD at it with another. Passed back through `$&`, the time kept 7 digits, 0.5 us at 0.108 s, which is 60 mV on a 10 us ramp; at tramp = 100m the same release read 0.84 V. The deck now reads VDD in the same measure that finds the crossing (`find v(vdd) when ...`). `tests/test_por_deck.py` runs the deck on a stand-in with a known threshold, and fails on the old pair of measures.
+
+**At each clock edge the step follows the flip-flops' internal nodes.** We cut a scratch copy of the signoff deck at tt (commit dfd77b3, 2026-12-23) to its first 1.5 ms, saved every node and added `rusage all`. It took 20,045 time points, 5,900 of them rejected, and 94,844 Newton iterations in 424 s, 361 s of it in device evaluation. Each of the 19 clock edges in that window holds about 620 accepted points: 100 in the 5 us before the clk crossing, 390 within 10 ns of it, and 130 in the 20 us after it. Within the 10 ns the steps are 1 to 4 ps for about 0.4 ns and change smoothly from one point to the next, so the truncation error sets them and not failed Newton iterations. ngspice 45 names no limiting node unless it is built with STEPDEBUG, so we ranked the nodes by a third-difference estimate of that error on the saved waveforms. The flip-flops lead (clkpos, clkneg and the stack nodes net8 and net9 of the count flip-flops), then the inner node of the two clock gates and the clock buffer. These nodes carry only junction capacitance and switch in a few tens of picoseconds. Before and after the crossing the oscillator's starved output chain (y, z, w and their foot nodes) sets the step. The points inside the 10 ns fell to 310 per edge at reltol=2e-4 and 270 at 3e-4, close to the cube root of the tolerance that a second-order method gives.
+
+**A wire load on the controller's nets neither helps nor fits the margin.** With 0.5 fF per pin on each of the controller's 70 nets (112 fF in all) the same 1.5 ms took 14,329 accepted points against 14,145, because the limiting nodes are inside the cells, where the kit's netlists have no wiring either. It added 0.149 nW to the controller and 0.16 nW in all between 0.4 and 1.5 ms, which is more than the 0.06 nW by which `power_typ` is met. The bench keeps the synthesized netlist as it is, and the routed netlist of the flow will have to settle this.
+
+**Looser truncation stops at regenerative edges.** At abstol=1e-14, reltol=1e-3, trtol=14 and trtol=28 all stopped at tt between 73.1 and 73.6 us with "timestep too small" at node vdd. A 2 us step there runs into the power-on reset's release at 75.3 us, Newton fails, and every shorter step after it fails too, down to 2.5e-18 s. The OSDI devices have no predictor of their own, so we think each retry starts from the failed iterate. With a 0.5 us maximum step trtol=28 passed the release and stopped at 0.52 ms, 0.6 us ahead of a clock crossing while the oscillator's edge was under way. Trap stopped at 0.85 ms. At fast, reltol=3e-4 stopped at 105.9 us and reltol=2e-4 at 106.6 us, both after steps of about 1.6 us, ahead of the oscillator's first edge at 108.0 us. KLU in place of Sparse 1.3 was still running after 365 s on a window that Sparse finished in 286 s.
+
+**The power bench runs at reltol=2e-4 with a 0.5 us maximum step.** The first 0.6 ms at fast then ran through (4,806 accepted points, 19,860 iterations). At tt reltol=2e-4 cut the first 1.5 ms to 16,250 time points and 64,263 iterations (286 s), and every block's power between 0.4 and 1.5 ms stayed within 0.002 nW of reltol=1e-4. In `signoff sim` of the power bench (commit dfd77b3 with this deck, 2026-12-23 from 19:14 UTC, the two corners side by side on the shared machine) tt took 34.5 minutes for 85,813 accepted points and fast 27.6 minutes, against 47 to 58 and 41 before. The figures hold. At tt the controller draws 13.651 nW, the core 3.3091, the oscillator 2.3295 and the power-on reset 0.6455, for 19.935 nW in all, and every block rounds to its figure of commit ee43dea. Fast reads 496.08 nW against 496.1. The bench is still about twice the 15-minute target at tt, and most of what is left sits in the flip-flops' internal nodes at each clock edge.
