@@ -3,7 +3,9 @@
 * pA currents on fF nodes need abstol and chgtol far below ngspice's defaults,
 * or the transient stops with a timestep too small. These decks judge sequence
 * and latency, not millivolts, so they keep the default reltol of 1e-3.
-.option reltol=1e-3 abstol=1e-15 chgtol=1e-17
+* abstol=1e-14 halves the Newton iterations at the slow corner against 1e-15,
+* and it is still a hundredth of the picoampere currents on the starved nodes.
+.option reltol=1e-3 abstol=1e-14 chgtol=1e-17
 
 * reference 0.6 V that follows min(vdd, 0.6 V), scaled by ref_on, behind 100 kohm
 bref vref_src 0 v = {0.6} * min(v(vdd_src) / 0.6, 1) * v(ref_on)

@@ -119,7 +119,18 @@ Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores
 | por | 18 | 0.6, 1.1, 2.0 | |
 | offset | 30 | 0.7, 0.8, 0.8 | 1 |
 
-Run G took 61.0 minutes from the start of `.ci/run` to its last verdict. That is over the 60-minute budget, because the power bench at tt ran for 57.9 minutes against 46.7 in run E, on the same deck with one more clock buffer. In the sign-off of signoff/medsup.toml the rows took 3472 s and the planted fault 98 s, and the checks of signoff/core.toml about one minute. The offset bench meets its target, and the trip bench is at 2.2 minutes at most against 2. The power bench, the whole-circuit decks and one ramp run do not, and the first three are over the 20-minute limit for one simulation, so `run_time` stays in `signoff/pending`. The power bench's Newton iterations were halved by abstol=1e-14. Since then it runs at reltol=2e-4 with a 0.5 us maximum step, and `signoff sim` of it took 34.5 minutes at tt and 27.6 at fast (2026-12-23, both corners at once on the shared machine), with every block's power within 0.01 nW of the figures above. That is still over both the target and the limit. The whole-circuit decks spend about 1,050 time points on each oscillator cycle, 240 of them on each of the oscillator's output edges, and every looser tolerance tried stops them at those edges. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
+Run G took 61.0 minutes from the start of `.ci/run` to its last verdict. That is over the 60-minute budget, because the power bench at tt ran for 57.9 minutes against 46.7 in run E, on the same deck with one more clock buffer. In the sign-off of signoff/medsup.toml the rows took 3472 s and the planted fault 98 s, and the checks of signoff/core.toml about one minute. The offset bench meets its target, and the trip bench is at 2.2 minutes at most against 2. The power bench, the whole-circuit decks and one ramp run do not, and the first three are over the 20-minute limit for one simulation, so `run_time` stays in `signoff/pending`. The power bench's Newton iterations were halved by abstol=1e-14. Since then it runs at reltol=2e-4 with a 0.5 us maximum step, and `signoff sim` of it took 34.5 minutes at tt and 27.6 at fast (2026-12-23, both corners at once on the shared machine), with every block's power within 0.01 nW of the figures above. That is still over both the target and the limit.
+
+The whole-circuit decks spend about 950 time points on each oscillator cycle, and the oscillator bench alone takes about 860 at the same tolerances, so the points belong to the oscillator and not to the controller's bridges. ngspice runs any deck with XSPICE devices at trtol=1, and the default trtol stops the slow corner at the Schmitt edge. Since run G the whole-circuit decks run at abstol=1e-14, which halved the Newton iterations at slow. `signoff sim` then took these CPU minutes per run on a shared machine, with every function, dip and ramp figure as in the table of results.
+
+| bench | tt | slow | fast | run G, most |
+|---|---|---|---|---|
+| power | 34.5 | | 27.6 | 57.9 |
+| function | 19.1 | 20.0 | 15.7 | 40.9 |
+| dip | 17.7 | 18.9 | 15.0 | 40.0 |
+| ramp, 10 us and 1 ms | 2.1, 2.0 | 2.8, 2.5 | 2.1, 2.1 | 9.4 |
+
+The power bench is still about twice its target at tt, and the function and dip decks about twice theirs. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
 
 ## Running it
 

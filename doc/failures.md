@@ -185,3 +185,26 @@ The figures come from scratch copies of the por deck (run.sp of `signoff sim`, b
 **Looser truncation stops at regenerative edges.** At abstol=1e-14, reltol=1e-3, trtol=14 and trtol=28 all stopped at tt between 73.1 and 73.6 us with "timestep too small" at node vdd. A 2 us step there runs into the power-on reset's release at 75.3 us, Newton fails, and every shorter step after it fails too, down to 2.5e-18 s. The OSDI devices have no predictor of their own, so we think each retry starts from the failed iterate. With a 0.5 us maximum step trtol=28 passed the release and stopped at 0.52 ms, 0.6 us ahead of a clock crossing while the oscillator's edge was under way. Trap stopped at 0.85 ms. At fast, reltol=3e-4 stopped at 105.9 us and reltol=2e-4 at 106.6 us, both after steps of about 1.6 us, ahead of the oscillator's first edge at 108.0 us. KLU in place of Sparse 1.3 was still running after 365 s on a window that Sparse finished in 286 s.
 
 **The power bench runs at reltol=2e-4 with a 0.5 us maximum step.** The first 0.6 ms at fast then ran through (4,806 accepted points, 19,860 iterations). At tt reltol=2e-4 cut the first 1.5 ms to 16,250 time points and 64,263 iterations (286 s), and every block's power between 0.4 and 1.5 ms stayed within 0.002 nW of reltol=1e-4. In `signoff sim` of the power bench (commit dfd77b3 with this deck, 2026-12-23 from 19:14 UTC, the two corners side by side on the shared machine) tt took 34.5 minutes for 85,813 accepted points and fast 27.6 minutes, against 47 to 58 and 41 before. The figures hold. At tt the controller draws 13.651 nW, the core 3.3091, the oscillator 2.3295 and the power-on reset 0.6455, for 19.935 nW in all, and every block rounds to its figure of commit ee43dea. Fast reads 496.08 nW against 496.1. The bench is still about twice the 15-minute target at tt, and most of what is left sits in the flip-flops' internal nodes at each clock edge.
+
+**The whole-circuit decks' time points are the oscillator's own.** `rusage all` on scratch copies of the dip deck (built by `signoff sim` on commit dfd77b3, 2026-12-23) gave these counts, each window ending after the release and a few frames:
+
+| window | time points | rejected | Newton iterations | CPU |
+|---|---|---|---|---|
+| 4.5 ms at tt, release at 3.68 ms | 33,908 | 14,609 | 166,237 | 171 s |
+| 6.5 ms at slow, release at 5.01 ms | 38,864 | 15,850 | 427,352 | 456 s |
+
+Device evaluation took 88 % of the CPU time at tt, about 0.9 ms per iteration for 1,522 equations. A settled clock cycle at tt (130 us) took 944 points. Around each clock edge about 57 of them fall within 1 ns of the half-supply crossing, 75 from 1 to 10 ns, 150 from 10 ns to 10 us, and the remaining 100 or so are spread over the ring's own edges. The oscillator bench, run at the same tolerances and at trtol=1 with its one clock buffer as the only load, took 863 points per cycle, so the controller, the bridges and the core add less than a tenth. With itl4=40 the oscillator bench gave exactly the same counts, so every rejected point was a truncation rejection and no Newton iteration ran out. Only 0.3 % of the steps reached the 2 us maximum step. At slow each point took 11 Newton iterations against 3.4 at tt.
+
+**The bridges' edges are not where the time goes.** With adc_bridge and d_cosim delays of 100 ps and dac_bridge edges of 1 ns instead of 1 ps and 100 ps, the same windows took 33,814 points and 169 s at tt and 38,653 points and 428 s at slow, with the release within 0.2 us of the committed deck. The run of picosecond steps after each clock edge only moved to the point where the slower ramp crossed the kit buffers' threshold, because it follows the buffers' own output edges and not the ramp. The bridges were left as they were.
+
+**ngspice forces trtol=1 on these decks.** Any XSPICE device makes ngspice print "Reducing trtol to 1 for xspice 'A' devices", and `set xtrtol=7` restores the default. At xtrtol=7 the tt window took 16,012 points and 99 s, with the clock period 0.16 % longer (130.29 against 130.08 us) and the release 4.4 us later. The slow window stopped at 1.627 ms with a timestep too small after steps of about 1 us down the ring's falling edge, where node x left vss while a5 passed 0.8 V. That is the Schmitt edge above, so the decks stay at trtol=1.
+
+**abstol=1e-14 halved the Newton iterations at slow.** The slow window then took 37,103 points, 195,293 iterations and 212 s, and the tt window 33,714 points, 154,387 iterations and 157 s, with the release within 0.4 us of the committed deck. The oscillator bench at tt lost under 1 % of its points. The whole-circuit decks now run at abstol=1e-14, and `signoff sim` of each deck at each corner (2026-12-23, on dfd77b3 with this change, other runs sharing the 8 cores) gave the figures of run G to the printed digit:
+
+| deck | tt | slow | fast |
+|---|---|---|---|
+| function | 19.1 min | 20.0 min | 15.7 min |
+| dip | 17.7 min | 18.9 min | 15.0 min |
+| ramp, 10 us and 1 ms | 2.1, 2.0 min | 2.8, 2.5 min | 2.1, 2.1 min |
+
+The time points are still those of the oscillator at trtol=1, about 950 a cycle, and at tt the iterations were already near three a point. The whole-circuit decks therefore stay near 20 minutes at tt and slow, twice their target, until the oscillator's output edges take fewer points.
