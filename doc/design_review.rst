@@ -275,7 +275,13 @@ README's results table gives.
        doubled, which brought the 1 ms fall at tt from 0.55 to 0.64 V. The
        10 us falls at slow and fast and the 1 ms fall at slow still miss,
        because only the relative dip sensor sees them, and they are listed.
-     - ``por_fall`` on 10 us, 1 ms and 100 ms falls
+       The stronger monitor trips above the release comparator at ff from 0
+       to 27 C, and there the block chattered on a 100 ms fall. After a
+       first release the next release now waits for the monitor as well
+       (a latch and a NOR), which asserts once, at 0.947 V at ff and 0 C
+       and 0.905 V at ff_wcs, still over 0.9 V and listed.
+     - ``por_fall`` on 10 us, 1 ms and 100 ms falls; the por crossings in
+       ``doc/crossings.md``; ``crossing_por_fall_ff`` in ``signoff/pending``
    * - C9
      - The trip and offset bisections had no known-answer test.
      - low

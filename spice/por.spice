@@ -24,13 +24,28 @@ XPM c m hp vdd sg13_hv_pmos w=1u l=1u m=4 ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XLF m t1 vss vss sg13_lv_nmos w=0.5u l=1u m=4 ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ lv side of the threshold difference
 XNF cf t3 vss vss sg13_hv_nmos w=1u l=0.6u m=4 ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ hv side of the threshold difference
 XSF c sb cf vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cuts the release comparator once released
-* always-on monitor, about 0.2 nA at tt, pulls c up when VDD falls after release. Its current
-* sets how far c lags a falling supply, and 0.1 nA re-asserted only at 0.55 V on a 1 ms fall.
+* always-on monitor, about 0.2 nA at tt: cm rises when VDD falls. After a release it also gates
+* the next release, because at fast, cold corners it trips above the comparator's own level and
+* the comparator, switched on by the assertion, would release again at once
 XLM cm vdd vdd vdd sg13_lv_pmos w=1u l=0.3u m=24 ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Vgs = 0 leakage, about 0.2 nA
 XNM cm t2 vss vss sg13_hv_nmos w=0.3u l=1u m=12 ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hv against the lv leakage, long
-XCM cm sb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds cm low in reset
-XJM c s cm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ joins cm to c once released
-XJP c sb cm vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ joins cm to c once released
+XLH hx vdd vdd vdd sg13_lv_pmos w=1u l=0.3u m=6 ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter more leakage in reset, about 20 mV of hysteresis
+XSH cm s hx vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ adds the hysteresis leakage in reset
+* cm cannot follow a fast ramp, so in a power-up reset it is held low and the comparator alone
+* releases. The latch (a high) remembers a release until the comparator reads VDD low again.
+XCM1 cm sb n1 vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds cm low in a power-up reset
+XCM2 n1 ab vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds cm low in a power-up reset
+XAP a ab vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ latch, long pmos so set and clear win
+XAN a ab vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ latch
+XBP ab a vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ latch, long pmos so set and clear win
+XBN ab a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ latch
+XSET ab s vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ set by a release
+XCLR a cq vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ cleared when the comparator reads VDD low
+XFL c cq cq vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ off current, 15 pA at tt, charges cq over about 0.1 ms, so the comparator's turn-on glitch never clears
+XCQ cq vss cap_cmim w=1.3u l=1.3u $ 2.7 fF for the filter
+XCAB vdd ab cap_cmim w=1.3u l=1.3u $ 2.7 fF, the latch powers up cleared
+XCA a vss cap_cmim w=1.3u l=1.3u $ 2.7 fF, the latch powers up cleared
+XKC c s vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds c low once released, comparator off
 * dip sensor: h holds the supply level, a dip of about 0.5 V turns XSN on
 XDH h h vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ charges h to the supply level
 XCH h vss cap_cmim w=5.7u l=5.7u $ 49 fF holds the supply level through a dip
@@ -42,9 +57,11 @@ XK2 s ds vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 XCC vdd x cap_cmim w=1.14u l=1.14u $ 2 fF lift for fast ramps
 XDC x x c vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hv diode, lets XCC raise c only
 XDR vss vss x vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamps x at vss
-* inverter and buffers; the caps hold reset while VDD is too low for the devices
-XP1 s c vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv inverter
-XN1 s c vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv inverter
+* release gate and buffers; the caps hold reset while VDD is too low for the devices
+XP1 s1 c vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv NOR of comparator and monitor
+XP2 s cm s1 vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv NOR of comparator and monitor
+XN1 s c vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv NOR of comparator and monitor
+XN2 s cm vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv NOR of comparator and monitor
 XCS s vss cap_cmim w=1.8u l=1.8u $ holds s low at low VDD
 XI1P sb s vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ buffer
 XI1N sb s vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ buffer
@@ -61,11 +78,16 @@ Cw_t2 t2 vss 3f $ 30 um, divider to the 12 monitor gates
 Cw_t1 t1 vss 2.5f $ 25 um, divider to the comparator's lv gate
 Cw_hp hp vss 0.8f $ 8 um, header to the mirror sources
 Cw_m m vss 1f $ 10 um, mirror gates and the lv side's drain
-Cw_c c vss 2f $ 20 um, comparator output to the monitor joins, lift diode and first inverter
+Cw_c c vss 2f $ 20 um, comparator output to its keeper, the lift diode and the NOR
 Cw_cf cf vss 0.4f $ 4 um, between the hv side and its cut-off device
-Cw_cm cm vss 2.5f $ 25 um, across the 36 monitor devices
-Cw_s s vss 2.5f $ 25 um, first inverter to the header, buffer, joins and dip pull-down
-Cw_sb sb vss 3f $ 30 um, buffer to the output stage and back to the comparator and monitor
+Cw_cm cm vss 3f $ 30 um, across the 42 monitor devices and on to the NOR
+Cw_s s vss 3f $ 30 um, NOR to the header, buffer, keeper, hysteresis switch and dip pull-down
+Cw_hx hx vss 0.5f $ 5 um, hysteresis leakage device to its switch
+Cw_n1 n1 vss 0.3f $ 3 um, between the two hold devices
+Cw_a a vss 1.5f $ 15 um, latch to its clear device and its cap
+Cw_ab ab vss 2f $ 20 um, latch to its set device, its cap and the hold device
+Cw_cq cq vss 0.5f $ 5 um, filter device to its cap and the clear device
+Cw_sb sb vss 3f $ 30 um, buffer to the output stage, its cap and back to the comparator
 Cw_h h vss 1f $ 10 um, dip sensor's charging diode, cap and sensing device
 Cw_ds ds vss 2f $ 20 um, dip sensor to both pull-downs
 Cw_x x vss 0.5f $ 5 um, lift cap to its two diodes

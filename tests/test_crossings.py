@@ -261,8 +261,10 @@ def test_project_cases():
         benches.setdefault(bench, []).append(corner)
     assert sorted(benches) == ["function", "offset", "osc", "por"]
     assert len(benches["function"]) == 8
-    for bench in ("por", "osc", "offset"):
+    for bench in ("osc", "offset"):
         assert benches[bench] == ["ss_cold_1v32", "ff_hot_1v08", "ff_wcs", "ss_bcs", "tt_wcs", "tt_bcs"]
+    # the power-on reset also runs at ff, 0 C and 1.32 V, where its monitor trips highest
+    assert benches["por"] == ["ss_cold_1v32", "ff_cold_1v32", "ff_hot_1v08", "ff_wcs", "ss_bcs", "tt_wcs", "tt_bcs"]
 
 
 def test_unknown_case_fails(capsys):

@@ -34,7 +34,7 @@ Once a millisecond a switched-capacitor divider compares 4/7 of VDD with a 0.6 V
 
 | block | file | what it is |
 |---|---|---|
-| power-on reset | `spice/por.spice` | a divider of five long hv diodes biases an lv/hv threshold-difference comparator that releases por_n near 0.9 V; an always-on leakage monitor and a dip sensor re-assert it |
+| power-on reset | `spice/por.spice` | a divider of five long hv diodes biases an lv/hv threshold-difference comparator that releases por_n near 0.9 V; an always-on leakage monitor and a dip sensor re-assert it; after a first release a latch makes the next release wait for the monitor as well, so that it cannot chatter where the monitor trips above the comparator |
 | oscillator | `spice/osc.spice`, `spice/osc_trim.spice` | five current-starved hv stages on a temperature-compensated leakage bias, a starved Schmitt trigger and a graded chain to a clock edge of a few nanoseconds; static coarse, fine and load pins, one setting per process corner |
 | sampling core | `spice/core.spice`, `spice/divider.spice`, `spice/comparator.spice` | the 4/7 cap_cmim divider (12 + 12 top, 18 bottom and 1 hysteresis unit), the StrongARM with its 5-bit trim array of unit capacitors, 1 pF of vref decoupling, the hv header with a rail pull-down, and the output isolation; drawn by `scripts/layout_core.py` |
 | controller | `rtl/medsup_ctrl.sv` | frames of eight clock cycles, the trim search, the confirming frames, release and brown-out, all clocked through one buffer that alone reads the oscillator's clk |

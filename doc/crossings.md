@@ -25,30 +25,34 @@ Every limit is the one that the sign-off applies to the same row. A stopped run 
 
 | corner | row | limit | figures (setting) | status | started |
 |---|---|---|---|---|---|
-| ss_cold_1v32 | por_release | at least 0.75, at most 1 V | 0.8722 V (tramp=10u), 0.881 V (tramp=1m), 0.8703 V (tramp=100m) | met on the schematic | 2026-12-23 00:02 UTC |
-| ss_cold_1v32 | por_fall | at least 0.6, at most 0.9 V | 0.6446 V (tramp=1m) | met on the schematic | 2026-12-23 00:02 UTC |
-| ss_cold_1v32 | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 00:02 UTC |
-| ss_cold_1v32 | por_repeat | at least 0.75, at most 1 V | 0.8316 V (tramp=1m) | met on the schematic | 2026-12-23 00:02 UTC |
-| ff_hot_1v08 | por_release | at least 0.75, at most 1 V | 0.8959 V (tramp=10u), 0.8832 V (tramp=1m), 0.868 V (tramp=100m) | met on the schematic | 2026-12-23 00:02 UTC |
-| ff_hot_1v08 | por_fall | at least 0.6, at most 0.9 V | 0.7883 V (tramp=1m) | met on the schematic | 2026-12-23 00:02 UTC |
-| ff_hot_1v08 | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 00:02 UTC |
-| ff_hot_1v08 | por_repeat | at least 0.75, at most 1 V | 0.8633 V (tramp=1m) | met on the schematic | 2026-12-23 00:02 UTC |
-| ff_wcs | por_release | at least 0.75, at most 1 V | 0.8944 V (tramp=10u), 0.8806 V (tramp=1m), 0.8626 V (tramp=100m) | met on the schematic | 2026-12-23 07:21 UTC |
-| ff_wcs | por_fall | at least 0.6, at most 0.9 V | 0.902 V (tramp=1m) | missed on the schematic | 2026-12-23 07:21 UTC |
-| ff_wcs | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 07:21 UTC |
-| ff_wcs | por_repeat | at least 0.75, at most 1 V | 0.8639 V (tramp=1m) | met on the schematic | 2026-12-23 07:21 UTC |
-| ss_bcs | por_release | at least 0.75, at most 1 V | 0.9561 V (tramp=10u), 0.8951 V (tramp=1m), 0.8863 V (tramp=100m) | met on the schematic | 2026-12-23 00:08 UTC |
-| ss_bcs | por_fall | at least 0.6, at most 0.9 V | 0.7766 V (tramp=1m) | met on the schematic | 2026-12-23 00:08 UTC |
-| ss_bcs | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 00:08 UTC |
-| ss_bcs | por_repeat | at least 0.75, at most 1 V | 0.8888 V (tramp=1m) | met on the schematic | 2026-12-23 00:08 UTC |
-| tt_wcs | por_release | at least 0.75, at most 1 V | 0.9172 V (tramp=10u), 0.8903 V (tramp=1m), 0.8826 V (tramp=100m) | met on the schematic | 2026-12-23 00:13 UTC |
-| tt_wcs | por_fall | at least 0.6, at most 0.9 V | 0.8393 V (tramp=1m) | met on the schematic | 2026-12-23 00:13 UTC |
-| tt_wcs | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 00:13 UTC |
-| tt_wcs | por_repeat | at least 0.75, at most 1 V | 0.9035 V (tramp=1m) | met on the schematic | 2026-12-23 00:13 UTC |
-| tt_bcs | por_release | at least 0.75, at most 1 V | 0.9349 V (tramp=10u), 0.907 V (tramp=1m), 0.8945 V (tramp=100m) | met on the schematic | 2026-12-23 00:17 UTC |
-| tt_bcs | por_fall | at least 0.6, at most 0.9 V | 0.8374 V (tramp=1m) | met on the schematic | 2026-12-23 00:17 UTC |
-| tt_bcs | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 00:17 UTC |
-| tt_bcs | por_repeat | at least 0.75, at most 1 V | 0.9014 V (tramp=1m) | met on the schematic | 2026-12-23 00:17 UTC |
+| ss_cold_1v32 | por_release | at least 0.75, at most 1 V | 0.8685 V (tramp=10u), 0.8817 V (tramp=1m), 0.8704 V (tramp=100m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ss_cold_1v32 | por_fall | at least 0.6, at most 0.9 V | 0.7385 V (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ss_cold_1v32 | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ss_cold_1v32 | por_repeat | at least 0.75, at most 1 V | 0.8752 V (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ff_cold_1v32 | por_release | at least 0.75, at most 1 V | 0.9206 V (tramp=10u), 0.9005 V (tramp=1m), 0.8777 V (tramp=100m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ff_cold_1v32 | por_fall | at least 0.6, at most 0.9 V | 0.9468 V (tramp=1m) | missed on the schematic | 2026-12-23 20:42 UTC |
+| ff_cold_1v32 | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ff_cold_1v32 | por_repeat | at least 0.75, at most 1 V | 0.8472 V (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ff_hot_1v08 | por_release | at least 0.75, at most 1 V | 0.897 V (tramp=10u), 0.8833 V (tramp=1m), 0.868 V (tramp=100m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ff_hot_1v08 | por_fall | at least 0.6, at most 0.9 V | 0.8616 V (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ff_hot_1v08 | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ff_hot_1v08 | por_repeat | at least 0.75, at most 1 V | 0.8645 V (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ff_wcs | por_release | at least 0.75, at most 1 V | 0.8957 V (tramp=10u), 0.8807 V (tramp=1m), 0.8626 V (tramp=100m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ff_wcs | por_fall | at least 0.6, at most 0.9 V | 0.9046 V (tramp=1m) | missed on the schematic | 2026-12-23 20:42 UTC |
+| ff_wcs | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ff_wcs | por_repeat | at least 0.75, at most 1 V | 0.8657 V (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ss_bcs | por_release | at least 0.75, at most 1 V | 0.9586 V (tramp=10u), 0.8955 V (tramp=1m), 0.8863 V (tramp=100m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ss_bcs | por_fall | at least 0.6, at most 0.9 V | 0.7831 V (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ss_bcs | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| ss_bcs | por_repeat | at least 0.75, at most 1 V | 0.9272 V (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| tt_wcs | por_release | at least 0.75, at most 1 V | 0.9193 V (tramp=10u), 0.8905 V (tramp=1m), 0.8826 V (tramp=100m) | met on the schematic | 2026-12-23 20:42 UTC |
+| tt_wcs | por_fall | at least 0.6, at most 0.9 V | 0.8423 V (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| tt_wcs | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| tt_wcs | por_repeat | at least 0.75, at most 1 V | 0.906 V (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| tt_bcs | por_release | at least 0.75, at most 1 V | 0.9369 V (tramp=10u), 0.9072 V (tramp=1m), 0.8944 V (tramp=100m) | met on the schematic | 2026-12-23 20:42 UTC |
+| tt_bcs | por_fall | at least 0.6, at most 0.9 V | 0.8406 V (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| tt_bcs | por_dip_caught | at least 1 | 1 (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
+| tt_bcs | por_repeat | at least 0.75, at most 1 V | 0.9039 V (tramp=1m) | met on the schematic | 2026-12-23 20:42 UTC |
 
 ## osc deck
 
@@ -113,7 +117,9 @@ Every limit is the one that the sign-off applies to the same row. A stopped run 
 
 | case | row | status | figures |
 |---|---|---|---|
-| por.ff_wcs | por_fall | missed on the schematic | 0.902 V (tramp=1m) |
+| por.ff_cold_1v32 | por_fall | missed on the schematic | 0.9468 V (tramp=1m) |
+| por.ff_cold_1v32 |  | signoff sim exited with 1 |  |
+| por.ff_wcs | por_fall | missed on the schematic | 0.9046 V (tramp=1m) |
 | por.ff_wcs |  | signoff sim exited with 1 |  |
 
 ## Runs that stopped
@@ -130,11 +136,6 @@ Each case is one command, run from the project's root. Times are UTC. The netlis
 
 | case | started | finished | exit | commit | netlist | extracted | command |
 |---|---|---|---|---|---|---|---|
-| por.ss_cold_1v32 | 2026-12-23 00:02 UTC | 2026-12-23 00:08 UTC | 0 | unknown | 67ee0ee0 |  | `signoff sim crossings/crossings.toml por --corner ss_cold_1v32 --samples 0 -j 1 --out build/crossings/por.ss_cold_1v32` |
-| por.ff_hot_1v08 | 2026-12-23 00:02 UTC | 2026-12-23 00:06 UTC | 0 | unknown | 67ee0ee0 |  | `signoff sim crossings/crossings.toml por --corner ff_hot_1v08 --samples 0 -j 1 --out build/crossings/por.ff_hot_1v08` |
-| por.ss_bcs | 2026-12-23 00:08 UTC | 2026-12-23 00:13 UTC | 0 | unknown | 83b3921b |  | `signoff sim crossings/crossings.toml por --corner ss_bcs --samples 0 -j 1 --out build/crossings/por.ss_bcs` |
-| por.tt_wcs | 2026-12-23 00:13 UTC | 2026-12-23 00:17 UTC | 0 | unknown | 83b3921b |  | `signoff sim crossings/crossings.toml por --corner tt_wcs --samples 0 -j 1 --out build/crossings/por.tt_wcs` |
-| por.tt_bcs | 2026-12-23 00:17 UTC | 2026-12-23 00:21 UTC | 0 | unknown | 83b3921b |  | `signoff sim crossings/crossings.toml por --corner tt_bcs --samples 0 -j 1 --out build/crossings/por.tt_bcs` |
 | osc.ss_cold_1v32 | 2026-12-23 00:21 UTC | 2026-12-23 00:24 UTC | 0 | unknown | 1a4f09f9 |  | `signoff sim crossings/crossings.toml osc --corner ss_cold_1v32 --samples 0 -j 1 --out build/crossings/osc.ss_cold_1v32` |
 | osc.ff_hot_1v08 | 2026-12-23 00:24 UTC | 2026-12-23 00:29 UTC | 0 | unknown | 1a4f09f9 |  | `signoff sim crossings/crossings.toml osc --corner ff_hot_1v08 --samples 0 -j 1 --out build/crossings/osc.ff_hot_1v08` |
 | osc.ff_wcs | 2026-12-23 00:29 UTC | 2026-12-23 00:34 UTC | 0 | unknown | 1a4f09f9 |  | `signoff sim crossings/crossings.toml osc --corner ff_wcs --samples 0 -j 1 --out build/crossings/osc.ff_wcs` |
@@ -151,19 +152,25 @@ Each case is one command, run from the project's root. Times are UTC. The netlis
 | function.ss_cold_1v32 | 2026-12-23 00:59 UTC | 2026-12-23 01:41 UTC | 0 | a9a4f9d and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ss_cold_1v32 --samples 0 -j 1 --out build/crossings/function.ss_cold_1v32` |
 | function.ss_hot_1v08 | 2026-12-23 01:38 UTC | 2026-12-23 02:16 UTC | 0 | a9a4f9d and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ss_hot_1v08 --samples 0 -j 1 --out build/crossings/function.ss_hot_1v08` |
 | function.ss_hot_1v32 | 2026-12-23 01:41 UTC | 2026-12-23 02:16 UTC | 0 | a9a4f9d and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ss_hot_1v32 --samples 0 -j 1 --out build/crossings/function.ss_hot_1v32` |
-| por.ff_wcs | 2026-12-23 07:21 UTC | 2026-12-23 08:09 UTC | 1 | 6a57c3a and changes | 83b3921b |  | `signoff sim crossings/crossings.toml por --corner ff_wcs --samples 0 -j 1 --out build/crossings/por.ff_wcs` |
 | function.ff_cold_1v08 | 2026-12-23 06:47 UTC | 2026-12-23 07:18 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_cold_1v08 --samples 0 -j 1 --out build/crossings/function.ff_cold_1v08` |
 | function.ff_cold_1v32 | 2026-12-23 06:47 UTC | 2026-12-23 07:18 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_cold_1v32 --samples 0 -j 1 --out build/crossings/function.ff_cold_1v32` |
 | function.ff_hot_1v08 | 2026-12-23 06:47 UTC | 2026-12-23 07:11 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_hot_1v08 --samples 0 -j 1 --out build/crossings/function.ff_hot_1v08` |
 | function.ff_hot_1v32 | 2026-12-23 06:47 UTC | 2026-12-23 07:10 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_hot_1v32 --samples 0 -j 1 --out build/crossings/function.ff_hot_1v32` |
+| por.ss_cold_1v32 | 2026-12-23 20:42 UTC | 2026-12-23 20:48 UTC | 0 | c6a6585 and changes | 30834059 |  | `signoff sim crossings/crossings.toml por --corner ss_cold_1v32 --samples 0 -j 1 --out build/crossings/por.ss_cold_1v32` |
+| por.ff_cold_1v32 | 2026-12-23 20:42 UTC | 2026-12-23 20:47 UTC | 1 | c6a6585 and changes | 30834059 |  | `signoff sim crossings/crossings.toml por --corner ff_cold_1v32 --samples 0 -j 1 --out build/crossings/por.ff_cold_1v32` |
+| por.ff_hot_1v08 | 2026-12-23 20:42 UTC | 2026-12-23 20:47 UTC | 0 | c6a6585 and changes | 30834059 |  | `signoff sim crossings/crossings.toml por --corner ff_hot_1v08 --samples 0 -j 1 --out build/crossings/por.ff_hot_1v08` |
+| por.ff_wcs | 2026-12-23 20:42 UTC | 2026-12-23 20:47 UTC | 1 | c6a6585 and changes | 30834059 |  | `signoff sim crossings/crossings.toml por --corner ff_wcs --samples 0 -j 1 --out build/crossings/por.ff_wcs` |
+| por.ss_bcs | 2026-12-23 20:42 UTC | 2026-12-23 20:47 UTC | 0 | c6a6585 and changes | 30834059 |  | `signoff sim crossings/crossings.toml por --corner ss_bcs --samples 0 -j 1 --out build/crossings/por.ss_bcs` |
+| por.tt_wcs | 2026-12-23 20:42 UTC | 2026-12-23 20:47 UTC | 0 | c6a6585 and changes | 30834059 |  | `signoff sim crossings/crossings.toml por --corner tt_wcs --samples 0 -j 1 --out build/crossings/por.tt_wcs` |
+| por.tt_bcs | 2026-12-23 20:42 UTC | 2026-12-23 20:47 UTC | 0 | c6a6585 and changes | 30834059 |  | `signoff sim crossings/crossings.toml por --corner tt_bcs --samples 0 -j 1 --out build/crossings/por.tt_bcs` |
 
-Files changed from the commit when por.ff_wcs ran: signoff/pending.
-
-Files changed from the commit when function.ff_cold_1v08, function.ff_cold_1v32, function.ff_hot_1v08, function.ff_hot_1v32 ran: benches/power.sp, signoff/pending.
+Files changed from the commit when por.ss_cold_1v32, por.ff_cold_1v32, por.ff_hot_1v08, por.ff_wcs, por.ss_bcs, por.tt_wcs, por.tt_bcs ran: crossings/crossings.toml, spice/por.spice.
 
 Files changed from the commit when osc.tt_bcs, offset.ss_cold_1v32, offset.ff_hot_1v08, offset.ff_wcs, offset.ss_bcs, offset.tt_wcs, offset.tt_bcs, function.ss_cold_1v08, function.ss_cold_1v32 ran: crossings/crossings.toml.
 
 Files changed from the commit when function.ss_hot_1v08, function.ss_hot_1v32 ran: crossings/crossings.toml, signoff/medsup.toml.
+
+Files changed from the commit when function.ff_cold_1v08, function.ff_cold_1v32, function.ff_hot_1v08, function.ff_hot_1v32 ran: benches/power.sp, signoff/pending.
 
 ## Notes
 
@@ -177,6 +184,8 @@ These notes are kept by hand, and `scripts/crossings.py` keeps everything from t
 | 1 ms | 0.881 V | 0.902 V | 1 | 0.864 V |
 
 The fall of 0.902 V misses the 0.9 V limit of `por_fall` by 2 mV. Each of these runs also took about 17 minutes and 124,800 time points, against about 11,000 points and 1 to 2 minutes for the same deck at the other crossings, so something in the block moves slowly or chatters at this corner. At 27 C the fall rises with process speed on the same netlist (83b3921b): 0.777 V at ss_bcs, 0.837 and 0.839 V at tt, 0.902 V at ff_wcs. The hot ff crossing gave 0.788 V, but on the earlier netlist (67ee0ee0). No block case runs ff at 0 C, and that corner should be checked next, because a colder fast part is the likelier place for a higher fall.
+
+**Power-on reset with the latched release.** The ff_wcs miss came from chatter: the monitor asserted above the release comparator's trip and the comparator released again (doc/failures.md, section "Power-on reset"). A scratch run at ff, 0 C and 1.32 V, a crossing that no por case held, chattered 250 to 298 times from 0.944 to 0.950 V on the committed block, so that crossing joined the por cases. With the release that waits for the monitor, all seven por cases ran on 2026-12-23 from 20:42 to 20:48 UTC, seven at once beside two whole-circuit runs, each in about five minutes. por.ff_wcs now reads 0.905 V and por.ff_cold_1v32 0.947 V on the 100 ms fall, each from a single assertion, and both miss the 0.9 V limit (listed as crossing_por_fall_ff). The other five cases meet every row.
 
 **Offset after trim reads 0.05 mV.** In the first pass (00:47 to 00:48) `offset_cal` was not measured at five of the six crossings, because signoff took cal_mv = 0.05 for a figure that lacks its unit prefix. The bench's search steps by 0.1 mV and prints the midpoint of its last step, so 0.05 mV is an offset below one step. The offset bench in crossings/crossings.toml now says `as_printed = ["cal_mv"]`, and the second pass (00:55 to 00:59) met the row everywhere. The offset benches of signoff/medsup.toml and signoff/core.toml say the same since.
 
