@@ -108,7 +108,7 @@ The figures come from scratch copies of the por deck (run.sp of `signoff sim`, b
 
 **The release now waits for the monitor as well.** The monitor no longer joins c. The first gate is an hv NOR of c and cm, so after an assertion por_n releases only when both the comparator and the monitor read VDD high, and a keeper holds c low once released, with the comparator switched off. In a power-up reset cm cannot follow a fast ramp, so a latch (armed, set by a release) lets two series devices hold cm low until the block has released once; the latch is cleared when the comparator reads VDD low again, through a filter on c, and powers up cleared from two small caps. A quarter more leakage is switched onto cm in reset for about 20 mV of hysteresis. The filter took three tries: an lv PMOS with its gate on vdd let cq float up through its junction, and the half-set latch fought itself for 3.2 uA; an lv NMOS with its gate on vss held cq at about 0.2 V, so the latch never cleared; a diode-connected lv NMOS (w=1u, l=0.13u, 0.13 pA at ss and 0 C, 15 pA at tt, 0.63 nA at ff and 70 C) charges 2.7 fF in about 0.1 ms at tt, so the comparator's turn-on glitch never clears it. With it, `signoff sim` of the por deck at tt, slow and fast (2026-12-23 20:35 UTC) gave the committed figures except the 1 ms fall at tt, 0.673 V against 0.639 V, and the same idle currents (0.532, 0.045 and 10.43 nA). In the crossings of 20:42 UTC each ff case ran to its end in about five minutes against 48 before, and asserted once per fall: 0.905 V at ff_wcs and 0.947 V at ff_cold_1v32, both still over 0.9 V, so `por_fall` stays missed there and listed. Two behaviours are left. At ff and 0 C a power-up slow enough for cm to follow releases, re-asserts and releases again: on the 100 ms ramp of a scratch copy of the por.ff_cold_1v32 case (20:55 UTC) por_n released at 0.878 V, re-asserted 0.16 ms later at 0.880 V and released for good at 0.909 V, all below 1.05 V, where the controller still holds rst_n; on the 1 ms ramp it released once at 0.901 V. The same copies asserted once on each fall, dip and fast fall, in 12,976 and 18,759 time points. Why the fall still reads 0.947 V when the monitor's own DC trip at ff and 0 C is 0.870 V: in the 1 ms copy the divider's taps sat below their share of VDD, t1 at 0.137 and t2 at 0.347 V at VDD 0.947 V where a DC sweep of the divider and monitor alone gives 0.189 and 0.379 V. An operating point of the whole block at 1.32 V, ff and 0 C, gave tap ratios of 0.156, 0.367, 0.578 and 0.789 against 0.2, 0.4, 0.6 and 0.8, and exact ratios with the gate of the comparator's lv device XLF taken off t1. That gate draws 0.8 pA at ff and 0 C (0.5 pA at tt), which the divider's picoampere diodes cannot carry, so every tap is pulled down and the monitor's hv device, on t2, sees less than 0.4 VDD. At 0.95 V the ratios are back near 0.2 and 0.4, but on a slow fall the taps keep the deficit of the full supply. The next entry tries a smaller lv gate.
 
-**High fall at ff and 0 C, attempt 2: a smaller lv gate on t1.** Scratch copies of the por deck on a 1 ms ramp (100 ms fall), with only XLF (and in one case XNF) changed, 2026-12-23 21:28 to 21:50 UTC, beside eight whole-circuit runs:
+**High fall at ff and 0 C, attempt 2: a smaller lv gate on t1.** Scratch copies of the por deck on a 1 ms ramp (100 ms fall), with only XLF (and in one case XNF) changed, 2026-12-23 21:25 to 21:39 UTC, beside eight whole-circuit runs:
 
 | variant | lv gate area | release tt | slow | fast | ff, 0 C | fall at ff, 0 C |
 |---|---|---|---|---|---|---|
