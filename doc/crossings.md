@@ -104,14 +104,14 @@ Every limit is the one that the sign-off applies to the same row. A stopped run 
 
 | corner | row | limit | figures (setting) | status | started |
 |---|---|---|---|---|---|
-| ss_cold_1v08 | function | at most 0 | 0 | met on the schematic | 2026-12-23 00:59 UTC |
-| ss_cold_1v32 | function | at most 0 | 0 | met on the schematic | 2026-12-23 00:59 UTC |
-| ss_hot_1v08 | function | at most 0 | 0 | met on the schematic | 2026-12-23 01:38 UTC |
-| ss_hot_1v32 | function | at most 0 | 0 | met on the schematic | 2026-12-23 01:41 UTC |
-| ff_cold_1v08 | function | at most 0 | 0 | met on the schematic | 2026-12-23 06:47 UTC |
-| ff_cold_1v32 | function | at most 0 | 0 | met on the schematic | 2026-12-23 06:47 UTC |
-| ff_hot_1v08 | function | at most 0 | 0 | met on the schematic | 2026-12-23 06:47 UTC |
-| ff_hot_1v32 | function | at most 0 | 0 | met on the schematic | 2026-12-23 06:47 UTC |
+| ss_cold_1v08 | function | at most 0 | 0 | met on the schematic | 2026-12-23 20:53 UTC |
+| ss_cold_1v32 | function | at most 0 | 0 | met on the schematic | 2026-12-23 20:53 UTC |
+| ss_hot_1v08 | function | at most 0 | 0 | met on the schematic | 2026-12-23 20:53 UTC |
+| ss_hot_1v32 | function | at most 0 | 0 | met on the schematic | 2026-12-23 20:53 UTC |
+| ff_cold_1v08 | function | at most 0 | 0 | met on the schematic | 2026-12-23 20:53 UTC |
+| ff_cold_1v32 | function | at most 0 | 0 | met on the schematic | 2026-12-23 20:53 UTC |
+| ff_hot_1v08 | function | at most 0 | 0 | met on the schematic | 2026-12-23 20:53 UTC |
+| ff_hot_1v32 | function | at most 0 | 0 | met on the schematic | 2026-12-23 20:53 UTC |
 
 ## Missed rows and failed cases
 
@@ -148,14 +148,6 @@ Each case is one command, run from the project's root. Times are UTC. The netlis
 | offset.ss_bcs | 2026-12-23 00:57 UTC | 2026-12-23 00:58 UTC | 0 | a9a4f9d and changes | 89b33e56 | core | `signoff sim crossings/crossings.toml offset --corner ss_bcs --samples 0 -j 1 --out build/crossings/offset.ss_bcs` |
 | offset.tt_wcs | 2026-12-23 00:58 UTC | 2026-12-23 00:59 UTC | 0 | a9a4f9d and changes | 89b33e56 | core | `signoff sim crossings/crossings.toml offset --corner tt_wcs --samples 0 -j 1 --out build/crossings/offset.tt_wcs` |
 | offset.tt_bcs | 2026-12-23 00:59 UTC | 2026-12-23 00:59 UTC | 0 | a9a4f9d and changes | 89b33e56 | core | `signoff sim crossings/crossings.toml offset --corner tt_bcs --samples 0 -j 1 --out build/crossings/offset.tt_bcs` |
-| function.ss_cold_1v08 | 2026-12-23 00:59 UTC | 2026-12-23 01:38 UTC | 0 | a9a4f9d and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ss_cold_1v08 --samples 0 -j 1 --out build/crossings/function.ss_cold_1v08` |
-| function.ss_cold_1v32 | 2026-12-23 00:59 UTC | 2026-12-23 01:41 UTC | 0 | a9a4f9d and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ss_cold_1v32 --samples 0 -j 1 --out build/crossings/function.ss_cold_1v32` |
-| function.ss_hot_1v08 | 2026-12-23 01:38 UTC | 2026-12-23 02:16 UTC | 0 | a9a4f9d and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ss_hot_1v08 --samples 0 -j 1 --out build/crossings/function.ss_hot_1v08` |
-| function.ss_hot_1v32 | 2026-12-23 01:41 UTC | 2026-12-23 02:16 UTC | 0 | a9a4f9d and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ss_hot_1v32 --samples 0 -j 1 --out build/crossings/function.ss_hot_1v32` |
-| function.ff_cold_1v08 | 2026-12-23 06:47 UTC | 2026-12-23 07:18 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_cold_1v08 --samples 0 -j 1 --out build/crossings/function.ff_cold_1v08` |
-| function.ff_cold_1v32 | 2026-12-23 06:47 UTC | 2026-12-23 07:18 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_cold_1v32 --samples 0 -j 1 --out build/crossings/function.ff_cold_1v32` |
-| function.ff_hot_1v08 | 2026-12-23 06:47 UTC | 2026-12-23 07:11 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_hot_1v08 --samples 0 -j 1 --out build/crossings/function.ff_hot_1v08` |
-| function.ff_hot_1v32 | 2026-12-23 06:47 UTC | 2026-12-23 07:10 UTC | 0 | d1d0e2b and changes | b618f33f | core | `signoff sim crossings/crossings.toml function --corner ff_hot_1v32 --samples 0 -j 1 --out build/crossings/function.ff_hot_1v32` |
 | por.ss_cold_1v32 | 2026-12-23 20:42 UTC | 2026-12-23 20:48 UTC | 0 | c6a6585 and changes | 30834059 |  | `signoff sim crossings/crossings.toml por --corner ss_cold_1v32 --samples 0 -j 1 --out build/crossings/por.ss_cold_1v32` |
 | por.ff_cold_1v32 | 2026-12-23 20:42 UTC | 2026-12-23 20:47 UTC | 1 | c6a6585 and changes | 30834059 |  | `signoff sim crossings/crossings.toml por --corner ff_cold_1v32 --samples 0 -j 1 --out build/crossings/por.ff_cold_1v32` |
 | por.ff_hot_1v08 | 2026-12-23 20:42 UTC | 2026-12-23 20:47 UTC | 0 | c6a6585 and changes | 30834059 |  | `signoff sim crossings/crossings.toml por --corner ff_hot_1v08 --samples 0 -j 1 --out build/crossings/por.ff_hot_1v08` |
@@ -163,14 +155,16 @@ Each case is one command, run from the project's root. Times are UTC. The netlis
 | por.ss_bcs | 2026-12-23 20:42 UTC | 2026-12-23 20:47 UTC | 0 | c6a6585 and changes | 30834059 |  | `signoff sim crossings/crossings.toml por --corner ss_bcs --samples 0 -j 1 --out build/crossings/por.ss_bcs` |
 | por.tt_wcs | 2026-12-23 20:42 UTC | 2026-12-23 20:47 UTC | 0 | c6a6585 and changes | 30834059 |  | `signoff sim crossings/crossings.toml por --corner tt_wcs --samples 0 -j 1 --out build/crossings/por.tt_wcs` |
 | por.tt_bcs | 2026-12-23 20:42 UTC | 2026-12-23 20:47 UTC | 0 | c6a6585 and changes | 30834059 |  | `signoff sim crossings/crossings.toml por --corner tt_bcs --samples 0 -j 1 --out build/crossings/por.tt_bcs` |
+| function.ss_cold_1v08 | 2026-12-23 20:53 UTC | 2026-12-23 21:33 UTC | 0 | c6a6585 and changes | be48b512 | core | `signoff sim crossings/crossings.toml function --corner ss_cold_1v08 --samples 0 -j 1 --out build/crossings/function.ss_cold_1v08` |
+| function.ss_cold_1v32 | 2026-12-23 20:53 UTC | 2026-12-23 21:33 UTC | 0 | c6a6585 and changes | be48b512 | core | `signoff sim crossings/crossings.toml function --corner ss_cold_1v32 --samples 0 -j 1 --out build/crossings/function.ss_cold_1v32` |
+| function.ss_hot_1v08 | 2026-12-23 20:53 UTC | 2026-12-23 21:54 UTC | 0 | c6a6585 and changes | be48b512 | core | `signoff sim crossings/crossings.toml function --corner ss_hot_1v08 --samples 0 -j 1 --out build/crossings/function.ss_hot_1v08` |
+| function.ss_hot_1v32 | 2026-12-23 20:53 UTC | 2026-12-23 21:53 UTC | 0 | c6a6585 and changes | be48b512 | core | `signoff sim crossings/crossings.toml function --corner ss_hot_1v32 --samples 0 -j 1 --out build/crossings/function.ss_hot_1v32` |
+| function.ff_cold_1v08 | 2026-12-23 20:53 UTC | 2026-12-23 21:42 UTC | 0 | c6a6585 and changes | be48b512 | core | `signoff sim crossings/crossings.toml function --corner ff_cold_1v08 --samples 0 -j 1 --out build/crossings/function.ff_cold_1v08` |
+| function.ff_cold_1v32 | 2026-12-23 20:53 UTC | 2026-12-23 21:39 UTC | 0 | c6a6585 and changes | be48b512 | core | `signoff sim crossings/crossings.toml function --corner ff_cold_1v32 --samples 0 -j 1 --out build/crossings/function.ff_cold_1v32` |
+| function.ff_hot_1v08 | 2026-12-23 20:53 UTC | 2026-12-23 21:29 UTC | 0 | c6a6585 and changes | be48b512 | core | `signoff sim crossings/crossings.toml function --corner ff_hot_1v08 --samples 0 -j 1 --out build/crossings/function.ff_hot_1v08` |
+| function.ff_hot_1v32 | 2026-12-23 20:53 UTC | 2026-12-23 21:28 UTC | 0 | c6a6585 and changes | be48b512 | core | `signoff sim crossings/crossings.toml function --corner ff_hot_1v32 --samples 0 -j 1 --out build/crossings/function.ff_hot_1v32` |
 
-Files changed from the commit when por.ss_cold_1v32, por.ff_cold_1v32, por.ff_hot_1v08, por.ff_wcs, por.ss_bcs, por.tt_wcs, por.tt_bcs ran: crossings/crossings.toml, spice/por.spice.
-
-Files changed from the commit when osc.tt_bcs, offset.ss_cold_1v32, offset.ff_hot_1v08, offset.ff_wcs, offset.ss_bcs, offset.tt_wcs, offset.tt_bcs, function.ss_cold_1v08, function.ss_cold_1v32 ran: crossings/crossings.toml.
-
-Files changed from the commit when function.ss_hot_1v08, function.ss_hot_1v32 ran: crossings/crossings.toml, signoff/medsup.toml.
-
-Files changed from the commit when function.ff_cold_1v08, function.ff_cold_1v32, function.ff_hot_1v08, function.ff_hot_1v32 ran: benches/power.sp, signoff/pending.
+Files changed from the commit when por.ss_cold_1v32, por.ff_cold_1v32, por.ff_hot_1v08, por.ff_wcs, por.ss_bcs, por.tt_wcs, por.tt_bcs, function.ss_cold_1v08, function.ss_cold_1v32, function.ss_hot_1v08, function.ss_hot_1v32, function.ff_cold_1v08, function.ff_cold_1v32, function.ff_hot_1v08, function.ff_hot_1v32 ran: crossings/crossings.toml, spice/por.spice.
 
 ## Notes
 
@@ -186,6 +180,8 @@ These notes are kept by hand, and `scripts/crossings.py` keeps everything from t
 The fall of 0.902 V misses the 0.9 V limit of `por_fall` by 2 mV. Each of these runs also took about 17 minutes and 124,800 time points, against about 11,000 points and 1 to 2 minutes for the same deck at the other crossings, so something in the block moves slowly or chatters at this corner. At 27 C the fall rises with process speed on the same netlist (83b3921b): 0.777 V at ss_bcs, 0.837 and 0.839 V at tt, 0.902 V at ff_wcs. The hot ff crossing gave 0.788 V, but on the earlier netlist (67ee0ee0). No block case runs ff at 0 C, and that corner should be checked next, because a colder fast part is the likelier place for a higher fall.
 
 **Power-on reset with the latched release.** The ff_wcs miss came from chatter: the monitor asserted above the release comparator's trip and the comparator released again (doc/failures.md, section "Power-on reset"). A scratch run at ff, 0 C and 1.32 V, a crossing that no por case held, chattered 250 to 298 times from 0.944 to 0.950 V on the committed block, so that crossing joined the por cases. With the release that waits for the monitor, all seven por cases ran on 2026-12-23 from 20:42 to 20:48 UTC, seven at once beside two whole-circuit runs, each in about five minutes. por.ff_wcs now reads 0.905 V and por.ff_cold_1v32 0.947 V on the 100 ms fall, each from a single assertion, and both miss the 0.9 V limit (listed as crossing_por_fall_ff). The other five cases meet every row.
+
+**Whole circuit with the latched release.** The eight function cases ran again on 2026-12-23 from 20:53 UTC, all at once beside the por cases, two other whole-circuit runs and scratch por runs, on the block of commit fe00dbb (uncommitted when they started, hence "c6a6585 and changes"). Each reached its end with no fault, the fast-process cases after 35 to 49 minutes and the slow ones after 40 to 61.
 
 **Offset after trim reads 0.05 mV.** In the first pass (00:47 to 00:48) `offset_cal` was not measured at five of the six crossings, because signoff took cal_mv = 0.05 for a figure that lacks its unit prefix. The bench's search steps by 0.1 mV and prints the midpoint of its last step, so 0.05 mV is an offset below one step. The offset bench in crossings/crossings.toml now says `as_printed = ["cal_mv"]`, and the second pass (00:55 to 00:59) met the row everywhere. The offset benches of signoff/medsup.toml and signoff/core.toml say the same since.
 
