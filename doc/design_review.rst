@@ -194,8 +194,9 @@ Review of the first circuit
 The first circuit was read as netlists, decks and waveforms, and signed off
 once more from a clean clone. These are its findings, in our words. C1 to C4
 came with new locked rows, and C5 to C9 are repairs. Every row named in the
-last column ran in run E, the clean-clone CI of 2026-12-23 whose figures the
-README's results table gives.
+last column ran in run H, the clean-clone CI of 2026-12-23 whose figures the
+README's results table gives, except the crossings, which run outside CI and
+are recorded in ``doc/crossings.md``.
 
 .. list-table::
    :header-rows: 1
@@ -219,8 +220,11 @@ README's results table gives.
        the header is off, which let the trip deck drop its tight
        tolerances, and both bisections stop at 0.1 mV. The power bench spent
        ten Newton iterations on each time point, and abstol=1e-14 halved them.
-       Run E took 51.8 minutes on 8 cores. The whole-circuit decks and the
-       power bench are still over their per-run targets.
+       Run E took 51.8 minutes on 8 cores and run H 56.9, after the power
+       bench moved to reltol=2e-4 with a 0.5 us maximum step and the
+       whole-circuit decks to abstol=1e-14. The whole-circuit decks and the
+       power bench are still over their per-run targets, and the power bench
+       over the 20-minute limit.
      - the README's run-time table; ``run_time`` in ``signoff/pending``
    * - C2
      - ``trip_fall`` and ``offset_cal`` drew their mismatch samples at tt

@@ -47,7 +47,7 @@ The core is drawn and checked (zero DRC errors, LVS match), and every bench that
 
 ## Results
 
-Figures come from run G, the clean-clone run of `.ci/run` on commit 0d5f081 with an empty HOME, started on 2026-12-23 at 15:14 UTC on 8 cores, with the core simulated as its capacitance-only extraction (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`). Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The oscillator and the power-on reset are schematics with estimated wire loads. signoff's own table labels every whole-circuit figure schematic, because the kit's stdcells in those benches have no layout; the source column below names the core's view.
+Figures come from run H, the clean-clone run of `.ci/run` on commit d3a0544 with an empty HOME, started on 2026-12-23 at 22:00 UTC on 8 cores, with the core simulated as its capacitance-only extraction (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`). Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The oscillator and the power-on reset are schematics with estimated wire loads. signoff's own table labels every whole-circuit figure schematic, because the kit's stdcells in those benches have no layout; the source column below names the core's view.
 
 | row | limit | figure | source | still open |
 |---|---|---|---|---|
@@ -61,10 +61,10 @@ Figures come from run G, the clean-clone run of `.ci/run` on commit 0d5f081 with
 | release after 1.12 V (`ramp_release`) | 15 ms or less | 2.91 to 3.68 ms (tt), 4.32 to 4.99 ms (slow), 3.70 to 4.23 ms (fast) | extracted core | |
 | held from 0.7 V (`ramp_hold`) | 0.7 V or less | 0.30 to 0.37 V | extracted core | |
 | never released below 1.05 V (`ramp_no_early_release`) | 1.05 V or more | 1.200 V (tt, slow), 1.319 V (fast) | extracted core | reads the final supply; `trip_rise` holds the rising trip |
-| power-on reset release (`por_release`) | 0.75 to 1.0 V on 10 us, 1 ms and 100 ms ramps | 0.861 to 0.925 V | schematic | |
-| power-on reset fall (`por_fall`) | 0.6 to 0.9 V on 10 us, 1 ms and 100 ms falls | 0.639 to 0.839 V (tt), 0.321 to 0.727 V (slow), 0.438 to 0.858 V (fast) | schematic | missed on short falls at slow and fast, listed |
+| power-on reset release (`por_release`) | 0.75 to 1.0 V on 10 us, 1 ms and 100 ms ramps | 0.889 to 0.927 V (tt), 0.857 to 0.880 V (slow), 0.868 to 0.898 V (fast) | schematic | |
+| power-on reset fall (`por_fall`) | 0.6 to 0.9 V on 10 us, 1 ms and 100 ms falls | 0.673 to 0.845 V (tt), 0.320 to 0.744 V (slow), 0.438 to 0.861 V (fast) | schematic | missed on short falls at slow and fast, listed; the crossings at ff from 0 to 27 C read 0.905 to 0.947 V on the 100 ms fall, listed |
 | fast dip to 0.4 V caught (`por_dip_caught`) | 1 | 1 | schematic | |
-| fast second power-up (`por_repeat`) | 0.75 to 1.0 V | 0.903 V (tt), 0.815 V (slow), 0.851 V (fast) | schematic | |
+| fast second power-up (`por_repeat`) | 0.75 to 1.0 V | 0.906 V (tt), 0.866 V (slow), 0.853 V (fast) | schematic | |
 | brown-out flag latency (`dip_flag`) | 5 ms or less | 0.65 ms (tt), 0.20 ms (slow), 0.50 ms (fast) | extracted core | |
 | reset latency (`dip_reset`) | 5 ms or less | 0.65 ms (tt), 0.20 ms (slow), 0.50 ms (fast) | extracted core | |
 | reset after a fast drop to 0.88 V (`dip_low_reset`) | 5 ms or less | 0.09 ms (tt), 0.85 ms (slow), 0.42 ms (fast) | extracted core | |
@@ -79,7 +79,7 @@ Figures come from run G, the clean-clone run of `.ci/run` on commit 0d5f081 with
 | core layout | zero DRC errors, LVS match | 0 errors, match; 10,437 um2 (149.9 by 69.6 um), 814 fF of extracted wiring | layout | |
 | model, logic bench and flow | see the specification | not built yet | | all, on the pending list |
 
-Average power at tt is 19.94 nW, so `power_typ` is met with 0.06 nW to spare. The controller draws 13.65 nW (9.6 nA of it stdcell leakage), the core 3.31 nW, the oscillator 2.33 nW and the power-on reset 0.65 nW (signoff sim of the power bench at tt on commit ee43dea, 2026-12-23, whose total run G repeats). Against run E's 20.59 nW, one clock buffer in the controller took about 0.5 nW off the controller and 0.2 nW off the oscillator, because the oscillator's edge now reaches one gate instead of 13 clock pins. The routed netlist of the flow will add wire capacitance, so the margin is thin. The power-on reset's short falls and the offset after the trim are the open rows of the circuit, and `signoff/pending` gives their figures and causes.
+Average power at tt is 19.94 nW, so `power_typ` is met with 0.06 nW to spare. The controller draws 13.65 nW (9.6 nA of it stdcell leakage), the core 3.31 nW, the oscillator 2.33 nW and the power-on reset 0.65 nW (signoff sim of the power bench at tt on commit ee43dea, 2026-12-23, whose blocks run H repeats to the printed digit with the latched power-on reset and the power bench at reltol=2e-4). Against run E's 20.59 nW, one clock buffer in the controller took about 0.5 nW off the controller and 0.2 nW off the oscillator, because the oscillator's edge now reaches one gate instead of 13 clock pins. The routed netlist of the flow will add wire capacitance, so the margin is thin. The power-on reset's short falls and the offset after the trim are the open rows of the circuit, and `signoff/pending` gives their figures and causes.
 
 The whole-circuit record at typical (function deck of the same circuit, run D of an earlier session) is plotted below. It shows the power-up release, settling, the 0.95 V dip flagged by bod and recovered, a power-down, and a second power-up whose reference arrives 5 ms late.
 
@@ -105,32 +105,30 @@ The drift line is measured by the trim drift bench (run E): on every one of its 
 
 ## Run time
 
-Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores, and no simulation over 20 minutes of CPU. Each ngspice run takes one thread. The table gives the wall time of each run in run G, from the times of its files, with 8 runs sharing the 8 cores most of the time, so it is close to the run's CPU time.
+Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores, and no simulation over 20 minutes of CPU. Each ngspice run takes one thread. The table gives the wall time of each run in run H, from the times of its files, with 8 runs sharing the 8 cores most of the time; run G's most is beside it.
 
-| bench | runs | minutes per run (least, median, most) | target |
-|---|---|---|---|
-| power | 2 | 41.2 (fast), 57.9 (tt) | 15 |
-| function | 3 | 20.8, 25.8, 40.9 | 10 |
-| dip | 3 | 19.3, 24.3, 40.0 | 10 |
-| ramp | 6 | 3.1, 3.3, 9.4 | 3 |
-| drift | 5 | 4.3, 4.3, 4.5 | |
-| osc | 6 | 1.2, 1.8, 2.0 | |
-| trip | 30 | 1.8, 1.9, 2.2 | 2 |
-| por | 18 | 0.6, 1.1, 2.0 | |
-| offset | 30 | 0.7, 0.8, 0.8 | 1 |
-
-Run G took 61.0 minutes from the start of `.ci/run` to its last verdict. That is over the 60-minute budget, because the power bench at tt ran for 57.9 minutes against 46.7 in run E, on the same deck with one more clock buffer. In the sign-off of signoff/medsup.toml the rows took 3472 s and the planted fault 98 s, and the checks of signoff/core.toml about one minute. The offset bench meets its target, and the trip bench is at 2.2 minutes at most against 2. The power bench, the whole-circuit decks and one ramp run do not, and the first three are over the 20-minute limit for one simulation, so `run_time` stays in `signoff/pending`. The power bench's Newton iterations were halved by abstol=1e-14. Since then it runs at reltol=2e-4 with a 0.5 us maximum step, and `signoff sim` of it took 34.5 minutes at tt and 27.6 at fast (2026-12-23, both corners at once on the shared machine), with every block's power within 0.01 nW of the figures above. That is still over both the target and the limit.
-
-The whole-circuit decks spend about 950 time points on each oscillator cycle, and the oscillator bench alone takes about 860 at the same tolerances, so the points belong to the oscillator and not to the controller's bridges. ngspice runs any deck with XSPICE devices at trtol=1, and the default trtol stops the slow corner at the Schmitt edge. Since run G the whole-circuit decks run at abstol=1e-14, which halved the Newton iterations at slow. `signoff sim` then took these CPU minutes per run on a shared machine, with every function, dip and ramp figure as in the table of results.
-
-| bench | tt | slow | fast | run G, most |
+| bench | runs | minutes per run (least, median, most) | run G, most | target |
 |---|---|---|---|---|
-| power | 34.5 | | 27.6 | 57.9 |
-| function | 19.1 | 20.0 | 15.7 | 40.9 |
-| dip | 17.7 | 18.9 | 15.0 | 40.0 |
-| ramp, 10 us and 1 ms | 2.1, 2.0 | 2.8, 2.5 | 2.1, 2.1 | 9.4 |
+| power | 2 | 38.5 (fast), 47.6 (tt) | 57.9 | 15 |
+| function | 3 | 26.6, 28.5, 31.7 (fast, slow, tt) | 40.9 | 10 |
+| dip | 3 | 24.4, 26.3, 28.1 (fast, slow, tt) | 40.0 | 10 |
+| ramp | 6 | 3.5, 3.9, 4.5 | 9.4 | 3 |
+| drift | 5 | 4.5, 4.6, 5.3 | 4.5 | |
+| osc | 6 | 1.3, 2.0, 2.2 | 2.0 | |
+| trip | 30 | 1.7, 1.9, 2.1 | 2.2 | 2 |
+| por | 18 | 0.8, 1.4, 2.2 | 2.0 | |
+| offset | 30 | 0.7, 0.8, 1.0 | 0.8 | 1 |
 
-The power bench is still about twice its target at tt, and the function and dip decks about twice theirs. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
+Run H took 56.9 minutes (3413 s) from the start of `.ci/run` to its last verdict, within the 60-minute budget; run G took 61.0. In the sign-off of signoff/medsup.toml the rows took 3186 s and the planted fault 112 s, and the checks of signoff/core.toml about one minute. The power bench at tt still sets the wall time. Since run G it runs at reltol=2e-4 with a 0.5 us maximum step, with every block's power within 0.01 nW of reltol=1e-4, and the whole-circuit decks at abstol=1e-14, which halved their Newton iterations at slow. With fewer runs at once, `signoff sim` took these CPU minutes per run (2026-12-23, two or three runs sharing the machine), with the same figures as run H:
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| power | 34.5 | | 27.6 |
+| function | 19.1 | 20.0 | 15.7 |
+| dip | 17.7 | 18.9 | 15.0 |
+| ramp, 10 us and 1 ms | 2.1, 2.0 | 2.8, 2.5 | 2.1, 2.1 |
+
+Under the full load of run H the same runs took about 1.4 to 1.8 times as long; why a run slows down when all 8 cores are busy was not measured. The offset, trip and por benches meet their targets or come within 0.1 minute. The power bench is over the 20-minute limit for one simulation in both measurements and the whole-circuit decks under full load, and all of them and the ramp runs are over their targets, so `run_time` stays in `signoff/pending`. The power bench's steps at each clock edge follow the controller's flip-flops' internal nodes. The whole-circuit decks spend about 950 time points on each oscillator cycle, and the oscillator bench alone takes about 860 at the same tolerances, so the points belong to the oscillator and not to the controller's bridges; ngspice runs any deck with XSPICE devices at trtol=1, and the default trtol stops the slow corner at the Schmitt edge. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
 
 ## Running it
 
