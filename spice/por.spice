@@ -30,22 +30,22 @@ XSF c sb cf vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XLM cm vdd vdd vdd sg13_lv_pmos w=1u l=0.3u m=24 ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Vgs = 0 leakage, about 0.2 nA
 XNM cm t2 vss vss sg13_hv_nmos w=0.3u l=1u m=12 ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hv against the lv leakage, long
 XLH hx vdd vdd vdd sg13_lv_pmos w=1u l=0.3u m=6 ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter more leakage in reset, about 20 mV of hysteresis
-XSH cm s hx vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ adds the hysteresis leakage in reset
+XSH cm s hx vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv switch, adds the hysteresis leakage in reset
 * cm cannot follow a fast ramp, so in a power-up reset it is held low and the comparator alone
 * releases. The latch (a high) remembers a release until the comparator reads VDD low again.
-XCM1 cm sb n1 vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds cm low in a power-up reset
-XCM2 n1 ab vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds cm low in a power-up reset
+XCM1 cm sb n1 vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv, holds cm low in a power-up reset against 0.2 nA
+XCM2 n1 ab vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv, in series with XCM1
 XAP a ab vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ latch, long pmos so set and clear win
-XAN a ab vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ latch
+XAN a ab vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv latch half
 XBP ab a vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ latch, long pmos so set and clear win
-XBN ab a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ latch
-XSET ab s vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ set by a release
-XCLR a cq vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ cleared when the comparator reads VDD low
+XBN ab a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv latch half
+XSET ab s vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv, sets the latch against the long pmos
+XCLR a cq vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv, clears the latch against the long pmos when the comparator reads VDD low
 XFL c cq cq vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ off current, 15 pA at tt, charges cq over about 0.1 ms, so the comparator's turn-on glitch never clears
 XCQ cq vss cap_cmim w=1.3u l=1.3u $ 2.7 fF for the filter
 XCAB vdd ab cap_cmim w=1.3u l=1.3u $ 2.7 fF, the latch powers up cleared
 XCA a vss cap_cmim w=1.3u l=1.3u $ 2.7 fF, the latch powers up cleared
-XKC c s vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds c low once released, comparator off
+XKC c s vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv, holds c low once released, comparator off
 * dip sensor: h holds the supply level, a dip of about 0.5 V turns XSN on
 XDH h h vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ charges h to the supply level
 XCH h vss cap_cmim w=5.7u l=5.7u $ 49 fF holds the supply level through a dip
@@ -82,6 +82,7 @@ Cw_c c vss 2f $ 20 um, comparator output to its keeper, the lift diode and the N
 Cw_cf cf vss 0.4f $ 4 um, between the hv side and its cut-off device
 Cw_cm cm vss 3f $ 30 um, across the 42 monitor devices and on to the NOR
 Cw_s s vss 3f $ 30 um, NOR to the header, buffer, keeper, hysteresis switch and dip pull-down
+Cw_s1 s1 vss 0.3f $ 3 um, between the NOR's two series pmos
 Cw_hx hx vss 0.5f $ 5 um, hysteresis leakage device to its switch
 Cw_n1 n1 vss 0.3f $ 3 um, between the two hold devices
 Cw_a a vss 1.5f $ 15 um, latch to its clear device and its cap

@@ -119,7 +119,7 @@ Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores
 | por | 18 | 0.8, 1.4, 2.2 | 2.0 | |
 | offset | 30 | 0.7, 0.8, 1.0 | 0.8 | 1 |
 
-Run H took 56.9 minutes (3413 s) from the start of `.ci/run` to its last verdict, within the 60-minute budget; run G took 61.0. In the sign-off of signoff/medsup.toml the rows took 3186 s and the planted fault 112 s, and the checks of signoff/core.toml about one minute. The power bench at tt still sets the wall time. Since run G it runs at reltol=2e-4 with a 0.5 us maximum step, with every block's power within 0.01 nW of reltol=1e-4, and the whole-circuit decks at abstol=1e-14, which halved their Newton iterations at slow. With fewer runs at once, `signoff sim` took these CPU minutes per run (2026-12-23, two or three runs sharing the machine), with the same figures as run H:
+Run H took 56.9 minutes (3413 s) from the start of `.ci/run` to its last verdict, within the 60-minute budget; run G took 61.0. In the sign-off of signoff/medsup.toml the rows took 3186 s and the planted fault 112 s, and the checks of signoff/core.toml about one minute. The power bench at tt still sets the wall time. Since run G it runs at reltol=2e-4 with a 0.5 us maximum step, with every block's power within 0.01 nW of reltol=1e-4, and the whole-circuit decks at abstol=1e-14, which halved their Newton iterations at slow. With fewer runs at once, `signoff sim` took these minutes per run, wall time from the times of the run's files, which is close to its CPU time with two or three runs on the 8 cores (commit dfd77b3 with each deck's change, 2026-12-23, the runs of doc/failures.md, section "Simulation"), with the same figures as run H:
 
 | bench | tt | slow | fast |
 |---|---|---|---|
@@ -128,7 +128,7 @@ Run H took 56.9 minutes (3413 s) from the start of `.ci/run` to its last verdict
 | dip | 17.7 | 18.9 | 15.0 |
 | ramp, 10 us and 1 ms | 2.1, 2.0 | 2.8, 2.5 | 2.1, 2.1 |
 
-Under the full load of run H the same runs took about 1.4 to 1.8 times as long; why a run slows down when all 8 cores are busy was not measured. The offset, trip and por benches meet their targets or come within 0.1 minute. The power bench is over the 20-minute limit for one simulation in both measurements and the whole-circuit decks under full load, and all of them and the ramp runs are over their targets, so `run_time` stays in `signoff/pending`. The power bench's steps at each clock edge follow the controller's flip-flops' internal nodes. The whole-circuit decks spend about 950 time points on each oscillator cycle, and the oscillator bench alone takes about 860 at the same tolerances, so the points belong to the oscillator and not to the controller's bridges; ngspice runs any deck with XSPICE devices at trtol=1, and the default trtol stops the slow corner at the Schmitt edge. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
+Under the full load of run H the same runs took about 1.4 to 1.8 times as long; why a run slows down when all 8 cores are busy was not measured. The offset bench meets its target and the trip bench comes within 0.1 minute of its own. The por bench got slower with the latched release: `signoff sim` of the por deck at tt on dfd77b3 and on this block, side by side with 12 runs on the 8 cores (2026-12-23 23:14 UTC), took 1.2 to 2.2 and 1.5 to 2.7 minutes per run, about a fifth more for its 14 more devices and caps; where its time points go was not measured. At the ff crossings it now takes about five minutes a case against 48, because it no longer chatters. The power bench is over the 20-minute limit for one simulation in both measurements and the whole-circuit decks under full load, and all of them and the ramp runs are over their targets, so `run_time` stays in `signoff/pending`. The power bench's steps at each clock edge follow the controller's flip-flops' internal nodes. The whole-circuit decks spend about 950 time points on each oscillator cycle, and the oscillator bench alone takes about 860 at the same tolerances, so the points belong to the oscillator and not to the controller's bridges; ngspice runs any deck with XSPICE devices at trtol=1, and the default trtol stops the slow corner at the Schmitt edge. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
 
 ## Running it
 

@@ -179,7 +179,7 @@ These notes are kept by hand, and `scripts/crossings.py` keeps everything from t
 
 The fall of 0.902 V misses the 0.9 V limit of `por_fall` by 2 mV. Each of these runs also took about 17 minutes and 124,800 time points, against about 11,000 points and 1 to 2 minutes for the same deck at the other crossings, so something in the block moves slowly or chatters at this corner. At 27 C the fall rises with process speed on the same netlist (83b3921b): 0.777 V at ss_bcs, 0.837 and 0.839 V at tt, 0.902 V at ff_wcs. The hot ff crossing gave 0.788 V, but on the earlier netlist (67ee0ee0). No block case runs ff at 0 C, and that corner should be checked next, because a colder fast part is the likelier place for a higher fall.
 
-**Power-on reset with the latched release.** The ff_wcs miss came from chatter: the monitor asserted above the release comparator's trip and the comparator released again (doc/failures.md, section "Power-on reset"). A scratch run at ff, 0 C and 1.32 V, a crossing that no por case held, chattered 250 to 298 times from 0.944 to 0.950 V on the committed block, so that crossing joined the por cases. With the release that waits for the monitor, all seven por cases ran on 2026-12-23 from 20:42 to 20:48 UTC, seven at once beside two whole-circuit runs, each in about five minutes. por.ff_wcs now reads 0.905 V and por.ff_cold_1v32 0.947 V on the 100 ms fall, each from a single assertion, and both miss the 0.9 V limit (listed as crossing_por_fall_ff). The other five cases meet every row.
+**Power-on reset with the latched release.** The ff_wcs miss came from chatter: the monitor asserted above the release comparator's trip and the comparator released again (doc/failures.md, section "Power-on reset"). A scratch run at ff, 0 C and 1.32 V, a crossing that no por case held, chattered 250 to 298 times from 0.944 to 0.950 V on the committed block, so that crossing joined the por cases. With the release that waits for the monitor, all seven por cases ran on 2026-12-23 from 20:42 to 20:48 UTC, seven at once beside two whole-circuit runs, each in about five minutes. por.ff_wcs now reads 0.905 V and por.ff_cold_1v32 0.947 V on the 100 ms fall, each from a single assertion, and both miss the 0.9 V limit (listed as crossing_por_fall_ff). The other five cases meet every row. After these cases and the whole-circuit cases below ran, the block got a 0.3 fF wire estimate on s1, the node between the NOR's two series PMOS; `signoff sim` of the por deck at tt, slow and fast then moved no figure by more than 1 mV (2026-12-23 23:08 UTC), and the crossings were not run again.
 
 **Whole circuit with the latched release.** The eight function cases ran again on 2026-12-23 from 20:53 UTC, all at once beside the por cases, two other whole-circuit runs and scratch por runs, on the block of commit fe00dbb (uncommitted when they started, hence "c6a6585 and changes"). Each reached its end with no fault, the fast-process cases after 35 to 49 minutes and the slow ones after 40 to 61.
 

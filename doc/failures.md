@@ -104,9 +104,11 @@ The figures come from scratch copies of the por deck (run.sp of `signoff sim`, b
 
 **The power-on reset chatters at ff with wcs passives.** In the crossings record (27 C, 1.2 V) the fall rises with process speed, 0.777 V at ss, about 0.84 V at tt and 0.902 V at ff, against at most 0.9 V, and those runs took about 124,800 time points against about 11,000 at the other crossings. A scratch copy of the por deck at that crossing (100 ms fall, 2026-12-23 13:20 to 13:35 UTC) shows why. por_n was asserted 129 times and released again 128 times between 0.902 V and 0.844 V, and 114,500 of its 124,723 time points fall in those 5 ms, while the same deck crossed once at tt (0.839 V) and once at the fast corner (0.858 V, 70 C, against a release at 0.884 V on a 1 ms ramp). At ff and 27 C the monitor asserts above the release comparator's own trip (0.863 V on a 100 ms ramp at that crossing). Its assertion turns the comparator's header on, the comparator sees VDD above its trip and releases again, the header turns off and the monitor asserts again, until VDD drops below the comparator's trip. Doubling XLM in short falls, attempt 1, raised the monitor's trip, but the crossing was not run with 12 units, so whether it chattered before is not known. The monitor's trip must stay below the release comparator's at every corner and crossing, or the comparator must be kept from releasing until VDD has risen again. The next two entries fix the chatter; the fall itself stays above 0.9 V at ff from 0 to 27 C.
 
-**The monitor, not the dip sensor, pulled the comparator back on.** Scratch copies of the por deck at ff_cold_1v32 and ff_wcs with every node of the block saved (100 ms fall, 2026-12-23) showed cm, the monitor's node, reaching the hv inverter's threshold near 0.94 V at ff and 0 C, while the dip sensor's h and ds stayed quiet; a leakage device added on h changed nothing and was dropped. The monitor's DC trip (cm at half of VDD, scratch DC sweeps) is 0.835 V at tt, 0.870 V at ff and 0 C, 0.861 V at ff and 27 C, 0.852 V at ff and 70 C, 0.816 V at ss and 0 C and 0.795 V at ss and 70 C, so at fast, cold corners it trips above the release comparator. At ff_cold_1v32, a crossing that no por case ran before, the committed block asserted 250 to 298 times on the 100 ms fall, first at 0.944 to 0.950 V. It was then added to the por cases of the crossings.
+**The monitor, not the dip sensor, pulled the comparator back on.** Scratch copies of the por deck at ff_cold_1v32 and ff_wcs with every node of the block saved (100 ms fall, 2026-12-23) showed cm, the monitor's node, reaching the hv inverter's threshold near 0.94 V at ff and 0 C, while the dip sensor's h and ds stayed quiet; a leakage device added on h changed nothing and was dropped. The monitor's DC trip (cm at half of VDD, DC sweeps of the divider, the monitor and the NOR alone, repeated on 2026-12-23 at 21:05 UTC) is 0.835 V at tt, 0.870 V at ff and 0 C, 0.861 V at ff and 27 C, 0.852 V at ff and 70 C and 0.795 V at ss and 70 C, so at fast, cold corners it trips above the release comparator. At ss and 0 C the sweep gives 0.997 V going down and 0.915 V going up, because cm carries femtoamperes there; on a 100 ms fall cm lags far behind, and the ss_cold_1v32 crossing re-asserts at 0.738 V. At ff_cold_1v32, a crossing that no por case ran before, the committed block asserted 250 to 298 times on the 100 ms fall, first at 0.944 to 0.950 V. It was then added to the por cases of the crossings.
 
-**The release now waits for the monitor as well.** The monitor no longer joins c. The first gate is an hv NOR of c and cm, so after an assertion por_n releases only when both the comparator and the monitor read VDD high, and a keeper holds c low once released, with the comparator switched off. In a power-up reset cm cannot follow a fast ramp, so a latch (armed, set by a release) lets two series devices hold cm low until the block has released once; the latch is cleared when the comparator reads VDD low again, through a filter on c, and powers up cleared from two small caps. A quarter more leakage is switched onto cm in reset for about 20 mV of hysteresis. The filter took three tries: an lv PMOS with its gate on vdd let cq float up through its junction, and the half-set latch fought itself for 3.2 uA; an lv NMOS with its gate on vss held cq at about 0.2 V, so the latch never cleared; a diode-connected lv NMOS (w=1u, l=0.13u, 0.13 pA at ss and 0 C, 15 pA at tt, 0.63 nA at ff and 70 C) charges 2.7 fF in about 0.1 ms at tt, so the comparator's turn-on glitch never clears it. With it, `signoff sim` of the por deck at tt, slow and fast (2026-12-23 20:35 UTC) gave the committed figures except the 1 ms fall at tt, 0.673 V against 0.639 V, and the same idle currents (0.532, 0.045 and 10.43 nA). In the crossings of 20:42 UTC each ff case ran to its end in about five minutes against 48 before, and asserted once per fall: 0.905 V at ff_wcs and 0.947 V at ff_cold_1v32, both still over 0.9 V, so `por_fall` stays missed there and listed. Two behaviours are left. At ff and 0 C a power-up slow enough for cm to follow releases, re-asserts and releases again: on the 100 ms ramp of a scratch copy of the por.ff_cold_1v32 case (20:55 UTC) por_n released at 0.878 V, re-asserted 0.16 ms later at 0.880 V and released for good at 0.909 V, all below 1.05 V, where the controller still holds rst_n; on the 1 ms ramp it released once at 0.901 V. The same copies asserted once on each fall, dip and fast fall, in 12,976 and 18,759 time points. Why the fall still reads 0.947 V when the monitor's own DC trip at ff and 0 C is 0.870 V: in the 1 ms copy the divider's taps sat below their share of VDD, t1 at 0.137 and t2 at 0.347 V at VDD 0.947 V where a DC sweep of the divider and monitor alone gives 0.189 and 0.379 V. An operating point of the whole block at 1.32 V, ff and 0 C, gave tap ratios of 0.156, 0.367, 0.578 and 0.789 against 0.2, 0.4, 0.6 and 0.8, and exact ratios with the gate of the comparator's lv device XLF taken off t1. That gate draws 0.8 pA at ff and 0 C (0.5 pA at tt), which the divider's picoampere diodes cannot carry, so every tap is pulled down and the monitor's hv device, on t2, sees less than 0.4 VDD. At 0.95 V the ratios are back near 0.2 and 0.4, but on a slow fall the taps keep the deficit of the full supply. The next entry tries a smaller lv gate.
+**The release now waits for the monitor as well.** The monitor no longer joins c. The first gate is an hv NOR of c and cm, so after an assertion por_n releases only when both the comparator and the monitor read VDD high, and a keeper holds c low once released, with the comparator switched off. In a power-up reset cm cannot follow a fast ramp, so a latch (armed, set by a release) lets two series devices hold cm low until the block has released once; the latch is cleared when the comparator reads VDD low again, through a filter on c, and powers up cleared from two small caps. A quarter more leakage is switched onto cm in reset for about 20 mV of hysteresis. The filter took three tries: an lv PMOS with its gate on vdd let cq float up through its junction, and the half-set latch fought itself for 3.2 uA; an lv NMOS with its gate on vss held cq at about 0.2 V, so the latch never cleared; a diode-connected lv NMOS (w=1u, l=0.13u, 0.13 pA at ss and 0 C, 15 pA at tt, 0.63 nA at ff and 70 C) charges 2.7 fF in about 0.1 ms at tt, so the comparator's turn-on glitch never clears it. With it, `signoff sim` of the por deck at tt, slow and fast (2026-12-23 20:35 UTC) gave the committed figures except the 1 ms fall at tt, 0.673 V against 0.639 V, and the same idle currents (0.532, 0.045 and 10.43 nA). In the crossings of 20:42 UTC each ff case ran to its end in about five minutes against 48 before, and asserted once per fall: 0.905 V at ff_wcs and 0.947 V at ff_cold_1v32, both still over 0.9 V, so `por_fall` stays missed there and listed. Two behaviours are left. At ff and 0 C a power-up slow enough for cm to follow releases, re-asserts and releases again: on the 100 ms ramp of a scratch copy of the por.ff_cold_1v32 case (20:55 UTC) por_n released at 0.878 V, re-asserted 0.16 ms later at 0.880 V and released for good at 0.909 V, all below 1.05 V, where the controller still holds rst_n; on the 1 ms ramp it released once at 0.901 V. The same copies asserted once on each fall, dip and fast fall, in 12,976 and 18,759 time points. After a brown-out that does not collapse VDD, the latch clears only once cq has charged, up to about 15 ms at ss and 0 C, and until then the monitor is not held low in reset.
+
+**High fall at ff and 0 C: the comparator's lv gate loads the divider.** Why the fall still reads 0.947 V when the monitor's own DC trip at ff and 0 C is 0.870 V: in the 1 ms copy the divider's taps sat below their share of VDD, t1 at 0.137 and t2 at 0.347 V at VDD 0.947 V where a DC sweep of the divider and monitor alone gives 0.189 and 0.379 V. An operating point of the whole block at 1.32 V, ff and 0 C, gave tap ratios of 0.156, 0.367, 0.578 and 0.789 against 0.2, 0.4, 0.6 and 0.8, and exact ratios with the gate of the comparator's lv device XLF taken off t1. That gate draws 0.8 pA at ff and 0 C (0.5 pA at tt), which the divider's picoampere diodes cannot carry, so every tap is pulled down and the monitor's hv device, on t2, sees less than 0.4 VDD. At 0.95 V the ratios are back near 0.2 and 0.4, but on a slow fall the taps keep the deficit of the full supply. The next entry tries a smaller lv gate.
 
 **High fall at ff and 0 C, attempt 2: a smaller lv gate on t1.** Scratch copies of the por deck on a 1 ms ramp (100 ms fall), with only XLF (and in one case XNF) changed, 2026-12-23 21:25 to 21:39 UTC, beside eight whole-circuit runs:
 
@@ -119,7 +121,7 @@ The figures come from scratch copies of the por deck (run.sp of `signoff sim`, b
 | w=0.3u l=0.3u m=2 | 0.18 um2 | 0.715 V | 0.616 V | 0.746 V | 0.761 V | 0.858 V |
 | w=0.3u l=0.3u m=4, XNF m=1 | 0.36 um2 | 0.867 V | 0.810 V | 0.988 V | 0.896 V | 0.872 V |
 
-The fall at ff and 0 C follows the gate area and meets 0.9 V below about 0.4 um2, which confirms the cause. But the short, narrow lv devices lose the release's tracking over process: the committed block spreads 20 mV across the four cases, the small devices 80 to 180 mV, and weakening the hv side to re-centre them put the fast corner at 0.988 V on the 1 ms ramp and its second power-up at 1.010 V, over the 1.0 V limit. The balancing caps on t1 and t3 were not resized for the smaller gates, so the 10 us ramps were not run. Not committed; the crossing stays listed. After a brown-out that does not collapse VDD, the latch clears only once cq has charged, up to about 15 ms at ss and 0 C, and until then the monitor is not held low in reset.
+The fall at ff and 0 C follows the gate area and meets 0.9 V below about 0.4 um2, which confirms the cause. But the short, narrow lv devices lose the release's tracking over process: the committed block spreads 20 mV across the four cases, the small devices 80 to 180 mV, and weakening the hv side to re-centre them put the fast corner at 0.988 V on the 1 ms ramp and its second power-up at 1.010 V, over the 1.0 V limit. The balancing caps on t1 and t3 were not resized for the smaller gates, so the 10 us ramps were not run. Not committed; the crossing stays listed.
 
 
 ## Oscillator
