@@ -228,3 +228,5 @@ Device evaluation took 88 % of the CPU time at tt, about 0.9 ms per iteration fo
 | ramp, 10 us and 1 ms | 2.1, 2.0 min | 2.8, 2.5 min | 2.1, 2.1 min |
 
 The time points are still those of the oscillator at trtol=1, about 950 a cycle, and at tt the iterations were already near three a point. The whole-circuit decks therefore stay near 20 minutes at tt and slow, twice their target, until the oscillator's output edges take fewer points.
+
+**More Newton iterations did not let the power bench loosen its tolerances.** Scratch copies of the power deck (commit 3f2a5eb, 2026-12-24, first 1.5 ms, up to eight runs on the 8 cores) took 12,399 time points, 65,920 iterations and 330 s of CPU at tt with the committed tolerances. With itl4=100 in place of ngspice's 10 Newton iterations a time point, chgtol=1e-16 ran through at tt in 8,940 points and 255 s, and reltol=3e-4 on top of it in 8,102 points and 220 s, with every block's power between 0.4 and 1.5 ms within 0.005 nW of the committed deck. At fast both stopped at 66 us with a timestep too small. reltol=3e-4 at chgtol=1e-17 stopped at fast at 338 us and saved only 6 % at tt, and on top of chgtol=1e-16 trtol=14 and abstol=1e-13 stopped at tt at 0.37 and 1.27 ms. On the dip deck at slow itl4=100 gave exactly the committed counts, and with xtrtol=7 it still stopped at the Schmitt edge, at 0.84 ms. Once a step fails, every shorter retry fails too, down to 1e-18 s. We read ngspice's OSDI load as evaluating the devices at the last iterate, which after a failure is the failed one, so a retry does not start from the last accepted point. The power bench therefore keeps its tolerances, and `run_time` stays open.
