@@ -36,11 +36,11 @@ xlb2 lb2 bod vdd 0 sg13g2_inv_1
 xlb3 lb3 bod vdd 0 sg13g2_inv_1
 xlb4 lb4 bod vdd 0 sg13g2_inv_1
 
-* four frames after release need five header turn-ons: the fast corner's slower
-* clock brings the fifth at 9.67 ms, tt's well before 9.5 ms. At reltol=2e-4 a
-* 1.6 us step runs into the oscillator's first edge at fast and Newton never
-* recovers, so the step is held to 0.5 us.
-.tran 2u {corner_index == 2 ? 10.5m : 9.5m} 0 0.5u
+* Four frames after release need five header turn-ons, the fifth at 8.51 ms at tt
+* and 9.67 ms at fast, so each run stops about a quarter frame later. At
+* reltol=2e-4 a 1.6 us step runs into the oscillator's first edge at fast and
+* Newton never recovers, so the step is held to 0.5 us.
+.tran 2u {corner_index == 2 ? 10.0m : 8.8m} 0 0.5u
 
 .control
 set num_threads=1
