@@ -1,0 +1,98 @@
+"""Load that medsup puts on vref: disturbance and charge per sample behind the bench's source."""
+import sys
+
+import numpy as np
+
+from .raw import RawError, read_raw, signal
+from .wave import MeasureError
+
+SOURCE_V = 0.6
+SOURCE_OHM = 100e3
+
+# a frame's events lie within three clock cycles, frames a millisecond apart
+QUIET_V = 1e-3
+FRAME_GAP_S = 0.3e-3
+LEAD_S = 1e-6
+TAIL_S = 20e-6
+
+
+def sampling_spans(time, vdd, rst_n, floor_v):
+    """Index ranges where reset is released and VDD stays above floor_v."""
+    running = (rst_n > 0.5 * vdd) & (vdd > floor_v)
+    edges = np.diff(running.astype(int))
+    starts = list(np.nonzero(edges == 1)[0] + 1)
+    stops = list(np.nonzero(edges == -1)[0] + 1)
+    if running[0]:
+        starts.insert(0, 0)
+    if running[-1]:
+        stops.append(running.size)
+    return [(start, stop) for start, stop in zip(starts, stops) if stop - start > 1]
+
+
+def frames(time, deviation, spans):
+    """(start, stop) times around each group of departures from the source level."""
+    found = []
+    for first, last in spans:
+        loud = np.nonzero(np.abs(deviation[first:last]) > QUIET_V)[0] + first
+        if loud.size == 0:
+            continue
+        breaks = np.nonzero(np.diff(time[loud]) > FRAME_GAP_S)[0]
+        group_starts = np.concatenate(([loud[0]], loud[breaks + 1]))
+        group_stops = np.concatenate((loud[breaks], [loud[-1]]))
+        for begin, end in zip(group_starts, group_stops):
+            start = max(time[begin] - LEAD_S, time[first])
+            stop = min(time[end] + TAIL_S, time[last - 1])
+            found.append((start, stop))
+    return found
+
+
+def charge_into_source(time, deviation, start, stop):
+    """Charge that flows from vref back into the source between two instants, in C."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, deviation), grid) / SOURCE_OHM)
+
+
+def measure_vref(time, vdd, vref, rst_n, floor_v=1.1):
+    spans = sampling_spans(time, vdd, rst_n, floor_v)
+    if not spans:
+        raise MeasureError("reset is never released with VDD above the floor")
+    deviation = vref - SOURCE_V
+    inside = np.concatenate([np.arange(first, last) for first, last in spans])
+    groups = frames(time, deviation, spans)
+    if len(groups) < 2:
+        raise MeasureError(f"{len(groups)} sample frames found on vref, at least 2 needed")
+    charges = np.array([charge_into_source(time, deviation, start, stop) for start, stop in groups])
+    period = float(np.median(np.diff([start for start, _ in groups])))
+    return {
+        "high_mv": float(deviation[inside].max()) * 1e3,
+        "low_mv": float(deviation[inside].min()) * 1e3,
+        "charge_fc": float(np.median(charges)) * 1e15,
+        "charge_least_fc": float(charges.min()) * 1e15,
+        "charge_most_fc": float(charges.max()) * 1e15,
+        "frames": len(groups),
+        "period_ms": period * 1e3,
+    }
+
+
+def measure(waves):
+    return measure_vref(signal(waves, "time"), signal(waves, "v(vdd)"),
+                        signal(waves, "v(vref)"), signal(waves, "v(rst_n)"))
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: python3 -m meas.vref RAW", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(read_raw(sys.argv[1]))
+    except (RawError, MeasureError) as error:
+        print(f"vref: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
