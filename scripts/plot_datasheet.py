@@ -155,7 +155,7 @@ def plot_trip(plt, folders, path):
     axes.set_xlim(-0.5, len(folders) - 0.5)
     axes.set_ylabel("VDD trip (V)")
     axes.set_title("trip after the controller's own trim, limits dotted", fontsize=9)
-    axes.legend(fontsize=7, loc="center right")
+    axes.legend(fontsize=7, loc="upper center", ncol=2)
     axes.grid(alpha=0.3, axis="y")
     save(figure, path)
 
@@ -203,13 +203,16 @@ def plot_vref(plt, waves, path):
     if running.size == 0:
         raise SheetError("the function record never runs released")
     peak = running[np.argmax(vref[running])]
-    window = (time > time[peak] - 0.25e-3) & (time < time[peak] + 0.35e-3)
-    figure, axes = plt.subplots(figsize=(6.4, 2.8))
-    axes.plot((time[window] - time[peak]) * 1e3, (vref[window] - SOURCE_V) * 1e3, lw=0.9)
-    axes.set_xlabel(f"time from {time[peak] * 1e3:.3f} ms (ms)")
-    axes.set_ylabel("vref - 0.6 V (mV)")
-    axes.set_title("vref behind 100 kohm during one sample", fontsize=9)
-    axes.grid(alpha=0.3)
+    figure, (frame, zoom) = plt.subplots(1, 2, figsize=(7.2, 2.8), gridspec_kw={"width_ratios": [3, 2]})
+    for axes, before, after, scale, unit in ((frame, 0.45e-3, 0.2e-3, 1e3, "ms"),
+                                             (zoom, 1e-6, 4e-6, 1e6, "us")):
+        window = (time > time[peak] - before) & (time < time[peak] + after)
+        axes.plot((time[window] - time[peak]) * scale, (vref[window] - SOURCE_V) * 1e3, lw=0.9)
+        axes.set_xlabel(f"time from {time[peak] * 1e3:.3f} ms ({unit})")
+        axes.grid(alpha=0.3)
+    frame.set_ylabel("vref - 0.6 V (mV)")
+    frame.set_title("one frame while released, tt", fontsize=9)
+    zoom.set_title("node m reset after the decision", fontsize=9)
     save(figure, path)
 
 

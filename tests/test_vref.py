@@ -17,7 +17,7 @@ def record(spikes, released_at=1 * MS, stop=8 * MS, dip=None):
     the 100 kohm source, so its area over the resistance is exactly that charge.
     """
     time = np.unique(np.concatenate([np.linspace(0, stop, 4001)]
-                                    + [at + np.linspace(-1e-12, 20 * TAU, 400) for at, _ in spikes]))
+                                    + [at + np.append(-1e-12, np.linspace(0, 20 * TAU, 400)) for at, _ in spikes]))
     vdd = np.full_like(time, 1.2)
     if dip is not None:
         vdd[(time > dip[0]) & (time < dip[1])] = 0.95
@@ -84,3 +84,19 @@ def test_record_without_vref_fails(tmp_path):
     write_raw(path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n})
     with pytest.raises(RawError, match="v\\(vref\\)"):
         vref.measure(read_raw(path))
+
+
+def test_start_up_disturbance_is_its_own_figure():
+    spikes = [(0.7 * MS, 100e-15), (0.8 * MS, -40e-15), (2 * MS, 72e-15), (3 * MS, 72e-15)]
+    figures = vref.measure_vref(*record(spikes))
+    assert figures["startup_high_mv"] == pytest.approx(100e-15 * 1e5 / TAU * 1e3, rel=0.01)
+    assert figures["startup_low_mv"] == pytest.approx(-40e-15 * 1e5 / TAU * 1e3, rel=0.01)
+    assert figures["high_mv"] == pytest.approx(72e-15 * 1e5 / TAU * 1e3, rel=0.01)
+
+
+def test_frames_cut_by_release_or_record_end_are_left_out():
+    # one frame at the release, two whole ones, one cut by the end of the record
+    spikes = [(1.05 * MS, 30e-15), (2 * MS, 72e-15), (3 * MS, 72e-15), (7.9 * MS, 10e-15)]
+    figures = vref.measure_vref(*record(spikes))
+    assert figures["frames"] == 2
+    assert figures["charge_least_fc"] == pytest.approx(72.0, abs=1.0)
