@@ -193,10 +193,11 @@ Review of the first circuit
 
 The first circuit was read as netlists, decks and waveforms, and signed off
 once more from a clean clone. These are its findings, in our words. C1 to C4
-came with new locked rows, and C5 to C9 are repairs. Every row named in the
-last column ran in run H, the clean-clone CI of 2026-12-23 whose figures the
-README's results table gives, except the crossings, which run outside CI and
-are recorded in ``doc/crossings.md``.
+came with new locked rows, C5 to C9 are repairs, and C10 and C11 are answered
+by ``doc/datasheet.md``. Every row named in the last column ran in run H,
+the clean-clone CI of 2026-12-23 whose figures the README's results table
+gives, except the crossings, which run outside CI and are recorded in
+``doc/crossings.md``. The datasheet names its own runs, such as S5 for C11.
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +294,28 @@ are recorded in ``doc/crossings.md``.
        catch half a step, a swapped decision or a code that is not carried
        over.
      - ``tests/test_trip_deck.py`` and ``tests/test_offset_deck.py``
+   * - C10
+     - Power has 5.5 % margin before routing: 18.9 of 20 nW at tt, 14.4 nW
+       of it the controller, and the routed netlist adds wire capacitance
+       that no bench sees yet.
+     - medium
+     - The datasheet gives each part of the average power against its
+       budget line (controller leakage and switching, oscillator, power-on
+       reset, and the core's energy per sample with its leakage), so a
+       routed netlist that moves one part shows which. The power bench is
+       to run the routed netlist once the flow exists.
+     - ``power_typ`` in run H (19.94 nW, 0.06 nW to spare) and the power
+       table of ``doc/datasheet.md``; the routed netlist is not built yet
+   * - C11
+     - The reference carries the divider's charge. Node m is reset to vref
+       while the plates are still at the rails, and the plates then return
+       to vref, so vref moves by tens of millivolts in every frame. The trip
+       rows show that decisions fall after it settles, but a reference
+       shared with other circuits sees it.
+     - low
+     - The datasheet states the load on vref: the net charge per sample,
+       integrated from the current through the bench's 100 kohm, and the
+       peak disturbance, both from the function record at tt
+       (``meas/vref.py``).
+     - run S5 of ``doc/datasheet.md`` (``signoff sim`` of the function
+       deck at tt, 2026-12-24) and ``tests/test_vref.py``

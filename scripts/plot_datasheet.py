@@ -126,7 +126,7 @@ def plots_module():
 
 def save(figure, path):
     figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    figure.savefig(path, dpi=80, metadata={"Description": "made by scripts/plot_datasheet.py"})
     size = Path(path).stat().st_size
     if size > 100_000:
         raise SheetError(f"{path} is {size} bytes, over 100 kB")
@@ -160,17 +160,20 @@ def plot_trip(plt, folders, path):
     save(figure, path)
 
 
-def plot_supply(plt, waves, names, path, title):
+def plot_supply(plt, waves, names, levels, path, title):
+    """One panel for each signal, with VDD's reference levels dotted on the first."""
     time = signal(waves, "time") * 1e3
-    figure, axes = plt.subplots(figsize=(6.4, 3.0))
-    for offset, name in enumerate(names):
-        axes.plot(time, signal(waves, name) - 1.5 * offset, lw=0.9,
-                  label=name if offset == 0 else f"{name} - {1.5 * offset:g} V")
-    axes.set_xlabel("time (ms)")
-    axes.set_ylabel("V")
-    axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=7, loc="lower right", ncol=len(names))
-    axes.grid(alpha=0.3)
+    figure, panels = plt.subplots(len(names), 1, figsize=(6.4, 1.1 + 0.9 * len(names)), sharex=True)
+    for axes, name in zip(panels, names):
+        axes.plot(time, signal(waves, name), lw=0.9)
+        axes.set_ylabel(name[2:-1], fontsize=8)
+        axes.set_ylim(-0.1, 1.4)
+        axes.grid(alpha=0.3)
+    for level in levels:
+        panels[0].axhline(level, color="gray", ls=":", lw=0.8)
+        panels[0].annotate(f"{level:g} V", (time[0], level), fontsize=7, va="bottom")
+    panels[0].set_title(title, fontsize=9)
+    panels[-1].set_xlabel("time (ms)")
     save(figure, path)
 
 
@@ -232,9 +235,9 @@ def main(argv=None):
     try:
         plt = plots_module()
         plot_trip(plt, options.trip, out / "trip_corners.png")
-        plot_supply(plt, bench_raw(options.ramp, "ramp", "ramp"), ("v(vdd)", "v(rst_n)"),
-                    out / "power_up.png", "power-up from 0 V in 1 ms at tt")
-        plot_supply(plt, bench_raw(options.dip, "dip", "dip"), ("v(vdd)", "v(rst_n)", "v(bod)"),
+        plot_supply(plt, bench_raw(options.ramp, "ramp", "ramp"), ("v(vdd)", "v(rst_n)"), (1.12,),
+                    out / "power_up.png", "power-up from 0 V in 1 ms at tt, stopped at the release")
+        plot_supply(plt, bench_raw(options.dip, "dip", "dip"), ("v(vdd)", "v(rst_n)", "v(bod)"), (1.075,),
                     out / "brown_out.png", "dip to 0.95 V and fast drop to 0.88 V at tt")
         plot_trim(plt, read_raw(Path(options.trim) / "trim.raw"), out / "trim_search.png")
         plot_vref(plt, bench_raw(options.function, "function", "function"), out / "vref_sample.png")

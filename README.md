@@ -81,6 +81,8 @@ Figures come from run H, the clean-clone run of `.ci/run` on commit d3a0544 with
 
 Average power at tt is 19.94 nW, so `power_typ` is met with 0.06 nW to spare. The controller draws 13.65 nW (9.6 nA of it stdcell leakage), the core 3.31 nW, the oscillator 2.33 nW and the power-on reset 0.65 nW (signoff sim of the power bench at tt on commit ee43dea, 2026-12-23, whose blocks run H repeats to the printed digit with the latched power-on reset and the power bench at reltol=2e-4). Against run E's 20.59 nW, one clock buffer in the controller took about 0.5 nW off the controller and 0.2 nW off the oscillator, because the oscillator's edge now reaches one gate instead of 13 clock pins. The routed netlist of the flow will add wire capacitance, so the margin is thin. The power-on reset's short falls and the offset after the trim are the open rows of the circuit, and `signoff/pending` gives their figures and causes.
 
+The datasheet (`doc/datasheet.md`) gives these figures as an integrator reads them, as minimum, typical and maximum, with the power parts, timing, trim, comparator noise and the load on vref.
+
 The whole-circuit record at typical (function deck of the same circuit, run D of an earlier session) is plotted below. It shows the power-up release, settling, the 0.95 V dip flagged by bod and recovered, a power-down, and a second power-up whose reference arrives 5 ms late.
 
 ![function deck at tt](doc/plots/function_tt.png)
@@ -168,4 +170,4 @@ Two longer records are make targets outside CI. `make layout` writes the core's 
 | `signoff/` | both sign-off configurations, the copies of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings record |
 | `tests/` | pytest suite, the controller testbench, stand-in cases and planted faults |
-| `doc/` | design review table, crossings record, design failures and plots |
+| `doc/` | datasheet, design review table, crossings record, design failures and plots |
