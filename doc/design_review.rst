@@ -304,8 +304,9 @@ gives, except the crossings, which run outside CI and are recorded in
        reset, and the core's energy per sample with its leakage), so a
        routed netlist that moves one part shows which. The power bench is
        to run the routed netlist once the flow exists.
-     - ``power_typ`` in run H (19.94 nW, 0.06 nW to spare) and the power
-       table of ``doc/datasheet.md``; the routed netlist is not built yet
+     - ``power_typ`` in run H (19.94 nW, 0.06 nW to spare), the core's
+       idle deck (run S9 of ``doc/datasheet.md``) and the datasheet's power
+       table; the routed netlist is not built yet
    * - C11
      - The reference carries the divider's charge. Node m is reset to vref
        while the plates are still at the rails, and the plates then return

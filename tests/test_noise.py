@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -85,3 +87,23 @@ def test_truncated_raw_fails(tmp_path):
     raw.write_bytes(raw.read_bytes()[:-2000])
     with pytest.raises(RawError, match="truncated"):
         noise.measure(log, raw)
+
+
+def device_sizes(path, names):
+    """Model and parameters of the named instances of a netlist, without the comments."""
+    found = {}
+    for line in path.read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0].lower() in names:
+            model = next(field for field in fields if field.startswith("sg13_"))
+            found[fields[0].lower()] = (model, sorted(field for field in fields if "=" in field))
+    return found
+
+
+def test_noise_deck_copies_the_comparator_pair_and_tail():
+    root = Path(__file__).resolve().parents[1]
+    names = {"xm1", "xm2", "xmt"}
+    product = device_sizes(root / "spice" / "comparator.spice", names)
+    deck = device_sizes(root / "benches" / "noise.sp", names)
+    assert set(product) == names
+    assert deck == product

@@ -164,8 +164,8 @@ Two longer records are make targets outside CI. `make layout` writes the core's 
 |---|---|
 | `spice/` | one subcircuit per block and the top (`medsup.spice`) |
 | `rtl/` | the controller and its d_cosim wrapper |
-| `benches/` | ngspice decks, one per bench, and the trim drift bench (`trim_drift.py`) |
-| `meas/` | measurements on raw waveforms, called after the whole-circuit decks |
+| `benches/` | ngspice decks, one per bench, the trim drift bench (`trim_drift.py`), and the datasheet's noise and core idle decks (`make noise`, `make core-idle`) |
+| `meas/` | measurements on raw waveforms, called after the whole-circuit decks, and the datasheet's noise and vref figures |
 | `scripts/` | the core's layout script, the stdcell netlist writer, plots and the crossings runner |
 | `signoff/` | both sign-off configurations, the copies of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings record |

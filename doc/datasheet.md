@@ -4,7 +4,7 @@ medsup is a power-on reset and brown-out supervisor for the 1.2 V core of a batt
 
 ## How it works
 
-Once a millisecond a switched-capacitor divider compares 4/7 of VDD with a 0.6 V reference on a StrongARM comparator. The divider has 24 unit capacitors of about 20 fF in its top group and 18 in its bottom group, all on one shared plate (node m). Between samples node m and every outer plate sit on vref. To sample, the top plates go to VDD and the bottom plates to ground, so node m moves by a share of VDD - 1.05 V and stays at vref exactly when VDD = 0.6 V × 42/24 = 1.05 V. The parasitic capacitance of node m scales the signal but does not move the trip. For the rising trip one more unit joins the bottom group, which puts the trip at 0.6 V × 43/24 = 1.075 V.
+Once a millisecond a switched-capacitor divider compares 4/7 of VDD with a 0.6 V reference on a StrongARM comparator. The divider has 24 unit capacitors of about 20 fF in its top group and 18 in its bottom group, all on one shared plate (node m). Between samples node m and every outer plate sit on vref. To sample, node m is let float and the top plates go to VDD and the bottom plates to ground, so node m moves by a share of VDD - 1.05 V and stays at vref exactly when VDD = 0.6 V × 42/24 = 1.05 V. The parasitic capacitance of node m scales the signal but does not move the trip. For the rising trip one more unit joins the bottom group, which puts the trip at 0.6 V × 43/24 = 1.075 V.
 
 The comparator sits behind an hv PMOS header, which once the core is released is on only for the four clock cycles of a sample. Its output reaches the controller through an isolation gate that reads "below" while the header is off, so a comparator that cannot decide (supply too low, no reference) never releases the core. A 5-bit array of unit capacitors on the StrongARM's integration nodes trims its offset. The code is offset binary, with 16 as the untrimmed code.
 
@@ -111,7 +111,7 @@ Average power at tt, 1.2 V and 27 C is 19.94 nW over four sample periods after r
 | controller, clock and data switching | 2.13 | 2.5 | the controller's 13.65 nW less its leakage |
 | oscillator, with its regenerative output stage | 2.33 | 1.5 | over its line, listed as osc_power_budget |
 | power-on reset, idle | 0.65 | 0.7 | |
-| sampling core, energy per sample times sample rate | 3.00 | 1.5 | 3.11 pJ per sample, over its line |
+| sampling core, energy per sample times sample rate | 3.00 | 1.5 | 3.11 pJ per sample, over its line, listed as core_sample_budget |
 | sampling core, leakage between samples | 0.31 | 0.5 | |
 | total | 19.94 | 18.2 | against 20 |
 
@@ -149,7 +149,7 @@ The trip across the mismatch samples at each corner (runs S1 to S3, with the lim
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's noise is an estimate from a .noise analysis, not a measurement of decisions. The deck (benches/noise.sp, `make noise`) first runs a transient of the whole comparator at tt with both inputs on 0.6 V, to find how long the StrongARM integrates before its cross-coupled pair takes over. That is 0.86 ns, from the tail switch turning on to the first 50 mV fall of a latch output, during which the integration nodes fall by 476 mV. It then biases the comparator's own input pair and tail switch as in that phase, with the tail on, the inputs at 0.6 V and the drains held by noiseless loads at the middle of that fall, and runs .noise from 1 Hz to 100 GHz.
 
-A decision integrates its input over the window T, so it weights the input-referred noise density with (sin(pi f T) / (pi f T))^2, whose noise bandwidth is 1/(2T), here 583 MHz. The white density there is 6.56 nV/sqrt(Hz), and the flicker corner lies near 10 MHz. Integrated from 1 Hz with that weight, the noise is 172 uV rms at the comparator input. Flicker noise below 1 Hz is left out, because over seconds and longer it acts as a slow drift of the offset, which the trim taken at start-up does not follow either.
+A decision integrates its input over the window T, so it weights the input-referred noise density with (sin(pi f T) / (pi f T))^2, whose noise bandwidth is 1/(2T), here 583 MHz. The white density there is 6.56 nV/sqrt(Hz), which alone would give about 160 uV, and the flicker corner lies at a few megahertz. Integrated from 1 Hz with that weight, the noise is 172 uV rms at the comparator input. Flicker noise below 1 Hz is left out, because over seconds and longer it acts as a slow drift of the offset, which the trim taken at start-up does not follow either.
 
 At VDD this is about 1.8 times larger. Together with the kT/C noise of the 0.9 pF on node m (sqrt(kT/C) = 68 uV at 27 C), three sigma at VDD comes to 3 × 1.8 × sqrt(172^2 + 68^2) uV = 1.0 mV, against the 2.5 mV line of the trip error budget. The estimate leaves out the regeneration phase, whose noise reaches the input divided by the gain of the integration, and the noise of the divider's switches beyond kT/C.
 
@@ -167,7 +167,7 @@ The function record at tt (run S5) shows what a 100 kohm source sees. The figure
 | lowest vref while running, less 0.6 V | -9.1 mV |
 | highest and lowest vref during start-up, less 0.6 V | +72.3 and -33.8 mV |
 
-The charge is the integral of (v(vref) - 0.6 V) / 100 kohm over each frame's disturbance, from 1 us before its first departure of more than 1 mV to 20 us after its last, and it agrees with the plate arithmetic above. The average current is that charge divided by the median frame period of the record. Each spike decays with the 100 kohm source and the core's vref decoupling in about 0.3 us, long before the next decision. While running, the largest spike (+30.9 mV) is node m's reset, and the header turning on at the start of the frame and the plates' return give +21 and +28 mV. A reference shared with other circuits sees these spikes once a frame, so it must tolerate them, be buffered, or feed medsup through its own resistor.
+The charge is the integral of (v(vref) - 0.6 V) / 100 kohm over each frame's disturbance, from 1 us before its first departure of more than 1 mV to 20 us after its last, and it agrees with the plate arithmetic above. The average current is that charge divided by the median frame period of the record. Each spike decays through the 100 kohm source with a time constant of about 0.23 us and is below 1 mV within 0.75 us (the reset spike of the plotted frame), long before the next decision. While running, the largest spike (+30.9 mV) is node m's reset, and the header turning on at the start of the frame and the plates' return give +21 and +28 mV. A reference shared with other circuits sees these spikes once a frame, so it must tolerate them, be buffered, or feed medsup through its own resistor.
 
 ![vref during one frame](plots/vref_sample.png)
 
@@ -183,6 +183,7 @@ These are listed in signoff/pending with their figures and the attempts made, an
 | comparator offset after the trim (`offset_cal`) | missed | Up to 3.15 mV (tt), 3.25 mV (slow) and 6.35 mV (fast) against 3 mV, from about 1.3 mV of decision memory and trim steps of 3 to 4 mV at the carries of the drawn array. The trip rows hold. |
 | average power at fast (`power_fast_stretch`) | stretch, missed | 496.1 nW against 150 nW, 430.4 nW of it the stdcell controller's leakage and switching. |
 | oscillator power (`osc_power_budget`) | over its budget line | 2.33 nW against 1.5 nW. The total still meets 20 nW. |
+| energy per sample (`core_sample_budget`) | over its budget line | 3.11 pJ against 1.5 pJ, 3.00 nW of the core's 3.31 nW at tt. The total still meets 20 nW. |
 | controller size (`ctrl_cell_budget`) | over its budget line | 53 logic cells, a port buffer and a clock buffer against 45 cells, with 13.65 nW against 14.0 nW for leakage and switching. |
 | place and route of the controller | not done | The power figures are for the synthesized netlist without routing, whose wires will add switching power to a margin of 0.06 nW. |
 | sign-off run time (`run_time`) | over target | The power bench and the whole-circuit benches are over their per-run targets. This affects verification only. |
