@@ -52,9 +52,9 @@ The oscillator pins are tied at the factory, one setting per process corner, cho
 | junction temperature | 0 | 27 | 70 | C |
 | reference vref | | 0.6 | | V |
 | reference source resistance | | | 100 | kohm |
-| power-up ramp from 0 V, verified on the whole supervisor | 10 us | | 1 ms | |
-| power-up ramp from 0 V, verified on the power-on reset | 10 us | | 100 ms | |
-| load on rst_n and on bod, as verified | | | 4 | stdcell inputs |
+| power-up ramp from 0 V, simulated on the whole supervisor at 10 us and 1 ms | 10 us | | 1 ms | |
+| power-up ramp from 0 V, simulated on the power-on reset at 10 us, 1 ms and 100 ms | 10 us | | 100 ms | |
+| load on rst_n and on bod, as simulated | | | 4 | stdcell inputs |
 
 The figures below are taken at three corners, each with its own oscillator setting:
 
@@ -201,7 +201,7 @@ Run H is the clean-clone CI of commit d3a0544 with an empty HOME, started on 202
 | S5 | `signoff sim signoff/medsup.toml function --corner tt --out /tmp/sheet_function` | 3f2a5eb | 00:32 | 24.8 |
 | S6 | `signoff sim signoff/medsup.toml ramp --corner tt --at tramp=1m --out /tmp/sheet_ramp` | 34628da | 01:16 | 3.3 |
 | S7 | `signoff sim signoff/medsup.toml dip --corner tt --out /tmp/sheet_dip` | 106d794 | 00:57 | 22.8 |
-| S8 | `make trim-record SHEET_TRIM=/tmp/sheet_trip_tt/spec/trip/tt_sample_1`, the trim phase of S1's sample 1 rerun with its trim lines written | 3f2a5eb | 00:32 | 0.5 |
+| S8 | `make trim-record SHEET_TRIM=/tmp/sheet_trip_tt/spec/trip/tt_sample_1`, the trim phase of S1's sample 1 rerun with its trim lines written | 3f2a5eb, with the target of 106d794 | 00:32 | 0.5 |
 | S9 | `make core-idle` | 34628da | 01:15 | 0.02 |
 
-The function deck of S5 already saves v(vref), so it ran as committed. The plots come from these folders with `make plot-env` once and then `make datasheet-plots SHEET_TRIP="/tmp/sheet_trip_tt /tmp/sheet_trip_slow /tmp/sheet_trip_fast" SHEET_RAMP=/tmp/sheet_ramp SHEET_DIP=/tmp/sheet_dip SHEET_FUNCTION=/tmp/sheet_function SHEET_TRIM=/tmp/sheet_trip_tt/spec/trip/tt_sample_1`, and `make datasheet-runs` repeats S1 to S3 and S5 to S7 into build/sheet.
+The function deck of S5 already saves v(vref), so it ran as committed. S5 and S7 took more than the 20 minutes allowed for one simulation, as these decks do in run H, which `run_time` in signoff/pending records. The plots come from these folders with `make plot-env` once and then `make datasheet-plots SHEET_TRIP="/tmp/sheet_trip_tt /tmp/sheet_trip_slow /tmp/sheet_trip_fast" SHEET_RAMP=/tmp/sheet_ramp SHEET_DIP=/tmp/sheet_dip SHEET_FUNCTION=/tmp/sheet_function SHEET_TRIM=/tmp/sheet_trip_tt/spec/trip/tt_sample_1`, and `make datasheet-runs` repeats S1 to S3 and S5 to S7 into build/sheet.
