@@ -132,14 +132,19 @@ def save(figure, path):
         raise SheetError(f"{path} is {size} bytes, over 100 kB")
 
 
-def plot_trip(plt, folders, path):
+def trip_corner(folder):
+    """(corner, falling trips, rising trips) of one trip folder."""
+    corner, falls = row_samples(folder, "trip_fall")
+    rise_corner, rises = row_samples(folder, "trip_rise")
+    if rise_corner != corner:
+        raise SheetError(f"{folder} holds trip_fall at {corner} and trip_rise at {rise_corner}")
+    return corner, falls, rises
+
+
+def plot_trip(plt, corners, path):
     figure, axes = plt.subplots(figsize=(6.4, 3.0))
     names = []
-    for position, folder in enumerate(folders):
-        corner, falls = row_samples(folder, "trip_fall")
-        rise_corner, rises = row_samples(folder, "trip_rise")
-        if rise_corner != corner:
-            raise SheetError(f"{folder} holds trip_fall at {corner} and trip_rise at {rise_corner}")
+    for position, (corner, falls, rises) in enumerate(corners):
         spread = np.linspace(-0.15, 0.15, len(falls))
         axes.plot(position + spread, falls, "o", color="tab:blue", ms=4,
                   label="falling" if position == 0 else None)
@@ -151,8 +156,8 @@ def plot_trip(plt, folders, path):
         for limit in row_limits(row):
             if limit is not None:
                 axes.axhline(limit, color=color, ls=":", lw=0.8)
-    axes.set_xticks(range(len(folders)), names, fontsize=8)
-    axes.set_xlim(-0.5, len(folders) - 0.5)
+    axes.set_xticks(range(len(corners)), names, fontsize=8)
+    axes.set_xlim(-0.5, len(corners) - 0.5)
     axes.set_ylabel("VDD trip (V)")
     axes.set_title("trip after the controller's own trim, limits dotted", fontsize=9)
     axes.legend(fontsize=7, loc="upper center", ncol=2)
@@ -232,15 +237,22 @@ def main(argv=None):
     if not out.is_dir():
         print(f"plot_datasheet: no folder {out}", file=sys.stderr)
         return 1
+    # every input is read before matplotlib is needed, so a bad one fails first
     try:
+        corners = [trip_corner(folder) for folder in options.trip]
+        ramp = bench_raw(options.ramp, "ramp", "ramp")
+        dip = bench_raw(options.dip, "dip", "dip")
+        trim = read_raw(Path(options.trim) / "trim.raw")
+        function = bench_raw(options.function, "function", "function")
+
         plt = plots_module()
-        plot_trip(plt, options.trip, out / "trip_corners.png")
-        plot_supply(plt, bench_raw(options.ramp, "ramp", "ramp"), ("v(vdd)", "v(rst_n)"), (1.12,),
+        plot_trip(plt, corners, out / "trip_corners.png")
+        plot_supply(plt, ramp, ("v(vdd)", "v(rst_n)"), (1.12,),
                     out / "power_up.png", "power-up from 0 V in 1 ms at tt, stopped at the release")
-        plot_supply(plt, bench_raw(options.dip, "dip", "dip"), ("v(vdd)", "v(rst_n)", "v(bod)"), (1.075,),
+        plot_supply(plt, dip, ("v(vdd)", "v(rst_n)", "v(bod)"), (1.075,),
                     out / "brown_out.png", "dip to 0.95 V and fast drop to 0.88 V at tt")
-        plot_trim(plt, read_raw(Path(options.trim) / "trim.raw"), out / "trim_search.png")
-        plot_vref(plt, bench_raw(options.function, "function", "function"), out / "vref_sample.png")
+        plot_trim(plt, trim, out / "trim_search.png")
+        plot_vref(plt, function, out / "vref_sample.png")
     except (RawError, SheetError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

@@ -126,3 +126,20 @@ def test_trim_lines_never_high_fail():
     waves = trim_record([0, 0])
     with pytest.raises(sheet.SheetError, match="ever goes high"):
         sheet.trim_codes(waves)
+
+
+def test_trip_folder_with_rows_at_two_corners_fails(tmp_path):
+    folder = folder_with(tmp_path, ["trip_fall,tt sample 1,1.05,V,schematic",
+                                    "trip_rise,slow sample 1,1.07,V,schematic"])
+    with pytest.raises(sheet.SheetError, match="trip_fall at tt and trip_rise at slow"):
+        sheet.trip_corner(folder)
+
+
+def test_main_fails_on_a_missing_folder(tmp_path, capsys):
+    (tmp_path / "trip").mkdir()
+    folder = folder_with(tmp_path / "trip", ["trip_fall,tt sample 1,1.05,V,schematic",
+                                             "trip_rise,tt sample 1,1.07,V,schematic"])
+    code = sheet.main(["--trip", str(folder), "--ramp", str(tmp_path / "none"), "--dip", str(tmp_path),
+                       "--function", str(tmp_path), "--trim", str(tmp_path), "--out", str(tmp_path)])
+    assert code == 1
+    assert "0 ramp.raw" in capsys.readouterr().err
