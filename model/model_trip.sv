@@ -1,0 +1,90 @@
+// Trip search on the model: the controller's own trim, then bisection of VDD as in benches/trip.sp
+`timescale 1ns / 1ps
+
+module model_trip;
+
+  real vdd = 0.0;
+  real vref = 0.0;
+  real temp_c = 27.0;
+  real vtrim = 1.2;
+  logic rst_n, bod;
+  logic [4:0] trim;
+
+  medsup_model `ifdef MEDSUP_MODEL_PARAMS `MEDSUP_MODEL_PARAMS `endif dut (
+    .vdd, .vref, .temp_c, .rst_n, .bod, .trim
+  );
+
+  // the reference follows min(vdd, 0.6 V), as on the transistor benches
+  always @(vdd) vref = vdd < 0.6 ? vdd : 0.6;
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge dut.clk);
+  endtask
+
+  // waits at most limit cycles for rst_n (or bod) to go high, and stops the run if it never does
+  task automatic expect_high(input bit flag, input int limit, input string what);
+    int waited;
+    waited = 0;
+    while ((flag ? bod : rst_n) !== 1'b1) begin
+      if (waited == limit) begin
+        $display("error: %s not seen within %0d cycles at vdd = %.4f", what, limit, vdd);
+        $finish(1);
+      end
+      @(posedge dut.clk);
+      waited++;
+    end
+  endtask
+
+  real low, high, middle;
+
+  initial begin
+    if (!$value$plusargs("vtrim=%f", vtrim)) vtrim = 1.2;
+    if (!$value$plusargs("temp=%f", temp_c)) temp_c = 27.0;
+
+    // power-up in 100 us, then the controller's trim and release
+    for (int step = 1; step <= 100; step++) begin
+      #1000;
+      vdd = vtrim * step / 100.0;
+    end
+    expect_high(0, 400, "release");
+    $display("code = %0d", trim);
+
+    // falling trip: a frame at each VDD, with a recovery at vtrim after every brown-out
+    low = 1.0;
+    high = 1.1024;
+    repeat (10) begin
+      middle = (low + high) / 2.0;
+      vdd = middle;
+      cycles(9);
+      if (bod) begin
+        low = middle;
+        vdd = vtrim;
+        expect_high(0, 40, "recovery");
+      end else begin
+        high = middle;
+      end
+    end
+    $display("fall_v = %.6f", (low + high) / 2.0);
+
+    // rising trip: from a brown-out, three frames at each VDD
+    low = 1.03;
+    high = 1.1324;
+    vdd = 1.0;
+    expect_high(1, 16, "brown-out");
+    repeat (10) begin
+      middle = (low + high) / 2.0;
+      vdd = middle;
+      cycles(24);
+      if (rst_n) begin
+        high = middle;
+        vdd = 1.0;
+        expect_high(1, 16, "brown-out");
+      end else begin
+        low = middle;
+      end
+    end
+    $display("rise_v = %.6f", (low + high) / 2.0);
+    $finish(0);
+  end
+
+endmodule
