@@ -7,6 +7,7 @@ module comparator_model #(
   parameter real OFFSET_PER_C      = 0.0,
   parameter real STEP_V            = 2.0e-3,
   parameter real STEP_PER_C        = 0.0,
+  parameter real MSB_ERROR_V       = 0.0,
   parameter real FIT_VDD           = 1.2,
   parameter real FIT_TEMP_C        = 27.0,
   parameter real MIN_VDD           = 0.7,
@@ -23,14 +24,16 @@ module comparator_model #(
 );
 
   // Threshold of inp - inn. Code 16 balances the two trim arrays, and every code
-  // above it adds capacitance on the inp side, which raises the threshold.
+  // above it adds capacitance on the inp side, which raises the threshold. Bit 4
+  // weighs 16 steps plus MSB_ERROR_V, so the codes below 16 sit that much lower.
   function automatic real threshold(input real vdd, input real temp_c, input logic [4:0] trim);
     real step;
     step = STEP_V * (1.0 + STEP_PER_C * (temp_c - FIT_TEMP_C));
     return OFFSET_V + EXTRA_OFFSET_V
            + OFFSET_PER_V * (vdd - FIT_VDD)
            + OFFSET_PER_C * (temp_c - FIT_TEMP_C)
-           + step * ($itor(trim) - 16.0);
+           + step * ($itor(trim) - 16.0)
+           - (trim[4] ? 0.0 : MSB_ERROR_V);
   endfunction
 
   logic decision = 1'b0;

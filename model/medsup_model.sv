@@ -17,6 +17,7 @@ module medsup_model #(
   parameter real COMPARATOR_OFFSET_PER_C = 0.0,
   parameter real COMPARATOR_STEP_V       = 2.0e-3,
   parameter real COMPARATOR_STEP_PER_C   = 0.0,
+  parameter real COMPARATOR_MSB_ERROR_V  = 0.0,
   parameter real COMPARATOR_FIT_VDD      = 1.2,
   parameter real COMPARATOR_MIN_VDD      = 0.7,
 
@@ -84,6 +85,7 @@ module medsup_model #(
     .OFFSET_PER_C  (COMPARATOR_OFFSET_PER_C),
     .STEP_V        (COMPARATOR_STEP_V),
     .STEP_PER_C    (COMPARATOR_STEP_PER_C),
+    .MSB_ERROR_V   (COMPARATOR_MSB_ERROR_V),
     .FIT_VDD       (COMPARATOR_FIT_VDD),
     .FIT_TEMP_C    (FIT_TEMP_C),
     .MIN_VDD       (COMPARATOR_MIN_VDD),
