@@ -37,6 +37,15 @@ def figures(text, needed=()):
     return found
 
 
+def spice_number(text, line):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    found = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)", text)
+    try:
+        return float(found[1]) * scale.get(found[2], 1.0)
+    except (TypeError, ValueError):
+        raise FitError(f"unread capacitor value: {line}") from None
+
+
 def node_m_capacitors(netlist):
     """Capacitance on node m per plate, as units and wiring, from the core's netlist.
 
@@ -46,7 +55,10 @@ def node_m_capacitors(netlist):
     units = dict.fromkeys(PLATES, 0)
     wiring = dict.fromkeys(PLATES, 0.0)
     other = 0.0
-    for line in netlist.lower().splitlines():
+    blocks = re.findall(r"^\.subckt (?:core|divider) .*?^\.ends", netlist.lower(), re.MULTILINE | re.DOTALL)
+    if not blocks:
+        raise FitError("no core or divider subcircuit in the netlist")
+    for line in "\n".join(blocks).splitlines():
         fields = line.split()
         if len(fields) < 4 or fields[0].startswith("*"):
             continue
@@ -62,10 +74,7 @@ def node_m_capacitors(netlist):
                 raise FitError(f"unexpected capacitor on node m: {line}")
             units[plate] += 1
         elif fields[0].startswith("c"):
-            try:
-                value = float(fields[3])
-            except ValueError:
-                raise FitError(f"unread capacitor value: {line}") from None
+            value = spice_number(fields[3], line)
             if plate in PLATES:
                 wiring[plate] += value
             else:

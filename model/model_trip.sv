@@ -7,6 +7,7 @@ module model_trip;
   real vref = 0.0;
   real temp_c = 27.0;
   real vtrim = 1.2;
+  real trip_temp_c;
   logic rst_n, bod;
   logic [4:0] trim;
 
@@ -40,6 +41,7 @@ module model_trip;
   initial begin
     if (!$value$plusargs("vtrim=%f", vtrim)) vtrim = 1.2;
     if (!$value$plusargs("temp=%f", temp_c)) temp_c = 27.0;
+    if (!$value$plusargs("trip_temp=%f", trip_temp_c)) trip_temp_c = temp_c;
 
     // power-up in 100 us, then the controller's trim and release
     for (int step = 1; step <= 100; step++) begin
@@ -48,6 +50,7 @@ module model_trip;
     end
     expect_high(0, 400, "release");
     $display("code = %0d", trim);
+    temp_c = trip_temp_c;
 
     // falling trip: a frame at each VDD, with a recovery at vtrim after every brown-out
     low = 1.0;

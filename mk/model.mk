@@ -1,0 +1,30 @@
+# records of the real-number model, too long for CI
+MODEL_SOURCES := rtl/medsup_ctrl.sv model/divider_model.sv model/comparator_model.sv \
+	model/por_model.sv model/osc_model.sv model/medsup_model.sv
+MODEL_CASES ?= 1000
+MODEL_CORNER ?= tt
+
+.PHONY: model-sweep model-drift
+
+build/model/sweep_$(MODEL_CORNER).vvp: model/corners/$(MODEL_CORNER).svh $(MODEL_SOURCES) model/model_sweep.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+build/model/trip_$(MODEL_CORNER).vvp: model/corners/$(MODEL_CORNER).svh $(MODEL_SOURCES) model/model_trip.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+# ramps and dips with the reset invariants, fixed seed; a broken case fails the target
+model-sweep: build/model/sweep_$(MODEL_CORNER).vvp
+	vvp -n $< +cases=$(MODEL_CASES) +seed=1 > build/model/sweep_$(MODEL_CORNER).log
+	tail -2 build/model/sweep_$(MODEL_CORNER).log
+	grep -q "^broken = 0$$" build/model/sweep_$(MODEL_CORNER).log
+
+# falling trip at every trip temperature after a trim at every trim temperature
+model-drift: build/model/trip_$(MODEL_CORNER).vvp
+	for trim in 0 10 20 30 40 50 60 70; do for trip in 0 10 20 30 40 50 60 70; do \
+	  printf "%s %s " $$trim $$trip; \
+	  vvp -n $< +temp=$$trim +trip_temp=$$trip | grep -E "^(code|fall_v)" | tr '\n' ' '; echo; \
+	done; done > build/model/drift_$(MODEL_CORNER).log
+	cat build/model/drift_$(MODEL_CORNER).log
+	if grep -qv fall_v build/model/drift_$(MODEL_CORNER).log; then exit 1; fi
