@@ -11,6 +11,7 @@ module comparator_model #(
   parameter real FIT_VDD           = 1.2,
   parameter real FIT_TEMP_C        = 27.0,
   parameter real MIN_VDD           = 0.7,
+  parameter real INPUT_MIN_V       = 0.3,
   parameter real EXTRA_OFFSET_V    = 0.0
 ) (
   input  real        vdd,
@@ -38,8 +39,11 @@ module comparator_model #(
 
   logic decision = 1'b0;
 
+  // With both inputs below INPUT_MIN_V the input pair carries no current, so the
+  // latch cannot regenerate and reads below
   always @(posedge cmp_clk)
-    decision <= hdr_n === 1'b0 && vdd >= MIN_VDD && (inp - inn) > threshold(vdd, temp_c, trim);
+    decision <= hdr_n === 1'b0 && vdd >= MIN_VDD && (inp > INPUT_MIN_V || inn > INPUT_MIN_V)
+                && (inp - inn) > threshold(vdd, temp_c, trim);
 
   // isolation reads below while the header is off
   assign above = decision && hdr_n === 1'b0;
