@@ -57,10 +57,19 @@ def model_trip(root, folder, parameters, source, vtrim, temp):
     return model_fit.figures(log, ("code", "fall_v", "rise_v"))
 
 
+def view(netlist_text):
+    """Which view of the core a netlist holds, from the comment line above its subcircuit."""
+    lines = netlist_text.lower().splitlines()
+    for number, line in enumerate(lines):
+        if line.startswith(".subckt core "):
+            return "extracted layout" if number and "extracted" in lines[number - 1] else "schematic"
+    raise FitError("no core subcircuit in the netlist")
+
+
 def measure(root, folder, header, netlist, vdd, temp, corner):
     vtrim = max(vdd, 1.2)
     netlist_text = netlist.read_text()
-    core_view = "extracted layout" if "extracted" in netlist_text.split("\n", 1)[0].lower() else "schematic"
+    core_view = view(netlist_text)
 
     core = ngspice(folder, "fit_core", deck(root, "model_core.sp", header, netlist, temp), model_fit.CORE_FIGURES)
     por = ngspice(folder, "fit_por", deck(root, "model_por.sp", header, netlist, temp), model_fit.POR_FIGURES)

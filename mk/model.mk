@@ -4,7 +4,7 @@ MODEL_SOURCES := rtl/medsup_ctrl.sv model/divider_model.sv model/comparator_mode
 MODEL_CASES ?= 1000
 MODEL_CORNER ?= tt
 
-.PHONY: model-sweep model-drift
+.PHONY: model-sweep model-drift model-linearity model-temperature
 
 build/model/sweep_$(MODEL_CORNER).vvp: model/corners/$(MODEL_CORNER).svh $(MODEL_SOURCES) model/model_sweep.sv
 	mkdir -p build/model
@@ -20,6 +20,13 @@ model-sweep: build/model/sweep_$(MODEL_CORNER).vvp
 	tail -2 build/model/sweep_$(MODEL_CORNER).log
 	grep -q "^broken = 0$$" build/model/sweep_$(MODEL_CORNER).log
 
+# The typical corner's parameters with temperature terms: the model bench at tt at 0, 27
+# and 70 C, about 13 CPU minutes on two cores, so it stays out of CI.
+model-temperature:
+	signoff sim signoff/medsup.toml model --corner tt --at temp=0,27,70 --samples 0 -j 2 --out build/model/temperature
+	python3 -m meas.model_records temperature build/model/temperature/spec/model/*/ > build/model/tt_temperature.svh
+	mv build/model/tt_temperature.svh model/corners/tt.svh
+
 # falling trip at every trip temperature after a trim at every trim temperature
 model-drift: build/model/trip_$(MODEL_CORNER).vvp
 	for trim in 0 10 20 30 40 50 60 70; do for trip in 0 10 20 30 40 50 60 70; do \
@@ -28,3 +35,13 @@ model-drift: build/model/trip_$(MODEL_CORNER).vvp
 	done; done > build/model/drift_$(MODEL_CORNER).log
 	cat build/model/drift_$(MODEL_CORNER).log
 	if grep -qv fall_v build/model/drift_$(MODEL_CORNER).log; then exit 1; fi
+
+# falling trip at each of the 32 codes, forced on the comparator after the trim, over a
+# window twice the trip search's so that codes 0 and 31 stay inside
+model-linearity: build/model/trip_$(MODEL_CORNER).vvp
+	for code in $$(seq 0 31); do \
+	  vvp -n $< +code=$$code +fall_low=0.95 +fall_high=1.1548 +fall_steps=11 \
+	    | grep -E "^(forced_code|fall_v)" | tr '\n' ' '; echo; \
+	done > build/model/linearity_$(MODEL_CORNER).log
+	cat build/model/linearity_$(MODEL_CORNER).log
+	test $$(grep -c fall_v build/model/linearity_$(MODEL_CORNER).log) -eq 32

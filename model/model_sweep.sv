@@ -4,6 +4,7 @@
 module model_sweep;
 
   localparam real HOLD_V      = 0.7;
+  localparam real REARM_V     = 0.6;
   localparam real RELEASE_MIN = 1.05;
   localparam real TRIP_LOW    = 1.025;
   localparam real GOOD_V      = 1.12;
@@ -33,12 +34,15 @@ module model_sweep;
     $display("broken: case %0d (%s) at %.3f ms, vdd = %.4f: %s", number, step, $realtime / 1e6, vdd, what);
   endtask
 
-  // held from 0.7 V until a release, and never released below 1.05 V
+  // Held from 0.7 V until a release, and never released below 1.05 V. A ramp starts
+  // only below 0.6 V, the lowest power-on reset fall allowed: a dip that stays above
+  // it may leave the power-on reset released, and a dip shorter than a frame is not
+  // sampled, so it falls under the latency rule below instead.
   logic released = 1'b0;
 
   always @(vdd) begin
-    if (vdd < HOLD_V) released = 1'b0;
-    else if (!released && rst_n !== 1'b0) fail("reset not held");
+    if (vdd < REARM_V) released = 1'b0;
+    else if (vdd >= HOLD_V && !released && rst_n !== 1'b0) fail("reset not held");
   end
 
   always @(posedge rst_n) begin

@@ -8,6 +8,10 @@ module model_trip;
   real temp_c = 27.0;
   real vtrim = 1.2;
   real trip_temp_c;
+  real fall_low = 1.0;
+  real fall_high = 1.1024;
+  int fall_steps = 10;
+  int code;
   logic rst_n, bod;
   logic [4:0] trim;
 
@@ -42,6 +46,9 @@ module model_trip;
     if (!$value$plusargs("vtrim=%f", vtrim)) vtrim = 1.2;
     if (!$value$plusargs("temp=%f", temp_c)) temp_c = 27.0;
     if (!$value$plusargs("trip_temp=%f", trip_temp_c)) trip_temp_c = temp_c;
+    void'($value$plusargs("fall_low=%f", fall_low));
+    void'($value$plusargs("fall_high=%f", fall_high));
+    void'($value$plusargs("fall_steps=%d", fall_steps));
 
     // power-up in 100 us, then the controller's trim and release
     for (int step = 1; step <= 100; step++) begin
@@ -52,10 +59,18 @@ module model_trip;
     $display("code = %0d", trim);
     temp_c = trip_temp_c;
 
+    // A forced code goes to the comparator alone, after the controller's own trim,
+    // and only the falling trip is searched, because the rising one can leave the
+    // window at the ends of the range.
+    if ($value$plusargs("code=%d", code)) begin
+      force dut.comparator.trim = code[4:0];
+      $display("forced_code = %0d", code);
+    end
+
     // falling trip: a frame at each VDD, with a recovery at vtrim after every brown-out
-    low = 1.0;
-    high = 1.1024;
-    repeat (10) begin
+    low = fall_low;
+    high = fall_high;
+    repeat (fall_steps) begin
       middle = (low + high) / 2.0;
       vdd = middle;
       cycles(9);
@@ -68,6 +83,7 @@ module model_trip;
       end
     end
     $display("fall_v = %.6f", (low + high) / 2.0);
+    if ($test$plusargs("code=")) $finish(0);
 
     // rising trip: from a brown-out, three frames at each VDD
     low = 1.03;
