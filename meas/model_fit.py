@@ -84,14 +84,18 @@ def node_m_capacitors(netlist):
     return {"units": units, "wiring": wiring, "other_f": other}
 
 
-def fit(core, por, osc, capacitors, vtrim, vdd, temp):
-    """Model parameters from the block figures at one corner."""
-    # steps from the upper half, and bit 4's own weight from the lower half
+def trim(core):
+    """Offset at code 16, the step from the upper half, and bit 4's own weight from the lower half."""
     offset = core["threshold_code16_mv"] * 1e-3
     step = (core["threshold_code24_mv"] * 1e-3 - offset) / 8
     if step <= 0 or core["threshold_code8_mv"] * 1e-3 >= offset:
         raise FitError(f"trim step {step * 1e3:.3f} mV is not positive")
-    msb_error = offset - 8 * step - core["threshold_code8_mv"] * 1e-3
+    return offset, step, offset - 8 * step - core["threshold_code8_mv"] * 1e-3
+
+
+def fit(core, por, osc, capacitors, vtrim, vdd, temp):
+    """Model parameters from the block figures at one corner."""
+    offset, step, msb_error = trim(core)
     offset_per_v = (core["threshold_trip16_mv"] * 1e-3 - offset) / (TRIP_SUPPLY - vtrim)
 
     # divider: the slope over VDD gives the top plates' share of node m, and a frame

@@ -20,11 +20,15 @@ model-sweep: build/model/sweep_$(MODEL_CORNER).vvp
 	tail -2 build/model/sweep_$(MODEL_CORNER).log
 	grep -q "^broken = 0$$" build/model/sweep_$(MODEL_CORNER).log
 
-# The typical corner's parameters with temperature terms: the model bench at tt at 0, 27
-# and 70 C, about 13 CPU minutes on two cores, so it stays out of CI.
+# The typical corner's parameters with temperature terms: the model bench's core and
+# oscillator fits rerun at 0 and 70 C on the header and cells of a signoff sim run of the
+# model bench at tt (MODEL_RUN), about 6 CPU minutes, so it stays out of CI
+MODEL_RUN ?= build/model/tt_run
+
 model-temperature:
-	signoff sim signoff/medsup.toml model --corner tt --at temp=0,27,70 --samples 0 -j 2 --out build/model/temperature
-	python3 -m meas.model_records temperature build/model/temperature/spec/model/*/ > build/model/tt_temperature.svh
+	test -f $(MODEL_RUN)/spec/model/tt/model_params.svh || \
+	  signoff sim signoff/medsup.toml model --corner tt --samples 0 --out $(MODEL_RUN)
+	python3 benches/model_temperature.py $(MODEL_RUN) build/model/temperature 0 70 > build/model/tt_temperature.svh
 	mv build/model/tt_temperature.svh model/corners/tt.svh
 
 # falling trip at every trip temperature after a trim at every trim temperature

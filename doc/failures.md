@@ -228,3 +228,5 @@ Device evaluation took 88 % of the CPU time at tt, about 0.9 ms per iteration fo
 | ramp, 10 us and 1 ms | 2.1, 2.0 min | 2.8, 2.5 min | 2.1, 2.1 min |
 
 The time points are still those of the oscillator at trtol=1, about 950 a cycle, and at tt the iterations were already near three a point. The whole-circuit decks therefore stay near 20 minutes at tt and slow, twice their target, until the oscillator's output edges take fewer points.
+
+**The model bench's power-on reset fit stalls at slow.** `signoff sim signoff/medsup.toml model --corner slow` ran its core fit in about 3 minutes and then spent the rest of the bench's 20 minutes in the power-on reset fit (`benches/model_por.sp`) without finishing, so slow has no `model_trip` figure. A scratch copy of the run's deck at ss and 0 C, stopped every 0.1 ms, reached 1.0 ms in under a minute and did not reach 1.1 ms in the next two CPU minutes. The stall lies where the 1 ms ramp ends at 1.08 V, after the release near 0.86 V. The por bench at slow covers the same ramp with a 2 ms hold in 1 to 2 minutes, and the fit deck differs from it only in its shorter hold and fall and in reading the stdcells from the kit's file. The cause was not found, and the fit is unchanged.

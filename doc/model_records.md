@@ -1,17 +1,48 @@
 # Model records
 
-These records run the real-number model (`model/`) with the parameters that the model bench fitted at tt (`model/corners/tt.svh`). They are too long for CI and are rerun with the make targets named below.
+The real-number model (`model/`) runs the controller RTL with the divider, comparator, power-on reset and oscillator written as their equations. Its parameters at each corner come from the model bench (`benches/model.py`), which fits them from block simulations and compares the model's falling trip with the transistors'. The records below are too long for CI and run the model alone, with the make targets named in each section.
+
+## Parameters
+
+| corner | file | made by |
+|---|---|---|
+| tt | `model/corners/tt.svh` | `make model-temperature MODEL_RUN=/tmp/model2_tt`, from `signoff sim signoff/medsup.toml model --corner tt --samples 0 --out /tmp/model2_tt` (commit c141b6f, 2026-12-24) and the core and oscillator fits rerun at 0 and 70 C |
+| fast | `model/corners/fast.svh` | `signoff sim signoff/medsup.toml model --corner fast --samples 0 --out /tmp/model2_fast` (the code of commit c6c9dca, 2026-12-24), the run's model_params.svh |
+| slow | none | the model bench did not finish at slow (see the README, section "Results") |
+
+The core figures come from the extracted core, the power-on reset and oscillator figures from their schematics.
 
 ## Ramps and dips
 
-`make model-sweep MODEL_CORNER=tt` runs 1000 cases with seed 1, each a power-up at a rate from 10 us to 100 ms for the full swing, a dip to 0.3 to 1.1 V with edges of the same range and a length of 10 us to 20 ms, and a power-down. The invariants are: reset held from 0.7 V until a release, no release below 1.05 V, and reset asserted within 5 ms once VDD stays below 1.025 V.
+`make model-sweep MODEL_CORNER=tt` runs 1000 cases with seed 1. Each case is a power-up at a rate from 10 us to 100 ms for the full swing, a dip to 0.3 to 1.1 V with edges in the same range and a length of 10 us to 20 ms, and a power-down. The checker in `model/model_sweep.sv` flags a release below 1.05 V, a release missing 15 ms after VDD is back, a reset left high 5 ms after VDD fell below 1.025 V, and a reset that is not held from 0.7 V on a ramp until the release.
 
-| run | cases | cases with a broken invariant |
-|---|---|---|
-| commit of this record, 2026-12-24, parameters from the tt fit of the same day | 1000 | 6 (cases 242, 267, 537, 585, 626, 798) |
+| run | checker | cases | broken |
+|---|---|---|---|
+| commit 7c48f09, tt parameters of 2026-12-24 | a ramp starts at every pass below 0.7 V | 1000 | 6 cases (242, 267, 537, 585, 626, 798) |
+| commit c6c9dca, tt, 2026-12-24 | a ramp starts below 0.6 V | 1000 | 0 |
+| commit c6c9dca, fast, 2026-12-24 | a ramp starts below 0.6 V | 1000 | 0 |
 
-All six are dips that reach below 0.7 V but stay above the power-on reset's fall (0.669 V at tt) and come back within one frame. The controller never samples them and the power-on reset does not fire, so rst_n stays high through them. The checker treats every pass below 0.7 V as a new power-up, which the specification asks only of a power-up, so these cases are listed here as misses of the record until the checker or the design settles which rule a short dip to 0.7 V must meet.
+The six cases of the first run were dips that reached below 0.7 V, stayed above the power-on reset's fall (0.669 V at tt) and came back within one frame. The controller never sampled them and the power-on reset did not fire, so rst_n stayed high, and the first checker read the recovery as a new power-up. We changed the checker, not the model. The specification asks for the hold "from 0.7 V on any ramp until release", and its ramp rows are ramps from 0 V. A dip is judged by the latency after a falling crossing, which the checker keeps. The power-on reset may fall anywhere from 0.6 to 0.9 V (row `por_fall`), so a dip that stays above 0.6 V can leave it released by design, and a dip shorter than a frame of eight cycles is not sampled. The checker therefore starts a new ramp only below 0.6 V. With the power-on reset's fall moved to 0.45 V by a defparam in a scratch build, the same checker reports 10,242 held-reset breaks in the first 300 cases, so the rule still catches a power-on reset that falls too low. The six cases stay in the sweep, with the same seed.
 
-## Temperature drift and trim linearity
+A full run takes 17 CPU seconds.
 
-Not run yet. `make model-drift` runs the trip search after a trim at every temperature from 0 to 70 C in 10 C steps, but the tt fit holds no temperature coefficients yet (COMPARATOR_STEP_PER_C and COMPARATOR_OFFSET_PER_C are zero), so it would print no drift. The trim's linearity on the extracted core is read from the three thresholds of the fit at tt: 9.65 mV at code 16, -0.05 mV at code 8 and 22.45 mV at code 24, so a step of 1.60 mV in the upper half and a bit-4 weight 3.1 mV short of sixteen steps.
+## Trim linearity
+
+`make model-linearity MODEL_CORNER=CORNER` forces each of the 32 codes on the comparator after the controller's own trim and searches the falling trip in 0.1 mV steps over 0.95 to 1.15 V. `python3 -m meas.model_records linearity build/model/linearity_CORNER.log` gives the steps in volts of VDD.
+
+| corner | mean step | smallest step | largest step | worst DNL | worst INL | span |
+|---|---|---|---|---|---|---|
+| tt | 2.83 mV | -2.8 mV (code 15 to 16) | 3.1 mV | -1.99 codes at 16 | -0.99 codes at 16 | 87.8 mV |
+| fast | 3.40 mV | -8.3 mV (code 15 to 16) | 3.8 mV | -3.44 codes at 16 | 1.72 codes at 15 | 105.5 mV |
+
+Commit c6c9dca, 2026-12-24. Away from the carry every step is equal, because the model has one step for all codes. The carry from 15 to 16 steps back, because the fit puts the whole gap between the lower and the upper half into bit 4's weight. On the extracted core the fit reads three codes only: at tt code 8 reads -0.05 mV, code 16 9.65 mV and code 24 22.45 mV, so eight upper-half steps make 12.8 mV while the lower half makes 9.7 mV. At slow code 8 also reads -0.05 mV. That value is where the fit's bisection ends when its first decision, at 0 mV, reads above and every later one below, so the comparator's decision memory (about 1.3 mV, see the `offset_cal` row of `signoff/pending`) may hold it there. Whether the lower half has a smaller step or bit 4 is short is not known until more codes are simulated on transistors, which was not done.
+
+## Temperature drift
+
+`make model-drift MODEL_CORNER=tt` trims at every temperature from 0 to 70 C in 10 C steps and searches the falling trip at every temperature, with the tt parameters and their temperature terms. `python3 -m meas.model_records drift build/model/drift_tt.log` gives the drift from 0 to 70 C for each trim temperature.
+
+Not yet recorded.
+
+## Planted circuit fault
+
+`tests/faults/por_hv_tap.patch` wires the hv side of the power-on reset's threshold difference to tap t4 instead of t3. On a patched copy of the tree (`make all`, then `signoff sim signoff/medsup.toml por --corner tt -j 1`, 2026-12-24, 7.3 CPU minutes for six runs) the release reads 0.674 V (10 us ramp), 0.608 V (1 ms) and 0.598 V (100 ms) against the 0.75 V minimum of `por_release`, so the row fails. The second power-up (`por_repeat`) fails as well at 0.705 V. The model bench on the same copy fits a release of 0.608 V against 0.898 V unpatched, and a fall of 0.656 V. Its fit then stops with "power-on reset fall 0.656 V is not below its release 0.608 V", so the bench fails too. Unpatched, `por_release` reads 0.889 to 0.927 V at tt in run H, and the block has changed only in its comments since.
