@@ -19,7 +19,7 @@ The core figures come from the extracted core, the power-on reset and oscillator
 | run | checker | cases | broken |
 |---|---|---|---|
 | commit 7c48f09, tt parameters of 2026-12-24 | a ramp starts at every pass below 0.7 V | 1000 | 6 cases (242, 267, 537, 585, 626, 798) |
-| commit c6c9dca, tt, 2026-12-24 | a ramp starts below 0.6 V | 1000 | 0 |
+| commit c6c9dca and the commit of the temperature record, tt, 2026-12-24 | a ramp starts below 0.6 V | 1000 | 0 |
 | commit c6c9dca, fast, 2026-12-24 | a ramp starts below 0.6 V | 1000 | 0 |
 
 The six cases of the first run were dips that reached below 0.7 V, stayed above the power-on reset's fall (0.669 V at tt) and came back within one frame. The controller never sampled them and the power-on reset did not fire, so rst_n stayed high, and the first checker read the recovery as a new power-up. We changed the checker, not the model. The specification asks for the hold "from 0.7 V on any ramp until release", and its ramp rows are ramps from 0 V. A dip is judged by the latency after a falling crossing, which the checker keeps. The power-on reset may fall anywhere from 0.6 to 0.9 V (row `por_fall`), so a dip that stays above 0.6 V can leave it released by design, and a dip shorter than a frame of eight cycles is not sampled. The checker therefore starts a new ramp only below 0.6 V. With the power-on reset's fall moved to 0.45 V by a defparam in a scratch build, the same checker reports 10,242 held-reset breaks in the first 300 cases, so the rule still catches a power-on reset that falls too low. The six cases stay in the sweep, with the same seed.
@@ -41,7 +41,23 @@ Commit c6c9dca, 2026-12-24. Away from the carry every step is equal, because the
 
 `make model-drift MODEL_CORNER=tt` trims at every temperature from 0 to 70 C in 10 C steps and searches the falling trip at every temperature, with the tt parameters and their temperature terms. `python3 -m meas.model_records drift build/model/drift_tt.log` gives the drift from 0 to 70 C for each trim temperature.
 
-Not yet recorded.
+The temperature terms come from `make model-temperature MODEL_RUN=/tmp/model2_tt` (2026-12-24, 5.8 CPU minutes), which reran the core and oscillator fits at 0 and 70 C on the extracted core of the tt run:
+
+| fit | 0 C | 27 C | 70 C |
+|---|---|---|---|
+| offset at code 16 | 9.65 mV | 9.65 mV | 11.25 mV |
+| trim step | 1.287 mV | 1.600 mV | 1.788 mV |
+| bit 4 error | -0.80 mV | -3.10 mV | -3.00 mV |
+| oscillator | 7236 Hz | 7780 Hz | 9284 Hz |
+
+The model takes straight lines between 0 and 70 C (offset +0.023 mV/C, step +0.45 %/C, oscillator +0.38 %/C) and keeps the bit 4 error of 27 C, although it reads -0.80 mV at 0 C.
+
+| trim at | code | trip at 0 C | trip at 70 C | drift |
+|---|---|---|---|---|
+| 0 C | 7 | 1.0525 V | 1.0471 V | -5.4 mV |
+| 70 C | 8 | 1.0552 V | 1.0507 V | -4.5 mV |
+
+Trims from 0 to 20 C take code 7 and drift by -5.4 mV, trims from 30 to 70 C take code 8 and drift by -4.5 mV (commit of this record, 2026-12-24, under one CPU second for the 64 runs). The trip falls as the temperature rises, because the step grows and the codes below 16 sit under the offset. The trim drift bench on transistors read up to 6.6 mV over 5 samples at tt, with the same sign (run E, README section "Trip error budget").
 
 ## Planted circuit fault
 
