@@ -9,7 +9,10 @@ medsup model fit: power-on reset release and fall on 1 ms ramps
 Vsup sup 0 pwl(0 0 {t0} 0 {t1} {vdd} {t2} {vdd} {t3} 0)
 Rs sup vdd 10
 .include $ROOT/spice/por.spice
-Xdut vdd 0 pn por
+* The ammeter is electrically nothing, but without it the run at ss and 0 C crawls
+* from the top of the ramp on, as the por bench does not
+Vmeas vdd vpor 0
+Xdut vpor 0 pn por
 * the controller's twelve flip-flop resets
 Xff0 q0 0 0 pn vdd 0 sg13g2_dfrbpq_1
 Xff1 q1 0 0 pn vdd 0 sg13g2_dfrbpq_1

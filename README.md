@@ -80,10 +80,10 @@ Figures come from run H, the clean-clone run of `.ci/run` on commit d3a0544 with
 | average power at fast, stretch (`power_fast_stretch`) | 150 nW or less | 496.1 nW (fast) | extracted core | missed |
 | core alone, offset after trim (`core`: `offset_cal`) | 3 mV or less, nominal devices | 1.55 mV (tt), 3.15 mV (slow), 0.15 mV (fast) | extracted core | missed at slow, listed |
 | core layout | zero DRC errors, LVS match | 0 errors, match; 10,437 um2 (149.9 by 69.6 um), 814 fF of extracted wiring | layout | |
-| model trip against transistors (`model_trip`) | 8 mV or less | 5.2 mV (tt), 0.6 mV (fast), not measured at slow | model, extracted core | slow on the pending list |
+| model trip against transistors (`model_trip`) | 8 mV or less | 5.2 mV (tt), 4.9 mV (slow), 0.6 mV (fast), from `signoff sim signoff/medsup.toml model` at each corner on 2026-12-24 | model, extracted core | |
 | logic bench and flow | see the specification | not built yet | | on the pending list |
 
-The model rows come from `signoff sim signoff/medsup.toml model --corner CORNER --samples 0` on 2026-12-24: tt on commit c141b6f, fast on the code of commit c6c9dca, whose change only names the core's view in the bench's output. At tt the model trims to code 8 and trips at 1.0534 V, the extracted core trims to code 7 and trips at 1.0482 V. The model's own trip at code 7 is 1.0504 V, so 3.0 mV of the 5.2 mV is one code of difference between the two trims, and 2.2 mV is the rest. At fast the model takes code 6 and the core code 7, with trips of 1.0517 and 1.0511 V. At slow the bench timed out after 20 minutes, because its power-on reset fit at ss and 0 C stalls near the top of its 1 ms ramp (doc/failures.md, section "Simulation"), so slow has no figure.
+The model rows come from `signoff sim signoff/medsup.toml model --corner CORNER --samples 0` on 2026-12-24: tt on commit c141b6f, fast on the code of commit c6c9dca, whose change only names the core's view in the bench's output. At tt the model trims to code 8 and trips at 1.0534 V, the extracted core trims to code 7 and trips at 1.0482 V. The model's own trip at code 7 is 1.0504 V, so 3.0 mV of the 5.2 mV is one code of difference between the two trims, and 2.2 mV is the rest. At fast the model takes code 6 and the core code 7, with trips of 1.0517 and 1.0511 V. At slow the model takes code 8 and the core code 7, again one code apart, and the trips differ by 4.9 mV (`--out /tmp/model3_slow`, after the power-on reset fit got its ammeter, doc/failures.md, section "Simulation").
 
 Average power at tt is 19.94 nW, so `power_typ` is met with 0.06 nW to spare. The controller draws 13.65 nW (9.6 nA of it stdcell leakage), the core 3.31 nW, the oscillator 2.33 nW and the power-on reset 0.65 nW (signoff sim of the power bench at tt on commit ee43dea, 2026-12-23, whose blocks run H repeats to the printed digit with the latched power-on reset and the power bench at reltol=2e-4). Against run E's 20.59 nW, one clock buffer in the controller took about 0.5 nW off the controller and 0.2 nW off the oscillator, because the oscillator's edge now reaches one gate instead of 13 clock pins. The routed netlist of the flow will add wire capacitance, so the margin is thin. The power-on reset's short falls and the offset after the trim are the open rows of the circuit, and `signoff/pending` gives their figures and causes.
 
@@ -124,7 +124,7 @@ Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores
 | trip | 30 | 1.7, 1.9, 2.1 | 2.2 | 2 |
 | por | 18 | 0.8, 1.4, 2.2 | 2.0 | |
 | offset | 30 | 0.7, 0.8, 1.0 | 0.8 | 1 |
-| model | 3 | not in run H; 4.3 CPU minutes at tt and 3.9 at fast; at slow the power-on reset fit did not finish in 20 minutes | | 6 |
+| model | 3 | not in run H; 4.3 CPU minutes at tt, 3.9 at fast and about 5 wall minutes at slow with its core extraction (signoff sim, 2026-12-24) | | 6 |
 
 Run H took 56.9 minutes (3413 s) from the start of `.ci/run` to its last verdict, within the 60-minute budget; run G took 61.0. In the sign-off of signoff/medsup.toml the rows took 3186 s and the planted fault 112 s, and the checks of signoff/core.toml about one minute. The power bench at tt still sets the wall time. Since run G it runs at reltol=2e-4 with a 0.5 us maximum step, with every block's power within 0.01 nW of reltol=1e-4, and the whole-circuit decks at abstol=1e-14, which halved their Newton iterations at slow. With fewer runs at once, `signoff sim` took these minutes per run, wall time from the times of the run's files, which is close to its CPU time with two or three runs on the 8 cores (commit dfd77b3 with each deck's change, 2026-12-23, the runs of doc/failures.md, section "Simulation"), with the same figures as run H:
 

@@ -229,4 +229,4 @@ Device evaluation took 88 % of the CPU time at tt, about 0.9 ms per iteration fo
 
 The time points are still those of the oscillator at trtol=1, about 950 a cycle, and at tt the iterations were already near three a point. The whole-circuit decks therefore stay near 20 minutes at tt and slow, twice their target, until the oscillator's output edges take fewer points.
 
-**The model bench's power-on reset fit stalls at slow.** `signoff sim signoff/medsup.toml model --corner slow` ran its core fit in about 3 minutes and then spent the rest of the bench's 20 minutes in the power-on reset fit (`benches/model_por.sp`) without finishing, so slow has no `model_trip` figure. A scratch copy of the run's deck at ss and 0 C, stopped every 0.1 ms, reached 1.0 ms in under a minute and did not reach 1.1 ms in the next two CPU minutes. The stall lies where the 1 ms ramp ends at 1.08 V, after the release near 0.86 V. The por bench at slow covers the same ramp with a 2 ms hold in 1 to 2 minutes, and the fit deck differs from it only in its shorter hold and fall and in reading the stdcells from the kit's file. The cause was not found, and the fit is unchanged.
+**The model bench's power-on reset fit stalled at slow.** `signoff sim signoff/medsup.toml model --corner slow` ran its core fit in about 3 minutes and then spent the rest of the bench's 20 minutes in the power-on reset fit (`benches/model_por.sp`). A scratch copy of the deck at ss and 0 C reached the top of its 1 ms ramp (1.01 ms) in under a minute and then crawled, with steps that doubled from 0.3 ns to 0.1 us and were cut back again, while the monitor node cm sat near 2 mV. The por bench covers the same ramp in about ten seconds, and its circuit differs only in the 0 V ammeter (Vmeas) between the supply node and the block. Added to the fit deck, that ammeter took the same 1.03 ms from 53 s to 10 s of CPU (scratch runs, 2026-12-24). It changes nothing electrically, so we read the stall as a numerical one, from the ordering of the matrix around node vdd, and did not look further. With the ammeter, `signoff sim ... model --corner slow` finished in about five minutes with a model_trip of 4.9 mV.

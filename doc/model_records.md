@@ -8,7 +8,7 @@ The real-number model (`model/`) runs the controller RTL with the divider, compa
 |---|---|---|
 | tt | `model/corners/tt.svh` | `make model-temperature MODEL_RUN=/tmp/model2_tt`, from `signoff sim signoff/medsup.toml model --corner tt --samples 0 --out /tmp/model2_tt` (commit c141b6f, 2026-12-24) and the core and oscillator fits rerun at 0 and 70 C |
 | fast | `model/corners/fast.svh` | `signoff sim signoff/medsup.toml model --corner fast --samples 0 --out /tmp/model2_fast` (the code of commit c6c9dca, 2026-12-24), the run's model_params.svh |
-| slow | none | the model bench did not finish at slow (see the README, section "Results") |
+| slow | `model/corners/slow.svh` | `signoff sim signoff/medsup.toml model --corner slow --out /tmp/model3_slow -j 1` (this commit's fit deck with the ammeter, 2026-12-24), the run's model_params.svh |
 
 The core figures come from the extracted core, the power-on reset and oscillator figures from their schematics.
 
