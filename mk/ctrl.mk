@@ -32,7 +32,7 @@ CTRL_YOSYS += tee -o $(CTRL_DIR)/synth_stat.txt stat -liberty $(CTRL_LIB);
 CTRL_YOSYS += write_verilog -noattr $(CTRL_DIR)/medsup_ctrl_synth.v;
 CTRL_YOSYS += write_json $(CTRL_DIR)/medsup_ctrl_synth.json
 
-.PHONY: ctrl ctrl-test
+.PHONY: ctrl logic
 ctrl: $(CTRL_DIR)/medsup_ctrl_cosim.so $(CTRL_DIR)/medsup_ctrl_synth.v $(CTRL_DIR)/medsup_ctrl_cells.spice
 
 # vlnggen names its library after the first .v file, so a .sv top comes out as .so
@@ -52,9 +52,7 @@ $(CTRL_DIR)/medsup_ctrl_synth.v $(CTRL_DIR)/medsup_ctrl_synth.json &: $(CTRL_RTL
 $(CTRL_DIR)/medsup_ctrl_cells.spice: $(CTRL_DIR)/medsup_ctrl_synth.json scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $< $(CTRL_KIT_SPICE) $@ > $(CTRL_DIR)/cells.txt
 
-$(CTRL_DIR)/ctrl_tb.vvp: tests/ctrl_tb.sv $(CTRL_RTL)
-	mkdir -p $(CTRL_DIR)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
-
-ctrl-test: $(CTRL_DIR)/ctrl_tb.vvp
-	vvp -n $< | tee $(CTRL_DIR)/ctrl_tb.log
+# controller bench around the real-number model, as signoff runs it
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py

@@ -48,6 +48,10 @@ The core is drawn and checked (zero DRC errors, LVS match), and every bench that
 
 ![the drawn core](doc/plots/core_layout.png)
 
+### Controller bench
+
+`benches/logic_tb.sv` checks the controller around the real-number model under Icarus. The bench drives the supply, the reference and the temperature, and the model's power-on reset and oscillator run the controller. Every cycle's header, switch and comparator-clock outputs are checked against the Gray count. The sequences are power-up below the trip and then to a good supply, the trim and release, a brown-out and its recovery without a new trim, a brown-out with a collapsed reference, a late reference, the reference lost during the trim, a supply dip during the trim above and below the power-on reset's fall, a failing confirm, and the start-up cycle counts (24, and 28 in the worst case). `benches/logic.py` runs it three times, with a comparator offset in the trim range (code 21) and above and below it (codes 0 and 31, where reset stays asserted). It prints `logic.failures`, the failed checks, and `logic.unknowns`, the times an output was unknown after the first power-on reset, which is the reset test. The planted bug `tests/faults/ctrl_brownout_trim.patch` drops the brown-out term from the reference check, and the bench catches it.
+
 ## Results
 
 Figures come from run H, the clean-clone run of `.ci/run` on commit d3a0544 with an empty HOME, started on 2026-12-23 at 22:00 UTC on 8 cores, with the core simulated as its capacitance-only extraction (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`). Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The oscillator and the power-on reset are schematics with estimated wire loads. signoff's own table labels every whole-circuit figure schematic, because the kit's stdcells in those benches have no layout; the source column below names the core's view.
@@ -81,7 +85,8 @@ Figures come from run H, the clean-clone run of `.ci/run` on commit d3a0544 with
 | core alone, offset after trim (`core`: `offset_cal`) | 3 mV or less, nominal devices | 1.55 mV (tt), 3.15 mV (slow), 0.15 mV (fast) | extracted core | missed at slow, listed |
 | core layout | zero DRC errors, LVS match | 0 errors, match; 10,437 um2 (149.9 by 69.6 um), 814 fF of extracted wiring | layout | |
 | model trip against transistors (`model_trip`) | 8 mV or less | 5.2 mV (tt), 4.9 mV (slow), 0.6 mV (fast), from `signoff sim signoff/medsup.toml model` at each corner on 2026-12-24 | model, extracted core | |
-| logic bench and flow | see the specification | not built yet | | on the pending list |
+| controller bench on the model (`logic_bench`, `logic_reset`) | no failed check, no unknown output | 0 failures, 0 unknown outputs (`signoff sim signoff/medsup.toml logic`, 2026-12-24) | model | |
+| flow | see the specification | not built yet | | on the pending list |
 
 The model rows come from `signoff sim signoff/medsup.toml model --corner CORNER --samples 0` on 2026-12-24: tt on commit c141b6f, fast on the code of commit c6c9dca, whose change only names the core's view in the bench's output. At tt the model trims to code 8 and trips at 1.0534 V, the extracted core trims to code 7 and trips at 1.0482 V. The model's own trip at code 7 is 1.0504 V, so 3.0 mV of the 5.2 mV is one code of difference between the two trims, and 2.2 mV is the rest. At fast the model takes code 6 and the core code 7, with trips of 1.0517 and 1.0511 V. At slow the model takes code 8 and the core code 7, again one code apart, and the trips differ by 4.9 mV (`--out /tmp/model3_slow`, after the power-on reset fit got its ammeter, doc/failures.md, section "Simulation").
 
@@ -125,6 +130,7 @@ Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores
 | por | 18 | 0.8, 1.4, 2.2 | 2.0 | |
 | offset | 30 | 0.7, 0.8, 1.0 | 0.8 | 1 |
 | model | 3 | not in run H; 4.3 CPU minutes at tt, 3.9 at fast and about 5 wall minutes at slow with its core extraction (signoff sim, 2026-12-24) | | 6 |
+| logic | 1 | under 0.01 (0.3 s wall, 0.19 s of CPU for the three runs, measured with `time` on 2026-12-24; not in run H) | | |
 
 Run H took 56.9 minutes (3413 s) from the start of `.ci/run` to its last verdict, within the 60-minute budget; run G took 61.0. In the sign-off of signoff/medsup.toml the rows took 3186 s and the planted fault 112 s, and the checks of signoff/core.toml about one minute. The power bench at tt still sets the wall time. Since run G it runs at reltol=2e-4 with a 0.5 us maximum step, with every block's power within 0.01 nW of reltol=1e-4, and the whole-circuit decks at abstol=1e-14, which halved their Newton iterations at slow. With fewer runs at once, `signoff sim` took these minutes per run, wall time from the times of the run's files, which is close to its CPU time with two or three runs on the 8 cores (commit dfd77b3 with each deck's change, 2026-12-23, the runs of doc/failures.md, section "Simulation"), with the same figures as run H:
 
