@@ -11,6 +11,7 @@ include mk/bench.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/datasheet.mk
+include mk/model.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -230,3 +230,5 @@ Device evaluation took 88 % of the CPU time at tt, about 0.9 ms per iteration fo
 The time points are still those of the oscillator at trtol=1, about 950 a cycle, and at tt the iterations were already near three a point. The whole-circuit decks therefore stay near 20 minutes at tt and slow, twice their target, until the oscillator's output edges take fewer points.
 
 **More Newton iterations did not let the power bench loosen its tolerances.** Scratch copies of the power deck (commit 3f2a5eb, 2026-12-24, first 1.5 ms, up to eight runs on the 8 cores) took 12,399 time points, 65,920 iterations and 330 s of CPU at tt with the committed tolerances. With itl4=100 in place of ngspice's 10 Newton iterations a time point, chgtol=1e-16 ran through at tt in 8,940 points and 255 s, and reltol=3e-4 on top of it in 8,102 points and 220 s, with every block's power between 0.4 and 1.5 ms within 0.005 nW of the committed deck. At fast both stopped at 66 us with a timestep too small. reltol=3e-4 at chgtol=1e-17 stopped at fast at 338 us and saved only 6 % at tt, and on top of chgtol=1e-16 trtol=14 and abstol=1e-13 stopped at tt at 0.37 and 1.27 ms. On the dip deck at slow itl4=100 gave exactly the committed counts, and with xtrtol=7 it still stopped at the Schmitt edge, at 0.84 ms. Once a step fails, every shorter retry fails too, down to 1e-18 s. We read ngspice's OSDI load as evaluating the devices at the last iterate, which after a failure is the failed one, so a retry does not start from the last accepted point. The power bench therefore keeps its tolerances, and `run_time` stays open.
+
+**The model bench's power-on reset fit stalled at slow.** `signoff sim signoff/medsup.toml model --corner slow` ran its core fit in about 3 minutes and then spent the rest of the bench's 20 minutes in the power-on reset fit (`benches/model_por.sp`). A scratch copy of the deck at ss and 0 C reached the top of its 1 ms ramp (1.01 ms) in under a minute and then crawled, with steps that doubled from 0.3 ns to 0.1 us and were cut back again, while the monitor node cm sat near 2 mV. The por bench covers the same ramp in about ten seconds, and its circuit differs only in the 0 V ammeter (Vmeas) between the supply node and the block. Added to the fit deck, that ammeter took the same 1.03 ms from 53 s to 10 s of CPU (scratch runs, 2026-12-24). It changes nothing electrically, so we read the stall as a numerical one, from the ordering of the matrix around node vdd, and did not look further. With the ammeter, `signoff sim ... model --corner slow` finished in about five minutes with a model_trip of 4.9 mV.
