@@ -87,8 +87,10 @@ matching row stands in ``signoff/pending``.
      - The datasheet reports the drift from the model, trimmed at 0 C and
        tripped at 70 C and the reverse. A background trim is the first mode
        beyond the specification.
-     - ``drift_trim_cold`` and ``drift_trim_hot`` on transistors; the
-       model record is not built yet
+     - ``drift_trim_cold`` and ``drift_trim_hot`` on transistors, and the
+       model's drift record (``make model-drift``, doc/model_records.md):
+       -5.4 mV from 0 to 70 C with a trim at 0 C, -4.5 mV with a trim at
+       70 C, at tt
    * - R10
      - Flip-flop clock energy alone is twice the switching budget.
      - high

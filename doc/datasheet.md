@@ -141,6 +141,8 @@ The plot shows the search of tt sample 1 of run S1, which ended on code 8. The s
 
 The trim is found once, at the temperature of the start-up. In weak inversion the trim's effect scales with temperature, so a part trimmed at one end of the range and operated at the other keeps part of its raw offset. On the 5 samples at tt of the drift bench, the falling trip after a trim at 0 C measured at 70 C was 1.0438 to 1.0513 V, and after a trim at 70 C measured at 0 C 1.0466 to 1.0513 V (run H). The controller found the same code at 0 C and at 70 C on every sample, and with that code the two falling trips differed by up to 6.6 mV (sample 4, 1.0438 V at 70 C against 1.0505 V at 0 C, run E, the clean-clone CI of dc77cda on 2026-12-23).
 
+Over the whole range the real-number model gives the same picture. With the tt parameters and temperature terms fitted at 0, 27 and 70 C, a trim at any temperature from 0 to 20 C takes code 7 and the falling trip then moves by -5.4 mV from 0 to 70 C, and a trim from 30 to 70 C takes code 8 and moves by -4.5 mV (`make model-drift`, doc/model_records.md, 2026-12-24). These figures come from the model, not from transistors. The model's trip stays within 5.2 mV (tt), 4.9 mV (slow) and 0.6 mV (fast) of the extracted core's (`signoff sim signoff/medsup.toml model` at each corner, 2026-12-24).
+
 The trip across the mismatch samples at each corner (runs S1 to S3, with the limits of the falling and rising trips dotted):
 
 ![trip at each corner](plots/trip_corners.png)
