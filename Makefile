@@ -10,6 +10,7 @@ all: ctrl bench-cosim layout
 include mk/bench.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests
