@@ -15,7 +15,10 @@ export SDC_FILE = $(FLOW_CONFIG_DIR)/constraint.sdc
 export MEDSUP_SDC = $(SDC_FILE)
 
 # Corners. The kit has one ss and one ff view at the project's supplies: ss at 1.08 V
-# and 125 C for slow (the project's is 0 C), ff at 1.32 V and -40 C for fast (70 C).
+# and 125 C for slow (the project's slow corner is at 0 C), ff at 1.32 V and -40 C for
+# fast (the project's is at 70 C). They are the nearest views the kit has. Every
+# clocked setup path has microseconds of slack at 32 kHz, so the slack that matters
+# is hold at fast.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib

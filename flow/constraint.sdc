@@ -6,11 +6,17 @@ current_design medsup_ctrl
 set period 31250.0
 create_clock -name clk -period $period [get_ports clk]
 
-# Gated clocks. Each is a NAND with one inverted input (clock or not enable) behind the
-# one clock buffer. A combinational generated clock on each gate's output keeps OpenSTA
-# from tracing the clock's latency through the enable's registers. The clock tree
-# builder crashes on a generated clock at an inner pin, so these are created once the
-# tree is built, and before that the clock simply propagates through the gates.
+# Gated clocks. Synthesis maps each OR of clock and not enable to a nand2b, with clock
+# on A_N, behind the one clock buffer. A combinational generated clock on each gate's
+# output keeps OpenSTA from tracing the clock's latency through the enable's
+# registers. The clock tree builder crashes on a generated clock at an inner pin, and
+# with two corners loaded their latency mixes the corners, so they are created only
+# for sign-off timing, one corner at a time. In the flow the clock simply propagates
+# through the gates.
+#
+# OpenSTA puts no gating check on a gate that sources a generated clock. Each enable
+# changes within a nanosecond after clock rises, while the gate holds its output high
+# for half a period.
 proc medsup_gate_output { net } {
   return [get_pins -of_objects [get_nets $net] -filter "direction == output"]
 }
@@ -29,8 +35,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
 
-# Drive and load. The oscillator's edge is slower than Liberty's last index (2.5 ns),
-# but only the clock buffer sees it, and it is common to every register.
+# Drive and load. The edges of clk and por_n are slower than Liberty's last index
+# (2.5 ns). Only the clock buffer sees clk, and it is common to every register.
 set_input_transition 2.5 [get_ports {clk por_n}]
 set_input_transition 1.0 [get_ports above]
 set_load 0.01 [all_outputs]
