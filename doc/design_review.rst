@@ -101,7 +101,11 @@ matching row stands in ``signoff/pending``.
      - high
      - The flow fills with plain fill cells and adds no port buffers, and the
        power bench runs the routed netlist once the flow exists.
-     - the flow script and ``power_typ`` on the routed netlist, not built yet
+     - the flow bench (``flow_route``, ``flow_slack_slow``,
+       ``flow_slack_fast``; ``signoff sim`` of the flow bench on commit
+       6736542, 2026-12-24), whose routed block holds the 67 synthesised
+       cells and plain fill only; ``power_typ`` on the routed netlist once
+       the power bench includes it
    * - R12
      - At fast the trim runs at 1.32 V and the trip at 1.05 V, 270 mV apart,
        where the budget assumed 50 mV.

@@ -77,7 +77,11 @@ Figures come from run H, the clean-clone run of `.ci/run` on commit d3a0544 with
 | average power at fast, stretch (`power_fast_stretch`) | 150 nW or less | 496.1 nW (fast) | extracted core | missed |
 | core alone, offset after trim (`core`: `offset_cal`) | 3 mV or less, nominal devices | 1.55 mV (tt), 3.15 mV (slow), 0.15 mV (fast) | extracted core | missed at slow, listed |
 | core layout | zero DRC errors, LVS match | 0 errors, match; 10,437 um2 (149.9 by 69.6 um), 814 fF of extracted wiring | layout | |
-| model, logic bench and flow | see the specification | not built yet | | all, on the pending list |
+| routing and DRC violations after the flow (`flow_route`) | 0 | 0 | routed controller | |
+| worst setup or hold slack, 5% derate (`flow_slack_slow`, `flow_slack_fast`) | 0 ns or more | 0.284 ns (slow), 0.122 ns (fast), both hold | routed controller | |
+| model and logic bench | see the specification | not built yet | | all, on the pending list |
+
+The two flow lines come from the flow bench's own run, not from run H (section "Controller layout").
 
 Average power at tt is 19.94 nW, so `power_typ` is met with 0.06 nW to spare. The controller draws 13.65 nW (9.6 nA of it stdcell leakage), the core 3.31 nW, the oscillator 2.33 nW and the power-on reset 0.65 nW (signoff sim of the power bench at tt on commit ee43dea, 2026-12-23, whose blocks run H repeats to the printed digit with the latched power-on reset and the power bench at reltol=2e-4). Against run E's 20.59 nW, one clock buffer in the controller took about 0.5 nW off the controller and 0.2 nW off the oscillator, because the oscillator's edge now reaches one gate instead of 13 clock pins. The routed netlist of the flow will add wire capacitance, so the margin is thin. The power-on reset's short falls and the offset after the trim are the open rows of the circuit, and `signoff/pending` gives their figures and causes.
 
@@ -130,6 +134,36 @@ Run H took 56.9 minutes (3413 s) from the start of `.ci/run` to its last verdict
 
 Under the full load of run H the same runs took about 1.4 to 1.8 times as long; why a run slows down when all 8 cores are busy was not measured. The offset bench meets its target and the trip bench comes within 0.1 minute of its own. The por bench got slower with the latched release: `signoff sim` of the por deck at tt on dfd77b3 and on this block, side by side with 12 runs on the 8 cores (2026-12-23 23:14 UTC), took 1.2 to 2.2 and 1.5 to 2.7 minutes per run, about a fifth more for its 14 more devices and caps; where its time points go was not measured. At the ff crossings it now takes about five minutes a case against 48, because it no longer chatters. The power bench is over the 20-minute limit for one simulation in both measurements and the whole-circuit decks under full load, and all of them and the ramp runs are over their targets, so `run_time` stays in `signoff/pending`. The power bench's steps at each clock edge follow the controller's flip-flops' internal nodes. The whole-circuit decks spend about 950 time points on each oscillator cycle, and the oscillator bench alone takes about 860 at the same tolerances, so the points belong to the oscillator and not to the controller's bridges; ngspice runs any deck with XSPICE devices at trtol=1, and the default trtol stops the slow corner at the Schmitt edge. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
 
+## Controller layout
+
+The controller is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2). `flow/run.sh` drives it with the settings in `flow/config.mk` and the constraints in `flow/constraint.sdc`, then times the routed block at each corner. The flow takes the synthesised netlist of `mk/ctrl.mk` as it stands, so the routed block holds exactly the 67 cells that the power bench simulates, chosen by the same don't-use list. The rows are filled with sg13g2_fill cells, which hold no devices.
+
+Left to itself, the stock flow adds cells whose leakage the power margin cannot carry. The stock decap cells alone leak about 60 pW/um2. Each addition was found in a run and turned off:
+
+| stock step | what it added or would add | setting |
+|---|---|---|
+| row fill | decap_4 and decap_8 | `FILL_CELLS` lists fill_8, fill_4, fill_2 and fill_1 only |
+| port buffering | a buffer on every port | `DONT_BUFFER_PORTS = 1` |
+| design repair | two buffers on por_n, which drives 12 reset pins against Liberty's fanout of 8 | por_n is dont_touch (`flow/post_floorplan.tcl`) |
+| clock tree | root and cluster buffers, and a crash on the gated clocks | the tree builder is pointed at clk alone, whose one sink is the design's clock buffer |
+| hold repair | 42 buffers for misses that exist only with both corners loaded in one session | the gated clocks' generated clocks are created only for the timing of one corner at a time |
+| tie fanout repair | nothing, the netlist has no ties | `SKIP_REPAIR_TIE_FANOUT = 1` |
+
+The por_n fanout is the design's own. The power-on reset's output stage is sized for the 12 reset pins and switches them in tens of nanoseconds, which the transistor benches simulate. No clock net behind the clock buffer has more than five sinks, so the block needs no tree.
+
+Timing is judged by `flow/timing.tcl` on the routed layout with its OpenRCX extraction, with one corner's Liberty loaded at a time and a 5% derate on early and late paths. The clock is constrained at 32 kHz, the top of the oscillator's own row, which covers the fastest corner's 12 kHz. The gated clocks (decision_clk and code_clk) are generated clocks on their gates' outputs, and cmp_clk is a generated clock on its port. The comparator's input and the outputs to the core each get half of the half cycle between the rise and the fall of clk. The kit has one view at each of the project's slow and fast supplies:
+
+| corner | Liberty | project corner |
+|---|---|---|
+| slow | sg13g2_stdcell_slow_1p08V_125C | ss, 1.08 V, 0 C |
+| fast | sg13g2_stdcell_fast_1p32V_m40C | ff, 1.32 V, 70 C |
+
+Every clocked setup path has microseconds of slack, so the figures are hold slacks: 0.284 ns at slow and 0.122 ns at fast, both from a count register into a trim code register on code_clk, whose clock arrives one gate later. The worst setup figure is the 100 ns bound on por_n's path to the reset pins (99.22 ns of slack at slow). Violations count the detailed router's, the antenna check's and those of the kit's minimal KLayout deck. That deck also reports 15 global density and fill-coverage items, which are met over the chip by its own fill, and fill on this block would only add wire capacitance, so they are listed but not counted.
+
+`make flow` runs the flow into `build/flow/`, and `scripts/routed_spice.py` writes `build/flow/medsup_ctrl_routed.spice`. It has the ports and cells of `build/ctrl/medsup_ctrl_cells.spice`, with each net's extracted capacitance (ground and coupling, from the flow's SPEF) added as a capacitor to vss, 210.6 fF in all. The port nets run to pins on the block's edge, outside the 17.5 um margin of the power ring.
+
+The flow takes about one minute of CPU on one thread. `signoff sim signoff/medsup.toml flow --corner tt` on commit 6736542 (2026-12-24 00:40 UTC) took 60 s of wall time, of which the flow script used 63 s of CPU, and printed the figures above.
+
 ## Running it
 
 The whole circuit at typical, with its figures printed (the main job):
@@ -142,7 +176,7 @@ The tests and both sign-offs, which is what CI runs:
 
 `make check` builds the controller views and the core's layout from source, runs the pytest suite in `tests/`, and then `signoff run signoff/medsup.toml` (every block, the whole circuit and the extracted core) and `signoff run signoff/core.toml` (the drawn core alone: DRC, LVS, extraction and its offset). The sign-off's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and CI prints that list first.
 
-Two longer records are make targets outside CI. `make layout` writes the core's GDS to `build/layout/`. `make crossings` runs each block's shortest bench and the function deck at the crossings of process, supply, temperature and passives that the locked corners leave out, and writes `doc/crossings.md`.
+`make flow` places and routes the controller and writes its routed netlist (section "Controller layout"). Two longer records are make targets outside CI. `make layout` writes the core's GDS to `build/layout/`. `make crossings` runs each block's shortest bench and the function deck at the crossings of process, supply, temperature and passives that the locked corners leave out, and writes `doc/crossings.md`.
 
 ## Tools
 
@@ -153,6 +187,7 @@ Two longer records are make targets outside CI. `make layout` writes the core's 
 | Verilator | the controller inside ngspice (`ngspice vlnggen`) |
 | Yosys with read_slang | synthesis of the controller to sg13g2 stdcells |
 | Icarus Verilog | the controller's self-checking testbench |
+| OpenROAD-flow-scripts with OpenROAD (`$FLOW_HOME`) | placement, routing, extraction and timing of the controller |
 | KLayout's Python module (`$PYTHON_EXE`) | the core's layout script and its picture |
 | Python 3 with numpy, scipy and pytest | measurement scripts and their tests |
 
@@ -162,9 +197,10 @@ Two longer records are make targets outside CI. `make layout` writes the core's 
 |---|---|
 | `spice/` | one subcircuit per block and the top (`medsup.spice`) |
 | `rtl/` | the controller and its d_cosim wrapper |
+| `flow/` | the controller's flow settings, constraints, driver and timing script |
 | `benches/` | ngspice decks, one per bench, and the trim drift bench (`trim_drift.py`) |
-| `meas/` | measurements on raw waveforms, called after the whole-circuit decks |
-| `scripts/` | the core's layout script, the stdcell netlist writer, plots and the crossings runner |
+| `meas/` | measurements on raw waveforms, called after the whole-circuit decks, and the flow's figures from its reports |
+| `scripts/` | the core's layout script, the stdcell netlist writers (synthesised and routed), plots and the crossings runner |
 | `signoff/` | both sign-off configurations, the copies of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings record |
 | `tests/` | pytest suite, the controller testbench, stand-in cases and planted faults |
