@@ -39,9 +39,10 @@ export DONT_USE_CELLS = sg13g2_*_2 sg13g2_*_4 sg13g2_*_8 sg13g2_*_16 sg13g2_dlyg
 export NUM_CORES = 1
 
 # Floorplan
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 65
+export CORE_MARGIN = 8
 export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY = 0.6
+export PLACE_DENSITY = 0.75
 
 # Tracks on the cells' own grid, and a lighter layer adjustment for global routing
 export MAKE_TRACKS = $(FLOW_CONFIG_DIR)/make_tracks.tcl
