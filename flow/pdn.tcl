@@ -1,5 +1,5 @@
-# Power grid: Metal1 rails into a TopMetal ring. The stock grid's TopMetal straps
-# do not fit a core this narrow, and the ring alone reaches every rail.
+# Power grid: Metal1 rails into a narrow TopMetal ring. The stock grid's straps do
+# not fit a core this small, and the block draws only nanoamperes.
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
