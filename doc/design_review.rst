@@ -103,7 +103,7 @@ matching row stands in ``signoff/pending``.
        power bench runs the routed netlist once the flow exists.
      - the flow bench (``flow_route``, ``flow_slack_slow``,
        ``flow_slack_fast``; ``signoff sim`` of the flow bench on commit
-       6736542, 2026-12-24), whose routed block holds the 67 synthesised
+       f99aabf, 2026-12-24), whose routed block holds the 67 synthesised
        cells and plain fill only; ``power_typ`` on the routed netlist once
        the power bench includes it
    * - R12

@@ -78,7 +78,7 @@ Figures come from run H, the clean-clone run of `.ci/run` on commit d3a0544 with
 | core alone, offset after trim (`core`: `offset_cal`) | 3 mV or less, nominal devices | 1.55 mV (tt), 3.15 mV (slow), 0.15 mV (fast) | extracted core | missed at slow, listed |
 | core layout | zero DRC errors, LVS match | 0 errors, match; 10,437 um2 (149.9 by 69.6 um), 814 fF of extracted wiring | layout | |
 | routing and DRC violations after the flow (`flow_route`) | 0 | 0 | routed controller | |
-| worst setup or hold slack, 5% derate (`flow_slack_slow`, `flow_slack_fast`) | 0 ns or more | 0.284 ns (slow), 0.122 ns (fast), both hold | routed controller | |
+| worst setup or hold slack, 5% derate (`flow_slack_slow`, `flow_slack_fast`) | 0 ns or more | 0.297 ns (slow), 0.125 ns (fast), both hold | routed controller | |
 | model and logic bench | see the specification | not built yet | | all, on the pending list |
 
 The two flow lines come from the flow bench's own run, not from run H (section "Controller layout").
@@ -158,11 +158,11 @@ Timing is judged by `flow/timing.tcl` on the routed layout with its OpenRCX extr
 | slow | sg13g2_stdcell_slow_1p08V_125C | ss, 1.08 V, 0 C |
 | fast | sg13g2_stdcell_fast_1p32V_m40C | ff, 1.32 V, 70 C |
 
-Every clocked setup path has microseconds of slack, so the figures are hold slacks: 0.284 ns at slow and 0.122 ns at fast, both from a count register into a trim code register on code_clk, whose clock arrives one gate later. The worst setup figure is the 100 ns bound on por_n's path to the reset pins (99.22 ns of slack at slow). Violations count the detailed router's, the antenna check's and those of the kit's minimal KLayout deck. That deck also reports 15 global density and fill-coverage items, which are met over the chip by its own fill, and fill on this block would only add wire capacitance, so they are listed but not counted.
+Every clocked setup path has microseconds of slack, so the figures are hold slacks: 0.297 ns at slow and 0.125 ns at fast, both from a count register into a trim code register on code_clk, whose clock arrives one gate later. The worst setup figure is the 100 ns bound on por_n's path to the reset pins (99.22 ns of slack at slow). Violations count the detailed router's, the antenna check's and those of the kit's minimal KLayout deck. That deck also reports 15 global density and fill-coverage items, which are met over the chip by its own fill, and fill on this block would only add wire capacitance, so they are listed but not counted.
 
-`make flow` runs the flow into `build/flow/`, and `scripts/routed_spice.py` writes `build/flow/medsup_ctrl_routed.spice`. It has the ports and cells of `build/ctrl/medsup_ctrl_cells.spice`, with each net's extracted capacitance (ground and coupling, from the flow's SPEF) added as a capacitor to vss, 210.6 fF in all. The port nets run to pins on the block's edge, outside the 17.5 um margin of the power ring.
+`make flow` runs the flow into `build/flow/`, and `scripts/routed_spice.py` writes `build/flow/medsup_ctrl_routed.spice`. It has the ports and cells of `build/ctrl/medsup_ctrl_cells.spice`, with each net's extracted capacitance (ground and coupling, from the flow's SPEF) added as a capacitor to vss, 183.2 fF in all. The block is 55.7 um square, a core at 65% utilisation inside an 8 um margin for its power ring, and the port nets run to pins on its edge. At 40% utilisation and the stock 17.5 um margin it came to 210.6 fF.
 
-The flow takes about one minute of CPU on one thread. `signoff sim signoff/medsup.toml flow --corner tt` on commit 6736542 (2026-12-24 00:40 UTC) took 60 s of wall time, of which the flow script used 63 s of CPU, and printed the figures above.
+The flow takes about one minute of CPU on one thread. `signoff sim signoff/medsup.toml flow --corner tt` on commit f99aabf (2026-12-24 01:15 UTC) took 54 s of wall time, in which the flow script used 58 s of CPU, and printed the figures above.
 
 ## Running it
 
