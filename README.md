@@ -138,7 +138,7 @@ Under the full load of run H the same runs took about 1.4 to 1.8 times as long; 
 
 The controller is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2). `flow/run.sh` drives it with the settings in `flow/config.mk` and the constraints in `flow/constraint.sdc`, then times the routed block at each corner. The flow takes the synthesised netlist of `mk/ctrl.mk` as it stands, so the routed block holds exactly the 67 cells that the power bench simulates, chosen by the same don't-use list. The rows are filled with sg13g2_fill cells, which hold no devices.
 
-Left to itself, the stock flow adds cells whose leakage the power margin cannot carry. The stock decap cells alone leak about 60 pW/um2. Each addition was found in a run and turned off:
+Left to itself, the stock flow adds cells whose leakage the power margin cannot carry. The stock decap cells alone leak about 60 pW/um2. The table gives each addition and the setting that stops it. The design repair, the clock tree and the hold repair were met in runs of the flow, the others are the platform's defaults:
 
 | stock step | what it added or would add | setting |
 |---|---|---|
@@ -151,7 +151,7 @@ Left to itself, the stock flow adds cells whose leakage the power margin cannot 
 
 The por_n fanout is the design's own. The power-on reset's output stage is sized for the 12 reset pins and switches them in tens of nanoseconds, which the transistor benches simulate. No clock net behind the clock buffer has more than five sinks, so the block needs no tree.
 
-Timing is judged by `flow/timing.tcl` on the routed layout with its OpenRCX extraction, with one corner's Liberty loaded at a time and a 5% derate on early and late paths. The clock is constrained at 32 kHz, the top of the oscillator's own row, which covers the fastest corner's 12 kHz. The gated clocks (decision_clk and code_clk) are generated clocks on their gates' outputs, and cmp_clk is a generated clock on its port. The comparator's input and the outputs to the core each get half of the half cycle between the rise and the fall of clk. The kit has one view at each of the project's slow and fast supplies:
+Timing is judged by `flow/timing.tcl` on the routed layout with its OpenRCX extraction, with one corner's Liberty loaded at a time and a 5% derate on early and late paths. The clock is constrained at 32 kHz, the top of the oscillator's own row (`osc_freq`), above every frequency that the oscillator's benches measure. The gated clocks (decision_clk and code_clk) are generated clocks on their gates' outputs, and cmp_clk is a generated clock on its port. The comparator's input and the outputs to the core each get half of the half cycle between the rise and the fall of clk. The kit has one view at each of the project's slow and fast supplies:
 
 | corner | Liberty | project corner |
 |---|---|---|
