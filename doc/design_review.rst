@@ -105,7 +105,8 @@ matching row stands in ``signoff/pending``.
        ``flow_slack_fast``; ``signoff sim`` of the flow bench on commit
        f99aabf, 2026-12-24), whose routed block holds the 67 synthesised
        cells and plain fill only; ``power_typ`` on the routed netlist once
-       the power bench includes it
+       the power bench includes it (a scratch run reads 20.18 nW, listed as
+       ``power_routed``)
    * - R12
      - At fast the trim runs at 1.32 V and the trip at 1.05 V, 270 mV apart,
        where the budget assumed 50 mV.

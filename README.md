@@ -83,7 +83,7 @@ Figures come from run H, the clean-clone run of `.ci/run` on commit d3a0544 with
 
 The two flow lines come from the flow bench's own run, not from run H (section "Controller layout").
 
-Average power at tt is 19.94 nW, so `power_typ` is met with 0.06 nW to spare. The controller draws 13.65 nW (9.6 nA of it stdcell leakage), the core 3.31 nW, the oscillator 2.33 nW and the power-on reset 0.65 nW (signoff sim of the power bench at tt on commit ee43dea, 2026-12-23, whose blocks run H repeats to the printed digit with the latched power-on reset and the power bench at reltol=2e-4). Against run E's 20.59 nW, one clock buffer in the controller took about 0.5 nW off the controller and 0.2 nW off the oscillator, because the oscillator's edge now reaches one gate instead of 13 clock pins. The routed netlist of the flow will add wire capacitance, so the margin is thin. The power-on reset's short falls and the offset after the trim are the open rows of the circuit, and `signoff/pending` gives their figures and causes.
+Average power at tt is 19.94 nW, so `power_typ` is met with 0.06 nW to spare. The controller draws 13.65 nW (9.6 nA of it stdcell leakage), the core 3.31 nW, the oscillator 2.33 nW and the power-on reset 0.65 nW (signoff sim of the power bench at tt on commit ee43dea, 2026-12-23, whose blocks run H repeats to the printed digit with the latched power-on reset and the power bench at reltol=2e-4). Against run E's 20.59 nW, one clock buffer in the controller took about 0.5 nW off the controller and 0.2 nW off the oscillator, because the oscillator's edge now reaches one gate instead of 13 clock pins. The routed netlist of the flow adds 183 fF of wire capacitance, and with it in a scratch copy of the power bench the controller draws 13.86 nW and the whole circuit 20.18 nW, which misses the row by 0.18 nW (section "Controller layout"). The power-on reset's short falls and the offset after the trim are the open rows of the circuit, and `signoff/pending` gives their figures and causes.
 
 The whole-circuit record at typical (function deck of the same circuit, run D of an earlier session) is plotted below. It shows the power-up release, settling, the 0.95 V dip flagged by bod and recovered, a power-down, and a second power-up whose reference arrives 5 ms late.
 
@@ -161,6 +161,18 @@ Timing is judged by `flow/timing.tcl` on the routed layout with its OpenRCX extr
 Every clocked setup path has microseconds of slack, so the figures are hold slacks: 0.297 ns at slow and 0.125 ns at fast, both from a count register into a trim code register on code_clk, whose clock arrives one gate later. The worst setup figure is the 100 ns bound on por_n's path to the reset pins (99.22 ns of slack at slow). Violations count the detailed router's, the antenna check's and those of the kit's minimal KLayout deck. That deck also reports 15 global density and fill-coverage items, which are met over the chip by its own fill, and fill on this block would only add wire capacitance, so they are listed but not counted.
 
 `make flow` runs the flow into `build/flow/`, and `scripts/routed_spice.py` writes `build/flow/medsup_ctrl_routed.spice`. It has the ports and cells of `build/ctrl/medsup_ctrl_cells.spice`, with each net's extracted capacitance (ground and coupling, from the flow's SPEF) added as a capacitor to vss, 183.2 fF in all. The block is 55.7 um square, a core at 65% utilisation inside an 8 um margin for its power ring, and the port nets run to pins on its edge. At 40% utilisation and the stock 17.5 um margin it came to 210.6 fF.
+
+With the routed netlist in place of the synthesised one, the power bench at tt reads these block powers (`signoff sim` of the power bench in a scratch copy of commit f99aabf whose deck includes `build/flow/medsup_ctrl_routed.spice`, 2026-12-24 01:13 to 01:55 UTC, and the same of the 40% floorplan, 00:34 to 01:10 UTC):
+
+| block | synthesised netlist (run H) | routed, 40% core | routed, 65% core |
+|---|---|---|---|
+| controller | 13.65 nW | 13.88 nW | 13.86 nW |
+| core | 3.31 nW | 3.34 nW | 3.33 nW |
+| oscillator | 2.33 nW | 2.35 nW | 2.34 nW |
+| power-on reset | 0.65 nW | 0.65 nW | 0.65 nW |
+| total | 19.94 nW | 20.21 nW | 20.18 nW |
+
+The wiring costs about 0.2 nW in the controller, where the clock, count and gated-clock nets switch every frame, so `power_typ` (20 nW) would be missed by 0.18 nW on the routed netlist. The power bench still runs the synthesised netlist, and `power_routed` in `signoff/pending` holds the figure.
 
 The flow takes about one minute of CPU on one thread. `signoff sim signoff/medsup.toml flow --corner tt` on commit f99aabf (2026-12-24 01:15 UTC) took 54 s of wall time, in which the flow script used 58 s of CPU, and printed the figures above.
 
