@@ -12,6 +12,7 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/datasheet.mk
 include mk/model.mk
+include mk/flow.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests
