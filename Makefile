@@ -4,7 +4,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all check test signoff typical clean
 
-all: ctrl bench-cosim layout
+all: ctrl bench-cosim layout flow
 
 -include mk/ctrl.mk
 include mk/bench.mk

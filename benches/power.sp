@@ -1,6 +1,6 @@
-medsup power: average supply power over four frames after release, controller as stdcells
+medsup power: average supply power over four frames after release, controller as routed stdcells
 .include $ROOT/spice/core.spice
-.include $ROOT/build/ctrl/medsup_ctrl_cells.spice
+.include $ROOT/build/flow/medsup_ctrl_routed.spice
 .include $ROOT/spice/osc_trim.spice
 
 * pA currents on fF nodes need a tight charge tolerance. abstol=1e-14 halves

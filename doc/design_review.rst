@@ -106,9 +106,9 @@ matching row stands in ``signoff/pending``.
      - the flow bench (``flow_route``, ``flow_slack_slow``,
        ``flow_slack_fast``; ``signoff sim`` of the flow bench on commit
        f99aabf, 2026-12-24), whose routed block holds the 67 synthesised
-       cells and plain fill only; ``power_typ`` on the routed netlist once
-       the power bench includes it (a scratch run reads 20.18 nW, listed as
-       ``power_routed``)
+       cells and plain fill only; ``power_typ`` on the routed netlist, which
+       the power bench now includes (20.18 nW in a scratch run, missed by
+       0.18 nW and listed)
    * - R12
      - At fast the trim runs at 1.32 V and the trip at 1.05 V, 270 mV apart,
        where the budget assumed 50 mV.
@@ -309,11 +309,12 @@ gives, except the crossings, which run outside CI and are recorded in
      - The datasheet gives each part of the average power against its
        budget line (controller leakage and switching, oscillator, power-on
        reset, and the core's energy per sample with its leakage), so a
-       routed netlist that moves one part shows which. The power bench is
-       to run the routed netlist once the flow exists.
-     - ``power_typ`` in run H (19.94 nW, 0.06 nW to spare), the core's
-       idle deck (run S9 of ``doc/datasheet.md``) and the datasheet's power
-       table; the routed netlist is not built yet
+       routed netlist that moves one part shows which. The power bench
+       runs the routed netlist.
+     - ``power_typ`` on the routed netlist (20.18 nW, run P of
+       ``doc/datasheet.md``, missed by 0.18 nW and listed in
+       ``signoff/pending``), the core's idle deck (run S9) and the
+       datasheet's power table
    * - C11
      - The reference carries the divider's charge. Node m is reset to vref
        while the plates are still at the rails, and the plates then return

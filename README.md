@@ -80,7 +80,7 @@ Figures come from run H, the clean-clone run of `.ci/run` on commit d3a0544 with
 | oscillator frequency (`osc_freq`) | 2.5 to 32 kHz | 7.72 kHz (tt), 6.95 kHz (slow), 6.61 kHz (fast) | schematic | |
 | oscillator after a drop to 0.65 V (`osc_freq_low`) | 2.5 kHz or more | 14.3 kHz (tt), 6.1 kHz (slow), 17.2 kHz (fast) | schematic | |
 | clock edge (`osc_slew`) | 20 ns or less | 2.4 ns (tt), 6.2 ns (slow), 2.9 ns (fast) | schematic | |
-| average power (`power_typ`) | 20 nW or less | 19.94 nW (tt) | extracted core | met by 0.06 nW |
+| average power (`power_typ`) | 20 nW or less | 20.18 nW (tt) on the routed controller (scratch run of f99aabf, section "Controller layout"); 19.94 nW on the synthesised netlist in run H | extracted core, routed controller | missed by 0.18 nW, listed |
 | average power at fast, stretch (`power_fast_stretch`) | 150 nW or less | 496.1 nW (fast) | extracted core | missed |
 | core alone, offset after trim (`core`: `offset_cal`) | 3 mV or less, nominal devices | 1.55 mV (tt), 3.15 mV (slow), 0.15 mV (fast) | extracted core | missed at slow, listed |
 | core layout | zero DRC errors, LVS match | 0 errors, match; 10,437 um2 (149.9 by 69.6 um), 814 fF of extracted wiring | layout | |
@@ -93,7 +93,7 @@ The model rows come from `signoff sim signoff/medsup.toml model --corner CORNER 
 
 The two flow lines come from the flow bench's own run, not from run H (section "Controller layout").
 
-Average power at tt is 19.94 nW, so `power_typ` is met with 0.06 nW to spare. The controller draws 13.65 nW (9.6 nA of it stdcell leakage), the core 3.31 nW, the oscillator 2.33 nW and the power-on reset 0.65 nW (signoff sim of the power bench at tt on commit ee43dea, 2026-12-23, whose blocks run H repeats to the printed digit with the latched power-on reset and the power bench at reltol=2e-4). Against run E's 20.59 nW, one clock buffer in the controller took about 0.5 nW off the controller and 0.2 nW off the oscillator, because the oscillator's edge now reaches one gate instead of 13 clock pins. The routed netlist of the flow adds 183 fF of wire capacitance, and with it in a scratch copy of the power bench the controller draws 13.86 nW and the whole circuit 20.18 nW, which misses the row by 0.18 nW (section "Controller layout"). The power-on reset's short falls and the offset after the trim are the open rows of the circuit, and `signoff/pending` gives their figures and causes.
+On the synthesised netlist, average power at tt was 19.94 nW, and the routed controller's wiring brings it to 20.18 nW, over the 20 nW of `power_typ` (section "Controller layout"). The controller draws 13.65 nW (9.6 nA of it stdcell leakage), the core 3.31 nW, the oscillator 2.33 nW and the power-on reset 0.65 nW (signoff sim of the power bench at tt on commit ee43dea, 2026-12-23, whose blocks run H repeats to the printed digit with the latched power-on reset and the power bench at reltol=2e-4). Against run E's 20.59 nW, one clock buffer in the controller took about 0.5 nW off the controller and 0.2 nW off the oscillator, because the oscillator's edge now reaches one gate instead of 13 clock pins. The routed netlist of the flow adds 183 fF of wire capacitance, and with it in a scratch copy of the power bench the controller draws 13.86 nW and the whole circuit 20.18 nW, which misses the row by 0.18 nW (section "Controller layout"). The power-on reset's short falls and the offset after the trim are the open rows of the circuit, and `signoff/pending` gives their figures and causes.
 
 The datasheet (`doc/datasheet.md`) gives these figures as an integrator reads them, as minimum, typical and maximum, with the power parts, timing, trim, comparator noise and the load on vref.
 
@@ -186,7 +186,7 @@ With the routed netlist in place of the synthesised one, the power bench at tt r
 | power-on reset | 0.65 nW | 0.65 nW | 0.65 nW |
 | total | 19.94 nW | 20.21 nW | 20.18 nW |
 
-The wiring costs about 0.2 nW in the controller, where the clock, count and gated-clock nets switch every frame, so `power_typ` (20 nW) would be missed by 0.18 nW on the routed netlist. The power bench still runs the synthesised netlist, and `power_routed` in `signoff/pending` holds the figure.
+The wiring costs about 0.2 nW in the controller, where the clock, count and gated-clock nets switch every frame, so `power_typ` (20 nW) is missed by 0.18 nW on the routed netlist. The power bench now includes `build/flow/medsup_ctrl_routed.spice`, which `make all` builds, and `medsup:spec:power_typ` in `signoff/pending` holds the figure until a design change finds the 0.2 nW.
 
 The flow takes about one minute of CPU on one thread. `signoff sim signoff/medsup.toml flow --corner tt` on commit f99aabf (2026-12-24 01:15 UTC) took 54 s of wall time, in which the flow script used 58 s of CPU, and printed the figures above.
 

@@ -1,6 +1,6 @@
 # medsup datasheet
 
-medsup is a power-on reset and brown-out supervisor for the 1.2 V core of a battery-powered microcontroller on IHP SG13G2. It holds the core in reset until the supply has passed a rising trip near 1.075 V, asserts reset and raises a brown-out flag when the supply falls below 1.05 V, and draws 19.94 nW on average at typical. It trims its own comparator at every start-up, so it needs no factory trim of the trip, only the static oscillator setting of its process corner.
+medsup is a power-on reset and brown-out supervisor for the 1.2 V core of a battery-powered microcontroller on IHP SG13G2. It holds the core in reset until the supply has passed a rising trip near 1.075 V, asserts reset and raises a brown-out flag when the supply falls below 1.05 V, and draws 20.18 nW on average at typical, just over its 20 nW target (see "Average power"). It trims its own comparator at every start-up, so it needs no factory trim of the trip, only the static oscillator setting of its process corner.
 
 ## How it works
 
@@ -21,7 +21,7 @@ Once released, the part samples the falling trip in every frame. A sample that r
 
 ![the drawn core](plots/core_layout.png)
 
-The sampling core (divider, comparator with its trim array, 1 pF of vref decoupling, header and isolation) is drawn, with zero DRC errors and an LVS match, on 10,437 um2 (149.9 by 69.6 um) with 814 fF of extracted wiring. The power-on reset and the oscillator are schematics with wire loads estimated from a floorplan, and the controller is synthesized to sg13g2 stdcells but not yet placed and routed.
+The sampling core (divider, comparator with its trim array, 1 pF of vref decoupling, header and isolation) is drawn, with zero DRC errors and an LVS match, on 10,437 um2 (149.9 by 69.6 um) with 814 fF of extracted wiring. The power-on reset and the oscillator are schematics with wire loads estimated from a floorplan, and the controller is synthesized to sg13g2 stdcells and placed and routed by the kit's stock OpenROAD flow (67 cells, 183.2 fF of extracted wiring).
 
 ## Pins
 
@@ -94,7 +94,7 @@ Minimum and maximum are taken over the three corners and, where a row has them, 
 | oscillator frequency | 6.61 (fast) | 7.72 | 7.72 (tt) | kHz | 2.5 to 32 | schematic | H |
 | oscillator frequency at VDD = 0.65 V | 6.1 (slow) | 14.3 | 17.2 (fast) | kHz | 2.5 or more | schematic | H |
 | clock edge at the controller | 2.4 (tt) | 2.4 | 6.2 (slow) | ns | 20 or less | schematic | H |
-| average power at tt, 1.2 V, 27 C | | 19.94 | | nW | 20 or less | extracted core | H |
+| average power at tt, 1.2 V, 27 C | | 20.18 | | nW | 20 or less, missed | extracted core, routed controller | P |
 | average power at fast, 1.32 V, 70 C | | | 496.1 | nW | stretch 150 or less, missed | extracted core | H |
 | vref disturbance behind 100 kohm while running, less 0.6 V | -9.1 | | +30.9 | mV | | extracted core | S5 |
 | net charge per sample into vref's source at 1.2 V | 71.9 | 72.0 | 72.2 | fC | | extracted core | S5 |
@@ -103,7 +103,7 @@ The whole circuit (power-up, release, settling at the corner supply, a dip to 0.
 
 ## Average power
 
-Average power at tt, 1.2 V and 27 C is 19.94 nW over four sample periods after release, with the controller simulated as its synthesized stdcell transistors and clocked by the transistor oscillator. It is the sum of the parts below, each against the line of the power budget that the design was planned to.
+On the synthesized controller, average power at tt, 1.2 V and 27 C was 19.94 nW over four sample periods after release (run H), with the controller simulated as its stdcell transistors and clocked by the transistor oscillator. It is the sum of the parts below, each against the line of the power budget that the design was planned to.
 
 | part | tt (nW) | budget (nW) | note |
 |---|---|---|---|
@@ -117,7 +117,7 @@ Average power at tt, 1.2 V and 27 C is 19.94 nW over four sample periods after r
 
 The block figures come from the power bench at tt on commit ee43dea (2026-12-23), which run H repeats to the printed digit. The controller's leakage is its 9.6 nA of stdcell leakage times 1.2 V, and its switching is what is left of its 13.65 nW. The power bench measures the core as one block (3.31 nW), so its leakage between samples comes from a separate deck (run S9, `make core-idle`), which holds the core at tt with the controller's outputs as they stand between samples: header off, node m reset, plates on vref. The core then draws 0.259 nA, or 0.31 nW. The rest of the core's power, 3.00 nW, is its energy per sample times the sample rate, which at the tt frame rate (7.72 kHz / 8 = 0.965 kHz) is 3.11 pJ per sample, twice its budget line of 1.5 pJ. The oscillator and the sample energy are over their lines by 0.83 and 1.50 nW, and the controller's switching and the core's leakage under theirs by 0.37 and 0.19 nW. With the small differences of the other lines, the parts take 1.74 of the 1.8 nW that the budget kept in hand.
 
-Note that the margin against the 20 nW row is 0.06 nW, and the controller has not yet been through place and route, whose wires will add switching power. At fast (1.32 V, 70 C) the part draws 496.1 nW, 430.4 nW of it the controller's stdcell leakage and switching, so the 150 nW stretch row is missed.
+With the routed controller, whose extracted wiring (183.2 fF) is simulated as capacitors on its nets, the total is 20.18 nW (run P): the controller draws 13.86 nW, the core 3.33, the oscillator 2.34 and the power-on reset 0.65. The wiring of the clock, count and gated-clock nets adds about 0.2 nW, so the 20 nW row is missed by 0.18 nW and stands in the open rows below. At fast (1.32 V, 70 C) the part draws 496.1 nW, 430.4 nW of it the controller's stdcell leakage and switching, so the 150 nW stretch row is missed.
 
 ## Power-up, release and brown-out
 
@@ -187,7 +187,7 @@ These are listed in signoff/pending with their figures and the attempts made, an
 | oscillator power (`osc_power_budget`) | over its budget line | 2.33 nW against 1.5 nW. The total still meets 20 nW. |
 | energy per sample (`core_sample_budget`) | over its budget line | 3.11 pJ against 1.5 pJ, 3.00 nW of the core's 3.31 nW at tt. The total still meets 20 nW. |
 | controller size (`ctrl_cell_budget`) | over its budget line | 53 logic cells, a port buffer and a clock buffer against 45 cells, with 13.65 nW against 14.0 nW for leakage and switching. |
-| place and route of the controller | not done | The power figures are for the synthesized netlist without routing, whose wires will add switching power to a margin of 0.06 nW. |
+| average power (`power_typ`) | missed by 0.18 nW | 20.18 nW at tt on the routed controller (run P), 19.94 nW on the synthesized one (run H). The routed wiring adds about 0.2 nW of switching. |
 | sign-off run time (`run_time`) | over target | The power bench and the whole-circuit benches are over their per-run targets. This affects verification only. |
 
 ## Runs
@@ -205,5 +205,6 @@ Run H is the clean-clone CI of commit d3a0544 with an empty HOME, started on 202
 | S7 | `signoff sim signoff/medsup.toml dip --corner tt --out /tmp/sheet_dip` | 106d794 | 00:57 | 22.8 |
 | S8 | `make trim-record SHEET_TRIM=/tmp/sheet_trip_tt/spec/trip/tt_sample_1`, the trim phase of S1's sample 1 rerun with its trim lines written | 3f2a5eb, with the target of 106d794 | 00:32 | 0.5 |
 | S9 | `make core-idle` | 34628da | 01:15 | 0.02 |
+| P | `signoff sim signoff/medsup.toml power --corner tt` with the routed netlist of `make flow`, in a scratch copy | f99aabf | 01:13 | 44 (wall) |
 
 The function deck of S5 already saves v(vref), so it ran as committed. S5 and S7 took more than the 20 minutes allowed for one simulation, as these decks do in run H, which `run_time` in signoff/pending records. The plots come from these folders with `make plot-env` once and then `make datasheet-plots SHEET_TRIP="/tmp/sheet_trip_tt /tmp/sheet_trip_slow /tmp/sheet_trip_fast" SHEET_RAMP=/tmp/sheet_ramp SHEET_DIP=/tmp/sheet_dip SHEET_FUNCTION=/tmp/sheet_function SHEET_TRIM=/tmp/sheet_trip_tt/spec/trip/tt_sample_1`, and `make datasheet-runs` repeats S1 to S3 and S5 to S7 into build/sheet.

@@ -180,7 +180,7 @@ The fall at ff and 0 C follows the gate area and meets 0.9 V below about 0.4 um2
 
 **A leakage-weighted library gave ABC no gain.** A copy of the typ Liberty with each cell's area replaced by its leakage mapped the controller to 54 logic cells and 5.25 nW of Liberty leakage, against 53 cells and 5.04 nW with the kit's areas and the same script. Of seven ABC scripts tried with either library, the best gave 4.93 nW with 55 cells, 0.11 nW less for two more cells, so the mapping stays as it was. Moving the five code registers to latches (0.11 nW less each) was weighed and not tried, because each latch would need an enable of its own to break the hold term of the search, and five enable gates leak about as much as the latches save.
 
-**The routed controller misses the power row.** With the flow's routed netlist, which has the same 67 cells and 210.6 fF of extracted wiring, the power bench at tt read 13.88 nW for the controller and 20.21 nW in all, against 13.65 and 19.94 nW on the synthesised netlist (scratch `signoff sim`, 2026-12-24). The clock, count and gated-clock nets switch in every frame and carry about 6 to 10 fF each. A 65% core inside a narrow ring brought the wiring to 183.2 fF, but the controller only to 13.86 nW and the total to 20.18 nW. Most of the saving was on static port nets, while the switching nets changed little (the three count nets from 24.2 to 21.2 fF, the buffered clock from 6.1 to 5.6 fF). Not fixed, and listed as `power_routed`.
+**The routed controller misses the power row.** With the flow's routed netlist, which has the same 67 cells and 210.6 fF of extracted wiring, the power bench at tt read 13.88 nW for the controller and 20.21 nW in all, against 13.65 and 19.94 nW on the synthesised netlist (scratch `signoff sim`, 2026-12-24). The clock, count and gated-clock nets switch in every frame and carry about 6 to 10 fF each. A 65% core inside a narrow ring brought the wiring to 183.2 fF, but the controller only to 13.86 nW and the total to 20.18 nW. Most of the saving was on static port nets, while the switching nets changed little (the three count nets from 24.2 to 21.2 fF, the buffered clock from 6.1 to 5.6 fF). Not fixed. The power bench runs the routed netlist, and the miss is listed under `medsup:spec:power_typ`.
 
 ## Simulation
 
