@@ -136,6 +136,7 @@ Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores
 | offset | 30 | 0.7, 0.8, 1.0 | 0.8 | 1 |
 | model | 3 | not in run H; 4.3 CPU minutes at tt, 3.9 at fast and about 5 wall minutes at slow with its core extraction (signoff sim, 2026-12-24) | | 6 |
 | logic | 1 | under 0.01 (0.3 s wall, 0.19 s of CPU for the three runs, measured with `time` on 2026-12-24; not in run H) | | |
+| flow | 1 | about 1 (58 to 67 s of CPU for the flow script, signoff sim on f99aabf, 2026-12-24; not in run H) | | |
 
 Run H took 56.9 minutes (3413 s) from the start of `.ci/run` to its last verdict, within the 60-minute budget; run G took 61.0. In the sign-off of signoff/medsup.toml the rows took 3186 s and the planted fault 112 s, and the checks of signoff/core.toml about one minute. The power bench at tt still sets the wall time. Since run G it runs at reltol=2e-4 with a 0.5 us maximum step, with every block's power within 0.01 nW of reltol=1e-4, and the whole-circuit decks at abstol=1e-14, which halved their Newton iterations at slow. With fewer runs at once, `signoff sim` took these minutes per run, wall time from the times of the run's files, which is close to its CPU time with two or three runs on the 8 cores (commit dfd77b3 with each deck's change, 2026-12-23, the runs of doc/failures.md, section "Simulation"), with the same figures as run H:
 
