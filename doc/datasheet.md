@@ -184,8 +184,8 @@ These are listed in signoff/pending with their figures and the attempts made, an
 | power-on reset at ff and 0 to 27 C (`crossing_por_fall_ff`) | missed, outside the locked corners | On a 100 ms fall reset re-asserts at 0.905 to 0.947 V, above 0.9 V, because the gate leakage of the comparator's lv device pulls the divider taps low. It asserts once and does not chatter. |
 | comparator offset after the trim (`offset_cal`) | missed | Up to 3.15 mV (tt), 3.25 mV (slow) and 6.35 mV (fast) against 3 mV, from about 1.3 mV of decision memory and trim steps of 3 to 4 mV at the carries of the drawn array. The trip rows hold. |
 | average power at fast (`power_fast_stretch`) | stretch, missed | 496.1 nW against 150 nW, 430.4 nW of it the stdcell controller's leakage and switching. |
-| oscillator power (`osc_power_budget`) | over its budget line | 2.33 nW against 1.5 nW. The total still meets 20 nW. |
-| energy per sample (`core_sample_budget`) | over its budget line | 3.11 pJ against 1.5 pJ, 3.00 nW of the core's 3.31 nW at tt. The total still meets 20 nW. |
+| oscillator power (`osc_power_budget`) | over its budget line | 2.33 nW against 1.5 nW. With the routed controller the total misses 20 nW by 0.18 nW. |
+| energy per sample (`core_sample_budget`) | over its budget line | 3.11 pJ against 1.5 pJ, 3.00 nW of the core's 3.31 nW at tt. With the routed controller the total misses 20 nW by 0.18 nW. |
 | controller size (`ctrl_cell_budget`) | over its budget line | 53 logic cells, a port buffer and a clock buffer against 45 cells, with 13.65 nW against 14.0 nW for leakage and switching. |
 | average power (`power_typ`) | missed by 0.18 nW | 20.18 nW at tt on the routed controller (run P), 19.94 nW on the synthesized one (run H). The routed wiring adds about 0.2 nW of switching. |
 | sign-off run time (`run_time`) | over target | The power bench and the whole-circuit benches are over their per-run targets. This affects verification only. |
