@@ -54,7 +54,7 @@ The core is drawn and checked (zero DRC errors, LVS match), and every bench that
 
 ## Results
 
-Figures come from run H, the clean-clone run of `.ci/run` on commit d3a0544 with an empty HOME, started on 2026-12-23 at 22:00 UTC on 8 cores, with the core simulated as its capacitance-only extraction (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`). Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The oscillator and the power-on reset are schematics with estimated wire loads. signoff's own table labels every whole-circuit figure schematic, because the kit's stdcells in those benches have no layout; the source column below names the core's view.
+Figures come from run J, the clean-clone run of `.ci/run` on commit a82092d with an empty HOME, started on 2026-12-24 at 02:16 UTC on 8 cores, with the core simulated as its capacitance-only extraction (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`). Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The oscillator and the power-on reset are schematics with estimated wire loads. signoff's own table labels every whole-circuit figure schematic, because the kit's stdcells in those benches have no layout; the source column below names the core's view.
 
 | row | limit | figure | source | still open |
 |---|---|---|---|---|
@@ -68,8 +68,8 @@ Figures come from run H, the clean-clone run of `.ci/run` on commit d3a0544 with
 | release after 1.12 V (`ramp_release`) | 15 ms or less | 2.91 to 3.68 ms (tt), 4.32 to 4.99 ms (slow), 3.70 to 4.23 ms (fast) | extracted core | |
 | held from 0.7 V (`ramp_hold`) | 0.7 V or less | 0.30 to 0.37 V | extracted core | |
 | never released below 1.05 V (`ramp_no_early_release`) | 1.05 V or more | 1.200 V (tt, slow), 1.319 V (fast) | extracted core | reads the final supply; `trip_rise` holds the rising trip |
-| power-on reset release (`por_release`) | 0.75 to 1.0 V on 10 us, 1 ms and 100 ms ramps | 0.889 to 0.927 V (tt), 0.857 to 0.880 V (slow), 0.868 to 0.898 V (fast) | schematic | |
-| power-on reset fall (`por_fall`) | 0.6 to 0.9 V on 10 us, 1 ms and 100 ms falls | 0.673 to 0.845 V (tt), 0.320 to 0.744 V (slow), 0.438 to 0.861 V (fast) | schematic | missed on short falls at slow and fast, listed; the crossings at ff from 0 to 27 C read 0.905 to 0.947 V on the 100 ms fall, listed |
+| power-on reset release (`por_release`) | 0.75 to 1.0 V on 10 us, 1 ms and 100 ms ramps | 0.889 to 0.927 V (tt), 0.858 to 0.880 V (slow), 0.868 to 0.899 V (fast) | schematic | |
+| power-on reset fall (`por_fall`) | 0.6 to 0.9 V on 10 us, 1 ms and 100 ms falls | 0.673 to 0.842 V (tt), 0.320 to 0.740 V (slow), 0.438 to 0.861 V (fast) | schematic | missed on short falls at slow and fast, listed; the crossings at ff from 0 to 27 C read 0.905 to 0.947 V on the 100 ms fall, listed |
 | fast dip to 0.4 V caught (`por_dip_caught`) | 1 | 1 | schematic | |
 | fast second power-up (`por_repeat`) | 0.75 to 1.0 V | 0.906 V (tt), 0.866 V (slow), 0.853 V (fast) | schematic | |
 | brown-out flag latency (`dip_flag`) | 5 ms or less | 0.65 ms (tt), 0.20 ms (slow), 0.50 ms (fast) | extracted core | |
@@ -80,8 +80,8 @@ Figures come from run H, the clean-clone run of `.ci/run` on commit d3a0544 with
 | oscillator frequency (`osc_freq`) | 2.5 to 32 kHz | 7.72 kHz (tt), 6.95 kHz (slow), 6.61 kHz (fast) | schematic | |
 | oscillator after a drop to 0.65 V (`osc_freq_low`) | 2.5 kHz or more | 14.3 kHz (tt), 6.1 kHz (slow), 17.2 kHz (fast) | schematic | |
 | clock edge (`osc_slew`) | 20 ns or less | 2.4 ns (tt), 6.2 ns (slow), 2.9 ns (fast) | schematic | |
-| average power (`power_typ`) | 20 nW or less | 20.18 nW (tt) on the routed controller (scratch run of f99aabf, section "Controller layout"); 19.94 nW on the synthesised netlist in run H | extracted core, routed controller | missed by 0.18 nW, listed |
-| average power at fast, stretch (`power_fast_stretch`) | 150 nW or less | 496.1 nW (fast) | extracted core | missed |
+| average power (`power_typ`) | 20 nW or less | 20.18 nW (tt) on the routed controller; 19.94 nW on the synthesised netlist in run H (commit d3a0544, 2026-12-23) | extracted core, routed controller | missed by 0.18 nW, listed |
+| average power at fast, stretch (`power_fast_stretch`) | 150 nW or less | 496.4 nW (fast) | extracted core, routed controller | missed |
 | core alone, offset after trim (`core`: `offset_cal`) | 3 mV or less, nominal devices | 1.55 mV (tt), 3.15 mV (slow), 0.15 mV (fast) | extracted core | missed at slow, listed |
 | core layout | zero DRC errors, LVS match | 0 errors, match; 10,437 um2 (149.9 by 69.6 um), 814 fF of extracted wiring | layout | |
 | model trip against transistors (`model_trip`) | 8 mV or less | 5.2 mV (tt), 4.9 mV (slow), 0.6 mV (fast), from `signoff sim signoff/medsup.toml model` at each corner on 2026-12-24 | model, extracted core | |
@@ -91,7 +91,7 @@ Figures come from run H, the clean-clone run of `.ci/run` on commit d3a0544 with
 
 The model rows come from `signoff sim signoff/medsup.toml model --corner CORNER --samples 0` on 2026-12-24: tt on commit c141b6f, fast on the code of commit c6c9dca, whose change only names the core's view in the bench's output. At tt the model trims to code 8 and trips at 1.0534 V, the extracted core trims to code 7 and trips at 1.0482 V. The model's own trip at code 7 is 1.0504 V, so 3.0 mV of the 5.2 mV is one code of difference between the two trims, and 2.2 mV is the rest. At fast the model takes code 6 and the core code 7, with trips of 1.0517 and 1.0511 V. At slow the model takes code 8 and the core code 7, again one code apart, and the trips differ by 4.9 mV (`--out /tmp/model3_slow`, after the power-on reset fit got its ammeter, doc/failures.md, section "Simulation").
 
-The two flow lines come from the flow bench's own run, not from run H (section "Controller layout").
+The model, controller bench and flow lines are also run J's, and repeat the `signoff sim` runs named in them.
 
 On the synthesised netlist, average power at tt was 19.94 nW, and the routed controller's wiring brings it to 20.18 nW, over the 20 nW of `power_typ` (section "Controller layout"). The controller draws 13.65 nW (9.6 nA of it stdcell leakage), the core 3.31 nW, the oscillator 2.33 nW and the power-on reset 0.65 nW (signoff sim of the power bench at tt on commit ee43dea, 2026-12-23, whose blocks run H repeats to the printed digit with the latched power-on reset and the power bench at reltol=2e-4). Against run E's 20.59 nW, one clock buffer in the controller took about 0.5 nW off the controller and 0.2 nW off the oscillator, because the oscillator's edge now reaches one gate instead of 13 clock pins. The routed netlist of the flow adds 183 fF of wire capacitance, and with it in a scratch copy of the power bench the controller draws 13.86 nW and the whole circuit 20.18 nW, which misses the row by 0.18 nW (section "Controller layout"). The power-on reset's short falls and the offset after the trim are the open rows of the circuit, and `signoff/pending` gives their figures and causes.
 
@@ -121,24 +121,24 @@ The drift line is measured by the trim drift bench (run E): on every one of its 
 
 ## Run time
 
-Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores, and no simulation over 20 minutes of CPU. Each ngspice run takes one thread. The table gives the wall time of each run in run H, from the times of its files, with 8 runs sharing the 8 cores most of the time; run G's most is beside it.
+Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores, and no simulation over 20 minutes of CPU. Each ngspice run takes one thread. The table gives the wall time of each run in run J, from the times of its files, with 8 runs sharing the 8 cores most of the time; run H's most is beside it.
 
-| bench | runs | minutes per run (least, median, most) | run G, most | target |
+| bench | runs | minutes per run (least, median, most) | run H, most | target |
 |---|---|---|---|---|
-| power | 2 | 38.5 (fast), 47.6 (tt) | 57.9 | 15 |
-| function | 3 | 26.6, 28.5, 31.7 (fast, slow, tt) | 40.9 | 10 |
-| dip | 3 | 24.4, 26.3, 28.1 (fast, slow, tt) | 40.0 | 10 |
-| ramp | 6 | 3.5, 3.9, 4.5 | 9.4 | 3 |
-| drift | 5 | 4.5, 4.6, 5.3 | 4.5 | |
-| osc | 6 | 1.3, 2.0, 2.2 | 2.0 | |
-| trip | 30 | 1.7, 1.9, 2.1 | 2.2 | 2 |
-| por | 18 | 0.8, 1.4, 2.2 | 2.0 | |
-| offset | 30 | 0.7, 0.8, 1.0 | 0.8 | 1 |
-| model | 3 | not in run H; 4.3 CPU minutes at tt, 3.9 at fast and about 5 wall minutes at slow with its core extraction (signoff sim, 2026-12-24) | | 6 |
-| logic | 1 | under 0.01 (0.3 s wall, 0.19 s of CPU for the three runs, measured with `time` on 2026-12-24; not in run H) | | |
-| flow | 1 | about 1 (58 to 67 s of CPU for the flow script, signoff sim on f99aabf, 2026-12-24; not in run H) | | |
+| power | 2 | 32.0 (fast), 37.6 (tt) | 47.6 | 15 |
+| function | 3 | 23.3, 25.0, 27.5 (fast, slow, tt) | 31.7 | 10 |
+| dip | 3 | 21.2, 23.6, 25.2 (fast, slow, tt) | 28.1 | 10 |
+| ramp | 6 | 2.7, 3.1, 3.8 | 4.5 | 3 |
+| drift | 5 | 4.3, 4.5, 4.5 | 5.3 | |
+| model | 3 | 4.0, 4.1, 4.4 (fast, slow, tt) | | 6 |
+| osc | 6 | 1.1, 1.8, 1.9 | 2.2 | |
+| trip | 30 | 1.6, 1.7, 1.9 | 2.1 | 2 |
+| por | 18 | 0.8, 1.3, 1.8 | 2.2 | |
+| flow | 1 | 1.0 | | |
+| offset | 30 | 0.7, 0.8, 0.9 | 1.0 | 1 |
+| logic | 1 | under 0.1 (0.19 s of CPU for its three Icarus runs, by `time` on 2026-12-24) | | |
 
-Run H took 56.9 minutes (3413 s) from the start of `.ci/run` to its last verdict, within the 60-minute budget; run G took 61.0. In the sign-off of signoff/medsup.toml the rows took 3186 s and the planted fault 112 s, and the checks of signoff/core.toml about one minute. The power bench at tt still sets the wall time. Since run G it runs at reltol=2e-4 with a 0.5 us maximum step, with every block's power within 0.01 nW of reltol=1e-4, and the whole-circuit decks at abstol=1e-14, which halved their Newton iterations at slow. With fewer runs at once, `signoff sim` took these minutes per run, wall time from the times of the run's files, which is close to its CPU time with two or three runs on the 8 cores (commit dfd77b3 with each deck's change, 2026-12-23, the runs of doc/failures.md, section "Simulation"), with the same figures as run H:
+Run J took 58.0 minutes (3477 s) from the start of `.ci/run` to its last verdict, within the 60-minute budget; run H took 56.9. In the sign-off of signoff/medsup.toml the rows took 2870 s and the three planted faults 450 s, most of it the power-on reset fault, which reruns the por bench at every corner and ramp after the rows, and the checks of signoff/core.toml about one minute. The power bench now stops about a quarter frame after the last header turn-on it measures, and the rows took less wall time than in run H (3186 s) although the model, flow and controller benches were added. The power bench runs at reltol=2e-4 with a 0.5 us maximum step, with every block's power within 0.01 nW of reltol=1e-4, and the whole-circuit decks at abstol=1e-14, which halved their Newton iterations at slow. With fewer runs at once, `signoff sim` took these minutes per run, wall time from the times of the run's files, which is close to its CPU time with two or three runs on the 8 cores (commit dfd77b3 with each deck's change, 2026-12-23, the runs of doc/failures.md, section "Simulation"):
 
 | bench | tt | slow | fast |
 |---|---|---|---|
@@ -147,7 +147,7 @@ Run H took 56.9 minutes (3413 s) from the start of `.ci/run` to its last verdict
 | dip | 17.7 | 18.9 | 15.0 |
 | ramp, 10 us and 1 ms | 2.1, 2.0 | 2.8, 2.5 | 2.1, 2.1 |
 
-Under the full load of run H the same runs took about 1.4 to 1.8 times as long; why a run slows down when all 8 cores are busy was not measured. The offset bench meets its target and the trip bench comes within 0.1 minute of its own. The por bench got slower with the latched release: `signoff sim` of the por deck at tt on dfd77b3 and on this block, side by side with 12 runs on the 8 cores (2026-12-23 23:14 UTC), took 1.2 to 2.2 and 1.5 to 2.7 minutes per run, about a fifth more for its 14 more devices and caps; where its time points go was not measured. At the ff crossings it now takes about five minutes a case against 48, because it no longer chatters. The power bench is over the 20-minute limit for one simulation in both measurements and the whole-circuit decks under full load, and all of them and the ramp runs are over their targets, so `run_time` stays in `signoff/pending`. The power bench's steps at each clock edge follow the controller's flip-flops' internal nodes. The whole-circuit decks spend about 950 time points on each oscillator cycle, and the oscillator bench alone takes about 860 at the same tolerances, so the points belong to the oscillator and not to the controller's bridges; ngspice runs any deck with XSPICE devices at trtol=1, and the default trtol stops the slow corner at the Schmitt edge. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
+Under the full load of a sign-off the same runs took about 1.2 to 1.8 times as long; why a run slows down when all 8 cores are busy was not measured. The offset and trip benches meet their targets. The por bench got slower with the latched release: `signoff sim` of the por deck at tt on dfd77b3 and on this block, side by side with 12 runs on the 8 cores (2026-12-23 23:14 UTC), took 1.2 to 2.2 and 1.5 to 2.7 minutes per run, about a fifth more for its 14 more devices and caps; where its time points go was not measured. At the ff crossings it now takes about five minutes a case against 48, because it no longer chatters. The power bench is over the 20-minute limit for one simulation in both measurements and the whole-circuit decks under full load, and all of them and the ramp runs are over their targets, so `run_time` stays in `signoff/pending`. The power bench's steps at each clock edge follow the controller's flip-flops' internal nodes. The whole-circuit decks spend about 950 time points on each oscillator cycle, and the oscillator bench alone takes about 860 at the same tolerances, so the points belong to the oscillator and not to the controller's bridges; ngspice runs any deck with XSPICE devices at trtol=1, and the default trtol stops the slow corner at the Schmitt edge. Where the time points go, and what was tried, is in doc/failures.md (section "Simulation").
 
 ## Controller layout
 
