@@ -10,16 +10,22 @@ medsup comparator noise: input-referred noise of the StrongARM's integration pha
 
 * whole comparator for the integration time: header on, code 16, both inputs on
 * vref, one clock edge of 20 ns behind 1 kohm as from the controller
-vdd vdd 0 1.2
-vref vref 0 0.6
-vhdr hdr_n 0 0
+* vref behind 100 kohm with the core's decoupling capacitor
+vdd vdd_src 0 1.2
+rsup vdd_src vdd 1
+vref vref_src 0 0.6
+rref vref_src vref 100k
+xcref vref 0 cap_cmim w=23.6u l=23.6u
+vlow low_src 0 0
+vhigh high_src 0 1.2
+rhdr low_src hdr_n 1k
 vclk clk_src 0 pwl(0 0 100n 0 120n 1.2)
 rclk clk_src cmp_clk 1k
-vt4 trim4 0 1.2
-vt3 trim3 0 0
-vt2 trim2 0 0
-vt1 trim1 0 0
-vt0 trim0 0 0
+rt4 high_src trim4 1k
+rt3 low_src trim3 1k
+rt2 low_src trim2 1k
+rt1 low_src trim1 1k
+rt0 low_src trim0 1k
 xcmp vdd 0 vref vref hdr_n cmp_clk trim4 trim3 trim2 trim1 trim0 above comparator
 
 * integration phase for .noise: the comparator's input pair and tail (XM1, XM2,

@@ -96,7 +96,9 @@ matching row stands in ``signoff/pending``.
      - high
      - Switching is budgeted at 2.5 nW with a sharp clock, for a total of
        18.2 nW.
-     - ``power_typ`` and its breakdown
+     - ``power_typ`` and its breakdown in the datasheet: the controller's
+       switching is 2.13 nW on the synthesised netlist (run H) and about
+       2.3 nW with the routed wiring (run P), under the 2.5 nW line
    * - R11
      - The stock flow's decap and port buffers add 14 to 55 nW that no bench
        sees.

@@ -16,8 +16,13 @@ def run(bench, measure):
     else:
         print(f"{bench}: no raw file given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    return report(bench, lambda: measure(read_raw(path)))
+
+
+def report(bench, measure):
+    """Prints the notes and figures that measure returns, or its error."""
     try:
-        figures, notes = measure(read_raw(path))
+        figures, notes = measure()
     except (RawError, MeasureError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1

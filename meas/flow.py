@@ -7,6 +7,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from .figures import report
 from .wave import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -132,16 +133,7 @@ def main(argv=None):
     if args.run and subprocess.run([str(ROOT / "flow" / "run.sh"), str(folder)]).returncode:
         print("flow: the flow script failed", file=sys.stderr)
         return 1
-    try:
-        figures, notes = measure(folder)
-    except MeasureError as error:
-        print(f"flow: {error}", file=sys.stderr)
-        return 1
-    for note in notes:
-        print(f"note: {note}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("flow", lambda: measure(folder))
 
 
 if __name__ == "__main__":

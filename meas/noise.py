@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .raw import RawError, read_raw, signal
+from .figures import report
+from .raw import read_raw, signal
 from .wave import MeasureError
 
 LOG_FIGURES = ("integration_s", "swing_v", "drain_v", "drain_a")
@@ -75,14 +76,7 @@ def main():
     if len(sys.argv) != 3:
         print("usage: python3 -m meas.noise LOG RAW", file=sys.stderr)
         return 2
-    try:
-        figures = measure(sys.argv[1], sys.argv[2])
-    except (RawError, MeasureError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("noise", lambda: (measure(sys.argv[1], sys.argv[2]), []))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@ import sys
 
 import numpy as np
 
-from .raw import RawError, read_raw, signal
+from .figures import report
+from .raw import read_raw, signal
 from .wave import MeasureError
 
 SOURCE_V = 0.6
@@ -104,14 +105,7 @@ def main():
     if len(sys.argv) != 2:
         print("usage: python3 -m meas.vref RAW", file=sys.stderr)
         return 2
-    try:
-        figures = measure(read_raw(sys.argv[1]))
-    except (RawError, MeasureError) as error:
-        print(f"vref: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("vref", lambda: (measure(read_raw(sys.argv[1])), []))
 
 
 if __name__ == "__main__":

@@ -10,6 +10,55 @@ from scripts.ctrl_spice import PORTS
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
+# a hand-written parasitics file in the flow's format: four nets, one coupling cap
+ROUTED_SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "medsup_ctrl"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 _000_
+*2 clock_buffer\\.clock
+*3 count[1]
+
+*PORTS
+clk I
+
+*D_NET *1 0.0015
+*CONN
+*I *5:Y O *D sg13g2_inv_1
+*CAP
+1 *1:1 0.0015
+*END
+
+*D_NET *2 0.00625
+*CONN
+*I *6:X O *D sg13g2_buf_1
+*CAP
+1 *2:1 0.005
+2 *2:1 *3:1 0.00125
+*END
+
+*D_NET *3 0.002
+*CONN
+*I *7:Q O *D sg13g2_dfrbpq_1
+*CAP
+1 *3:1 0.00075
+2 *3:1 *2:1 0.00125
+*END
+
+*D_NET clk 0.0004
+*CONN
+*P clk I
+*CAP
+1 clk 0.0004
+*END
+"""
+
 
 def flow_folder(tmp_path, slow="timing_slow.rpt", fast="timing_fast.rpt"):
     logs = tmp_path / "logs" / flow.DESIGN
@@ -113,19 +162,19 @@ def test_drc_database_without_items_fails():
 # routed netlist
 
 def test_spef_caps_known_answer():
-    caps = spef_net_caps((CASES / "routed.spef").read_text())
+    caps = spef_net_caps(ROUTED_SPEF)
     assert caps == pytest.approx({"_000_": 1.5e-15, "clock_buffer.clock": 6.25e-15,
                                   "count[1]": 2e-15, "clk": 0.4e-15})
 
 
 def test_truncated_spef_fails():
-    text = (CASES / "routed.spef").read_text()
+    text = ROUTED_SPEF
     with pytest.raises(ValueError, match="truncated"):
         spef_net_caps(text[: text.rindex("*END")])
 
 
 def test_spef_without_unit_fails():
-    text = (CASES / "routed.spef").read_text().replace("*C_UNIT 1 PF\n", "")
+    text = ROUTED_SPEF.replace("*C_UNIT 1 PF\n", "")
     with pytest.raises(ValueError, match="C_UNIT"):
         spef_net_caps(text)
 

@@ -80,7 +80,7 @@ Minimum and maximum are taken over the three corners and, where a row has them, 
 | comparator offset after the trim | 0.05 | | 6.35 (fast) | mV | 3 or less, missed | extracted core | H |
 | comparator offset before the trim | 3.15 (slow) | | 19.25 (fast) | mV | reported | extracted core | H |
 | offset after the trim, core alone, nominal devices | 0.15 (fast) | 1.55 | 3.15 (slow) | mV | 3 or less, missed at slow | extracted core | H |
-| comparator input noise per decision, rms | | 172 | | uV | reported, an estimate | schematic, .noise | S4 |
+| comparator input noise per decision, rms | | 169 | | uV | reported, an estimate | schematic, .noise | S4 |
 | reset release after VDD crosses 1.12 V | 2.91 (tt) | | 4.99 (slow) | ms | 15 or less | extracted core | H |
 | VDD from which reset is held | 0.30 | | 0.37 | V | 0.7 or less | extracted core | H |
 | VDD at release | 1.200 (tt, slow) | | 1.319 (fast) | V | 1.05 or more | extracted core | H |
@@ -149,11 +149,11 @@ The trip across the mismatch samples at each corner (runs S1 to S3, with the lim
 
 ## Comparator noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's noise is an estimate from a .noise analysis, not a measurement of decisions. The deck (benches/noise.sp, `make noise`) first runs a transient of the whole comparator at tt with both inputs on 0.6 V, to find how long the StrongARM integrates before its cross-coupled pair takes over. That is 0.86 ns, from the tail switch turning on to the first 50 mV fall of a latch output, during which the integration nodes fall by 476 mV. It then biases the comparator's own input pair and tail switch as in that phase, with the tail on, the inputs at 0.6 V and the drains held by noiseless loads at the middle of that fall, and runs .noise from 1 Hz to 100 GHz.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's noise is an estimate from a .noise analysis, not a measurement of decisions. The deck (benches/noise.sp, `make noise`) first runs a transient of the whole comparator at tt with both inputs on 0.6 V, to find how long the StrongARM integrates before its cross-coupled pair takes over. That is 0.89 ns, from the tail switch turning on to the first 50 mV fall of a latch output, during which the integration nodes fall by 475 mV. The transient drives the comparator as the core does: the supply behind 1 ohm, vref behind 100 kohm with the core's decoupling capacitor, and the header, trim and clock inputs behind 1 kohm. It then biases the comparator's own input pair and tail switch as in that phase, with the tail on, the inputs at 0.6 V and the drains held by noiseless loads at the middle of that fall, and runs .noise from 1 Hz to 100 GHz.
 
-A decision integrates its input over the window T, so it weights the input-referred noise density with (sin(pi f T) / (pi f T))^2, whose noise bandwidth is 1/(2T), here 583 MHz. The white density there is 6.56 nV/sqrt(Hz), which alone would give about 160 uV, and the flicker corner lies at a few megahertz. Integrated from 1 Hz with that weight, the noise is 172 uV rms at the comparator input. Flicker noise below 1 Hz is left out, because over seconds and longer it acts as a slow drift of the offset, which the trim taken at start-up does not follow either.
+A decision integrates its input over the window T, so it weights the input-referred noise density with (sin(pi f T) / (pi f T))^2, whose noise bandwidth is 1/(2T), here 563 MHz. The white density there is 6.56 nV/sqrt(Hz), which alone would give about 156 uV, and the flicker corner lies at a few megahertz. Integrated from 1 Hz with that weight, the noise is 169 uV rms at the comparator input. Flicker noise below 1 Hz is left out, because over seconds and longer it acts as a slow drift of the offset, which the trim taken at start-up does not follow either.
 
-At VDD this is about 1.8 times larger. Together with the kT/C noise of the 0.9 pF on node m (sqrt(kT/C) = 68 uV at 27 C), three sigma at VDD comes to 3 × 1.8 × sqrt(172^2 + 68^2) uV = 1.0 mV, against the 2.5 mV line of the trip error budget. The estimate leaves out the regeneration phase, whose noise reaches the input divided by the gain of the integration, and the noise of the divider's switches beyond kT/C.
+At VDD this is about 1.8 times larger. Together with the kT/C noise of the 0.9 pF on node m (sqrt(kT/C) = 68 uV at 27 C), three sigma at VDD comes to 3 × 1.8 × sqrt(169^2 + 68^2) uV = 0.98 mV, against the 2.5 mV line of the trip error budget. The estimate leaves out the regeneration phase, whose noise reaches the input divided by the gain of the integration, and the noise of the divider's switches beyond kT/C.
 
 ## Load on vref
 
@@ -199,12 +199,12 @@ Run H is the clean-clone CI of commit d3a0544 with an empty HOME, started on 202
 | S1 | `signoff sim signoff/medsup.toml trip --corner tt --samples 10 -j 2 --out /tmp/sheet_trip_tt` | 3f2a5eb | 00:23 | 18.3, 10 runs of 1.7 to 2.0 |
 | S2 | the same at `--corner slow` with `-j 1` | 3f2a5eb | 00:36 | 18.2, 10 runs of 1.7 to 1.9 |
 | S3 | the same at `--corner fast` with `-j 1` | 106d794 | 00:54 | 16.4, 10 runs of 1.5 to 1.9 |
-| S4 | `make noise` | 106d794 | 01:14 | 0.5 |
+| S4 | `make noise`, with the deck's sources behind their impedances | 94ad88c with the source impedances of the next commit | 03:20 | 0.5 |
 | S5 | `signoff sim signoff/medsup.toml function --corner tt --out /tmp/sheet_function` | 3f2a5eb | 00:32 | 24.8 |
 | S6 | `signoff sim signoff/medsup.toml ramp --corner tt --at tramp=1m --out /tmp/sheet_ramp` | 34628da | 01:16 | 3.3 |
 | S7 | `signoff sim signoff/medsup.toml dip --corner tt --out /tmp/sheet_dip` | 106d794 | 00:57 | 22.8 |
 | S8 | `make trim-record SHEET_TRIM=/tmp/sheet_trip_tt/spec/trip/tt_sample_1`, the trim phase of S1's sample 1 rerun with its trim lines written | 3f2a5eb, with the target of 106d794 | 00:32 | 0.5 |
-| S9 | `make core-idle` | 34628da | 01:15 | 0.02 |
+| S9 | `make core-idle` (rerun at 03:19 with the deck's control inputs behind 1 kohm, the same 0.310 nW) | 34628da | 01:15 | 0.02 |
 | P | `signoff sim signoff/medsup.toml power --corner tt` with the routed netlist of `make flow`, in a scratch copy | f99aabf | 01:13 | 44 (wall) |
 
 The function deck of S5 already saves v(vref), so it ran as committed. S5 and S7 took more than the 20 minutes allowed for one simulation, as these decks do in run H, which `run_time` in signoff/pending records. The plots come from these folders with `make plot-env` once and then `make datasheet-plots SHEET_TRIP="/tmp/sheet_trip_tt /tmp/sheet_trip_slow /tmp/sheet_trip_fast" SHEET_RAMP=/tmp/sheet_ramp SHEET_DIP=/tmp/sheet_dip SHEET_FUNCTION=/tmp/sheet_function SHEET_TRIM=/tmp/sheet_trip_tt/spec/trip/tt_sample_1`, and `make datasheet-runs` repeats S1 to S3 and S5 to S7 into build/sheet.

@@ -182,6 +182,10 @@ The fall at ff and 0 C follows the gate area and meets 0.9 V below about 0.4 um2
 
 **The routed controller misses the power row.** With the flow's routed netlist, which has the same 67 cells and 210.6 fF of extracted wiring, the power bench at tt read 13.88 nW for the controller and 20.21 nW in all, against 13.65 and 19.94 nW on the synthesised netlist (scratch `signoff sim`, 2026-12-24). The clock, count and gated-clock nets switch in every frame and carry about 6 to 10 fF each. A 65% core inside a narrow ring brought the wiring to 183.2 fF, but the controller only to 13.86 nW and the total to 20.18 nW. Most of the saving was on static port nets, while the switching nets changed little (the three count nets from 24.2 to 21.2 fF, the buffered clock from 6.1 to 5.6 fF). Not fixed. The power bench runs the routed netlist, and the miss is listed under `medsup:spec:power_typ`.
 
+**The stock flow added cells and crashed on the gated clocks.** Left at its defaults, the flow put decap_4 and decap_8 into the rows, a buffer on every port, two buffers on por_n (12 reset pins against Liberty's fanout of 8), and 42 hold buffers for misses that appear only while the slow and fast libraries share one session, where the gated clocks' generated clocks mix both corners' latency. The clock-tree builder crashed on the gated clocks. The fix is in the flow settings: plain fill cells, no port buffering, por_n kept as it is because the power-on reset's output stage is sized for its 12 pins, the tree builder pointed at clk alone, and the generated clocks created only when one corner is loaded for timing. The routed block holds the 67 cells of the synthesised netlist (README, section "Controller layout").
+
+**The first comparator model decided with no reference.** With both inputs at 0 V it compared their difference with its offset, so the reference check of the late-reference case read "above" and the controller would have trimmed before the reference arrived. The controller bench's late-reference case, which expects "below", brought it up. The StrongARM's input pair carries no current with both inputs near ground, so the model now reads "below" when both inputs are under 0.3 V, as the earlier RTL bench's charge model did.
+
 ## Simulation
 
 **Slow edges into kit gates stop the transient.** Edges of 20 ns or slower into stdcell inputs, and the whole-circuit decks near the power-on reset's release, stopped with "timestep too small". `.option abstol=1e-15 chgtol=1e-18 trtol=1` lets the whole-circuit, offset and trip decks run through, at two to three times the CPU time.
