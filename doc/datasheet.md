@@ -199,7 +199,7 @@ Run H is the clean-clone CI of commit d3a0544 with an empty HOME, started on 202
 | S1 | `signoff sim signoff/medsup.toml trip --corner tt --samples 10 -j 2 --out /tmp/sheet_trip_tt` | 3f2a5eb | 00:23 | 18.3, 10 runs of 1.7 to 2.0 |
 | S2 | the same at `--corner slow` with `-j 1` | 3f2a5eb | 00:36 | 18.2, 10 runs of 1.7 to 1.9 |
 | S3 | the same at `--corner fast` with `-j 1` | 106d794 | 00:54 | 16.4, 10 runs of 1.5 to 1.9 |
-| S4 | `make noise`, with the deck's sources behind their impedances | 94ad88c with the source impedances of the next commit | 03:20 | 0.5 |
+| S4 | `make noise`, with the deck's sources behind their impedances | the deck of 80b265b | 03:20 | 0.5 |
 | S5 | `signoff sim signoff/medsup.toml function --corner tt --out /tmp/sheet_function` | 3f2a5eb | 00:32 | 24.8 |
 | S6 | `signoff sim signoff/medsup.toml ramp --corner tt --at tramp=1m --out /tmp/sheet_ramp` | 34628da | 01:16 | 3.3 |
 | S7 | `signoff sim signoff/medsup.toml dip --corner tt --out /tmp/sheet_dip` | 106d794 | 00:57 | 22.8 |
