@@ -138,7 +138,7 @@ Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores
 | offset | 30 | 0.7, 0.8, 0.9 | 1.0 | 1 |
 | logic | 1 | under 0.1 (0.19 s of CPU for its three Icarus runs, by `time` on 2026-12-24) | | |
 
-Run J took 58.0 minutes (3477 s) from the start of `.ci/run` to its last verdict, within the 60-minute budget; run H took 56.9. In the sign-off of signoff/medsup.toml the rows took 2870 s and the three planted faults 450 s, most of it the power-on reset fault, which reruns the por bench at every corner and ramp after the rows, and the checks of signoff/core.toml about one minute. The power bench now stops about a quarter frame after the last header turn-on it measures, and the rows took less wall time than in run H (3186 s) although the model, flow and controller benches were added. The power bench runs at reltol=2e-4 with a 0.5 us maximum step, with every block's power within 0.01 nW of reltol=1e-4, and the whole-circuit decks at abstol=1e-14, which halved their Newton iterations at slow. With fewer runs at once, `signoff sim` took these minutes per run, wall time from the times of the run's files, which is close to its CPU time with two or three runs on the 8 cores (commit dfd77b3 with each deck's change, 2026-12-23, the runs of doc/failures.md, section "Simulation"):
+Run J took 58.0 minutes (3477 s) from the start of `.ci/run` to its last verdict, within the 60-minute budget; run H took 56.9. Run K, the clean-clone CI of commit 945cb0c (2026-12-24 from 03:21 UTC), whose circuits and benches differ from run J only in the datasheet's own decks, took 70.0 minutes (4199 s), over the budget: every bench ran 10 to 35 % slower than in run J (power 47.2 minutes at tt, function up to 30.5, dip up to 27.5, the rows 3464 s and the faults 551 s), with the same figures. Why the same benches on the same 8 cores run this much slower from one CI to the next was not measured, so the 60-minute budget is not held reliably, and `run_time` stays open. In the sign-off of signoff/medsup.toml the rows took 2870 s and the three planted faults 450 s, most of it the power-on reset fault, which reruns the por bench at every corner and ramp after the rows, and the checks of signoff/core.toml about one minute. The power bench now stops about a quarter frame after the last header turn-on it measures, and the rows took less wall time than in run H (3186 s) although the model, flow and controller benches were added. The power bench runs at reltol=2e-4 with a 0.5 us maximum step, with every block's power within 0.01 nW of reltol=1e-4, and the whole-circuit decks at abstol=1e-14, which halved their Newton iterations at slow. With fewer runs at once, `signoff sim` took these minutes per run, wall time from the times of the run's files, which is close to its CPU time with two or three runs on the 8 cores (commit dfd77b3 with each deck's change, 2026-12-23, the runs of doc/failures.md, section "Simulation"):
 
 | bench | tt | slow | fast |
 |---|---|---|---|
