@@ -80,19 +80,24 @@ def deck(root, header, netlist, temp, code):
     return "\n".join(head + lines + probe)
 
 
-def run(root, folder, header, netlist, name, temp, code=None):
+def simulate(folder, name, text, needed):
+    """Runs one deck in folder and returns its figures, each name in needed among them."""
     path = folder / f"{name}.sp"
-    path.write_text(deck(root, header, netlist, temp, code))
+    path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(FAILED, log, re.IGNORECASE | re.MULTILINE):
-        raise DriftError(f"{name}: ngspice failed, see {name}.log")
+        raise DriftError(f"{name}: ngspice failed, see {folder / name}.log")
     found = figures(log)
-    for needed in ("code", "fall_v", PAIR_PROBE):
-        if needed not in found:
-            raise DriftError(f"{name}: no {needed} in its output")
+    for figure in needed:
+        if figure not in found:
+            raise DriftError(f"{name}: no {figure} in its output")
     return found
+
+
+def run(root, folder, header, netlist, name, temp, code=None):
+    return simulate(folder, name, deck(root, header, netlist, temp, code), ("code", "fall_v", PAIR_PROBE))
 
 
 def measure(root, folder, header, netlist):
