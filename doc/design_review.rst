@@ -330,3 +330,10 @@ gives, except the crossings, which run outside CI and are recorded in
        (``meas/vref.py``).
      - run S5 of ``doc/datasheet.md`` (``signoff sim`` of the function
        deck at tt, 2026-12-24) and ``tests/test_vref.py``
+   * - T1
+     - About one die in fifty ended its trim search on code 0 and stayed in
+       reset, because the drawn core's offset put the nominal search at
+       code 7.
+     - high
+     - Reference array at code 20, nominal search at code 16.
+     - ``trim_case_low``, ``trim_case_high``, ``trim_case_release``

@@ -26,6 +26,7 @@ model-sweep: build/model/sweep_$(MODEL_CORNER).vvp
 MODEL_RUN ?= build/model/tt_run
 
 model-temperature:
+	mkdir -p build/model
 	test -f $(MODEL_RUN)/spec/model/tt/model_params.svh || \
 	  signoff sim signoff/medsup.toml model --corner tt --samples 0 --out $(MODEL_RUN)
 	python3 benches/model_temperature.py $(MODEL_RUN) build/model/temperature 0 70 > build/model/tt_temperature.svh

@@ -24,7 +24,7 @@ module comparator_model #(
   output logic       above
 );
 
-  // Threshold of inp - inn. Code 16 balances the two trim arrays, and every code
+  // Threshold of inp - inn. OFFSET_V is the threshold at code 16, and every code
   // above it adds capacitance on the inp side, which raises the threshold. Bit 4
   // weighs 16 steps plus MSB_ERROR_V, so the codes below 16 sit that much lower.
   function automatic real threshold(input real vdd, input real temp_c, input logic [4:0] trim);

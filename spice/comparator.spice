@@ -87,7 +87,9 @@ XMSp1 tbp1 trim1 dip vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 XCTp0_0 dip tbp0 cap_cmim w=1.2u l=1.2u $ one 2.2 fF unit; a weight is units, so area and perimeter scale alike
 XMTp0 tbp0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ width scaled with weight
 XMSp0 tbp0 trim0 dip vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ ties a clear plate to its node, minimum
-* din side tied to code 16
+* din side tied to code 20. The drawn core's wiring leaves about 10 mV of offset at
+* code 16, which put the nominal search at code 7 and the low end of the range
+* within reach of mismatch; code 20 brings the nominal search back to code 16.
 XCTn4_0 din tbn4 cap_cmim w=1.2u l=1.2u $ one 2.2 fF unit; a weight is units, so area and perimeter scale alike
 XCTn4_1 din tbn4 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTn4_2 din tbn4 cap_cmim w=1.2u l=1.2u $ unit of its weight
@@ -120,8 +122,8 @@ XCTn2_0 din tbn2 cap_cmim w=1.2u l=1.2u $ one 2.2 fF unit; a weight is units, so
 XCTn2_1 din tbn2 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTn2_2 din tbn2 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XCTn2_3 din tbn2 cap_cmim w=1.2u l=1.2u $ unit of its weight
-XMTn2 tbn2 vss vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ width scaled with weight
-XMSn2 tbn2 vss din vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ ties a clear plate to its node, minimum
+XMTn2 tbn2 vdd vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ width scaled with weight
+XMSn2 tbn2 vdd din vsw sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ ties a clear plate to its node, minimum
 XCTn1_0 din tbn1 cap_cmim w=1.2u l=1.2u $ one 2.2 fF unit; a weight is units, so area and perimeter scale alike
 XCTn1_1 din tbn1 cap_cmim w=1.2u l=1.2u $ unit of its weight
 XMTn1 tbn1 vss vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ width scaled with weight

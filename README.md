@@ -52,6 +52,10 @@ The core is drawn and checked (zero DRC errors, LVS match), and every bench that
 
 `benches/logic_tb.sv` checks the controller around the real-number model under Icarus. The bench drives the supply, the reference and the temperature, and the model's power-on reset and oscillator run the controller. Every cycle's header, switch and comparator-clock outputs are checked against the Gray count. The sequences are power-up below the trip and then to a good supply, the trim and release, a brown-out and its recovery without a new trim, a brown-out with a collapsed reference, a late reference, the reference lost during the trim, a supply dip during the trim above and below the power-on reset's fall, a failing confirm, and the start-up cycle counts (24, and 28 in the worst case). `benches/logic.py` runs it three times, with a comparator offset in the trim range (code 21) and above and below it (codes 0 and 31, where reset stays asserted). It prints `logic.failures`, the failed checks, and `logic.unknowns`, the times an output was unknown after the first power-on reset, which is the reset test. The planted bug `tests/faults/ctrl_brownout_trim.patch` drops the brown-out term from the reference check, and the bench catches it.
 
+### Trim cases
+
+`benches/trim_cases.py` runs the controller's own trim search and release on four fixed dies. Each die is a seed of the kit's mismatch models in the order of `benches/trim_case.sp`, whose core follows the controller's buffers as in the offset and trip decks, so the same seed draws the same core in all three. The four are the dies whose search ended on code 0 in a scan of seeds 1 to 200 at tt before the reference side of the trim moved to code 20 (doc/failures.md, section "Comparator and core"). Each carries the sum of its input pair's drawn threshold shifts, so a deck or layout that draws other dies fails the bench instead of passing on them. The bench prints the lowest and highest code and the number of dies left in reset, which `trim_case_low`, `trim_case_high` and `trim_case_release` hold to 1, 30 and 0 at every corner. `make trim-scan` runs the search alone on seeds 1 to 200 at tt and fast, four at a time for each corner, and writes each corner's codes to `scan.csv` in its run folder.
+
 ## Results
 
 Figures come from run J, the clean-clone run of `.ci/run` on commit a82092d with an empty HOME, started on 2026-12-24 at 02:16 UTC on 8 cores, with the core simulated as its capacitance-only extraction (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`). Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The oscillator and the power-on reset are schematics with estimated wire loads. signoff's own table labels every whole-circuit figure schematic, because the kit's stdcells in those benches have no layout; the source column below names the core's view.
