@@ -97,8 +97,8 @@ matching row stands in ``signoff/pending``.
      - Switching is budgeted at 2.5 nW with a sharp clock, for a total of
        18.2 nW.
      - ``power_typ`` and its breakdown in the datasheet: the controller's
-       switching is 2.13 nW on the synthesised netlist (run H) and about
-       2.3 nW with the routed wiring (run P), under the 2.5 nW line
+       switching is 2.13 nW on the synthesised netlist (run H) and 2.28 nW
+       with the routed wiring (run L), under the 2.5 nW line
    * - R11
      - The stock flow's decap and port buffers add 14 to 55 nW that no bench
        sees.
@@ -203,10 +203,10 @@ Review of the first circuit
 The first circuit was read as netlists, decks and waveforms, and signed off
 once more from a clean clone. These are its findings, in our words. C1 to C4
 came with new locked rows, C5 to C9 are repairs, and C10 and C11 are answered
-by ``doc/datasheet.md``. Every row named in the last column ran in run H,
-the clean-clone CI of 2026-12-23 whose figures the README's results table
+by ``doc/datasheet.md``. Every row named in the last column ran in run L,
+the clean-clone CI of 2026-12-24 whose figures the README's results table
 gives, except the crossings, which run outside CI and are recorded in
-``doc/crossings.md``. The datasheet names its own runs, such as S5 for C11.
+``doc/crossings.md``. The datasheet names its own runs.
 
 .. list-table::
    :header-rows: 1
@@ -313,8 +313,8 @@ gives, except the crossings, which run outside CI and are recorded in
        reset, and the core's energy per sample with its leakage), so a
        routed netlist that moves one part shows which. The power bench
        runs the routed netlist.
-     - ``power_typ`` on the routed netlist (20.18 nW, run P of
-       ``doc/datasheet.md``, missed by 0.18 nW and listed in
+     - ``power_typ`` on the routed netlist (20.15 nW in run L, missed by
+       0.15 nW and listed in
        ``signoff/pending``), the core's idle deck (run S9) and the
        datasheet's power table
    * - C11
@@ -328,8 +328,8 @@ gives, except the crossings, which run outside CI and are recorded in
        integrated from the current through the bench's 100 kohm, and the
        peak disturbance, both from the function record at tt
        (``meas/vref.py``).
-     - run S5 of ``doc/datasheet.md`` (``signoff sim`` of the function
-       deck at tt, 2026-12-24) and ``tests/test_vref.py``
+     - the function deck at tt of run L (``doc/datasheet.md``, section
+       "Load on vref") and ``tests/test_vref.py``
    * - T1
      - About one die in fifty ended its trim search on code 0 and stayed in
        reset, because the drawn core's offset put the nominal search at

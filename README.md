@@ -36,7 +36,7 @@ Once a millisecond a switched-capacitor divider compares 4/7 of VDD with a 0.6 V
 |---|---|---|
 | power-on reset | `spice/por.spice` | a divider of five long hv diodes biases an lv/hv threshold-difference comparator that releases por_n near 0.9 V; an always-on leakage monitor and a dip sensor re-assert it; after a first release a latch makes the next release wait for the monitor as well, so that it cannot chatter where the monitor trips above the comparator |
 | oscillator | `spice/osc.spice`, `spice/osc_trim.spice` | five current-starved hv stages on a temperature-compensated leakage bias, a starved Schmitt trigger and a graded chain to a clock edge of a few nanoseconds; static coarse, fine and load pins, one setting per process corner |
-| sampling core | `spice/core.spice`, `spice/divider.spice`, `spice/comparator.spice` | the 4/7 cap_cmim divider (12 + 12 top, 18 bottom and 1 hysteresis unit), the StrongARM with its 5-bit trim array of unit capacitors, 1 pF of vref decoupling, the hv header with a rail pull-down, and the output isolation; drawn by `scripts/layout_core.py` |
+| sampling core | `spice/core.spice`, `spice/divider.spice`, `spice/comparator.spice` | the 4/7 cap_cmim divider (12 + 12 top, 18 bottom and 1 hysteresis unit), the StrongARM with its 5-bit trim array of unit capacitors (the reference side fixed at code 20, which puts a nominal part's search at code 16), 1 pF of vref decoupling, the hv header with a rail pull-down, and the output isolation; drawn by `scripts/layout_core.py` |
 | real-number model | `model/` | the controller RTL around four blocks written as their equations: the divider's node m from its unit counts and parasitic, the comparator's offset, trim step and bit 4 weight, the power-on reset's release and fall levels, and an oscillator frequency that follows supply and temperature; the model bench (`benches/model.py`) fits the parameters at each corner and compares the model's falling trip with the transistors' |
 | controller | `rtl/medsup_ctrl.sv` | frames of eight clock cycles, the trim search, the confirming frames, release and brown-out, all clocked through one buffer that alone reads the oscillator's clk |
 
@@ -58,17 +58,19 @@ The core is drawn and checked (zero DRC errors, LVS match), and every bench that
 
 ## Results
 
-Figures come from run J, the clean-clone run of `.ci/run` on commit a82092d with an empty HOME, started on 2026-12-24 at 02:16 UTC on 8 cores, with the core simulated as its capacitance-only extraction (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`). Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The oscillator and the power-on reset are schematics with estimated wire loads. signoff's own table labels every whole-circuit figure schematic, because the kit's stdcells in those benches have no layout; the source column below names the core's view.
+Figures come from run L, the clean-clone run of `.ci/run` on commit 5a36ace with an empty HOME, started on 2026-12-24 at 17:51 UTC on 8 cores, with the core simulated as its capacitance-only extraction (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`). Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The oscillator and the power-on reset are schematics with estimated wire loads. signoff's own table labels every whole-circuit figure schematic, because the kit's stdcells in those benches have no layout; the source column below names the core's view.
 
 | row | limit | figure | source | still open |
 |---|---|---|---|---|
-| falling trip after trim (`trip_fall`) | 1.025 to 1.075 V | 1.0455 to 1.0530 V (tt), 1.0480 to 1.0519 V (slow), 1.0433 to 1.0516 V (fast) | extracted core | |
+| falling trip after trim (`trip_fall`) | 1.025 to 1.075 V | 1.0445 to 1.0540 V (tt), 1.0456 to 1.0544 V (slow), 1.0454 to 1.0548 V (fast) | extracted core | |
 | falling trip, stretch (`trip_fall_stretch`) | 1.040 to 1.060 V | as above, met on all 30 samples | extracted core | |
-| rising trip after trim (`trip_rise`) | 1.05 to 1.12 V | 1.0716 to 1.0787 V (tt), 1.0733 to 1.0804 V (slow), 1.0695 to 1.0778 V (fast) | extracted core | |
-| trip at 70 C after a trim at 0 C (`drift_trim_cold`) | 1.025 to 1.075 V | 1.0438 to 1.0513 V over 5 samples at tt | extracted core | |
-| trip at 0 C after a trim at 70 C (`drift_trim_hot`) | 1.025 to 1.075 V | 1.0466 to 1.0513 V over 5 samples at tt | extracted core | |
-| offset after trim (`offset_cal`) | 3 mV or less | 0.05 to 3.15 mV (tt), 0.05 to 3.25 mV (slow), 0.05 to 6.35 mV (fast) | extracted core | missed, listed |
-| offset before trim (`offset_raw`, stretch) | reported | 5.65 to 15.95 mV (tt), 3.15 to 12.75 mV (slow), 7.95 to 19.25 mV (fast) | extracted core | |
+| rising trip after trim (`trip_rise`) | 1.05 to 1.12 V | 1.0704 to 1.0797 V (tt), 1.0716 to 1.0813 V (slow), 1.0716 to 1.0809 V (fast) | extracted core | |
+| trip at 70 C after a trim at 0 C (`drift_trim_cold`) | 1.025 to 1.075 V | 1.0436 to 1.0513 V over 5 samples at tt | extracted core | |
+| trip at 0 C after a trim at 70 C (`drift_trim_hot`) | 1.025 to 1.075 V | 1.0449 to 1.0528 V over 5 samples at tt | extracted core | |
+| offset after trim (`offset_cal`) | 3 mV or less | 0.05 to 4.85 mV (tt), 0.05 to 3.35 mV (slow), 0.05 to 4.85 mV (fast) | extracted core | missed, listed |
+| offset before trim (`offset_raw`, stretch) | reported | -6.35 to 4.85 mV (tt), -6.35 to 3.15 mV (slow), -6.35 to 4.85 mV (fast) | extracted core | |
+| trim search on the fixed dies (`trim_case_low`, `trim_case_high`) | codes 1 to 30 | codes 3 to 7 (tt, fast), 4 to 7 (slow) | extracted core | |
+| fixed dies released (`trim_case_release`) | none left in reset | 0 of 4 at each corner | extracted core | |
 | release after 1.12 V (`ramp_release`) | 15 ms or less | 2.91 to 3.68 ms (tt), 4.32 to 4.99 ms (slow), 3.70 to 4.23 ms (fast) | extracted core | |
 | held from 0.7 V (`ramp_hold`) | 0.7 V or less | 0.30 to 0.37 V | extracted core | |
 | never released below 1.05 V (`ramp_no_early_release`) | 1.05 V or more | 1.200 V (tt, slow), 1.319 V (fast) | extracted core | reads the final supply; `trip_rise` holds the rising trip |
@@ -84,24 +86,24 @@ Figures come from run J, the clean-clone run of `.ci/run` on commit a82092d with
 | oscillator frequency (`osc_freq`) | 2.5 to 32 kHz | 7.72 kHz (tt), 6.95 kHz (slow), 6.61 kHz (fast) | schematic | |
 | oscillator after a drop to 0.65 V (`osc_freq_low`) | 2.5 kHz or more | 14.3 kHz (tt), 6.1 kHz (slow), 17.2 kHz (fast) | schematic | |
 | clock edge (`osc_slew`) | 20 ns or less | 2.4 ns (tt), 6.2 ns (slow), 2.9 ns (fast) | schematic | |
-| average power (`power_typ`) | 20 nW or less | 20.18 nW (tt) on the routed controller; 19.94 nW on the synthesised netlist in run H (commit d3a0544, 2026-12-23) | extracted core, routed controller | missed by 0.18 nW, listed |
-| average power at fast, stretch (`power_fast_stretch`) | 150 nW or less | 496.4 nW (fast) | extracted core, routed controller | missed |
-| core alone, offset after trim (`core`: `offset_cal`) | 3 mV or less, nominal devices | 1.55 mV (tt), 3.15 mV (slow), 0.15 mV (fast) | extracted core | missed at slow, listed |
+| average power (`power_typ`) | 20 nW or less | 20.15 nW (tt) on the routed controller | extracted core, routed controller | missed by 0.15 nW, listed |
+| average power at fast, stretch (`power_fast_stretch`) | 150 nW or less | 477.3 nW (fast) | extracted core, routed controller | missed |
+| core alone, offset after trim (`core`: `offset_cal`) | 3 mV or less, nominal devices | 1.55 mV at each corner | extracted core | |
 | core layout | zero DRC errors, LVS match | 0 errors, match; 10,437 um2 (149.9 by 69.6 um), 814 fF of extracted wiring | layout | |
-| model trip against transistors (`model_trip`) | 8 mV or less | 5.2 mV (tt), 4.9 mV (slow), 0.6 mV (fast), from `signoff sim signoff/medsup.toml model` at each corner on 2026-12-24 | model, extracted core | |
-| controller bench on the model (`logic_bench`, `logic_reset`) | no failed check, no unknown output | 0 failures, 0 unknown outputs (`signoff sim signoff/medsup.toml logic`, 2026-12-24) | model | |
+| model trip against transistors (`model_trip`) | 8 mV or less | 0.8 mV (tt), 1.3 mV (slow), 1.7 mV (fast) | model, extracted core | |
+| controller bench on the model (`logic_bench`, `logic_reset`) | no failed check, no unknown output | 0 failures, 0 unknown outputs | model | |
 | routing and DRC violations after the flow (`flow_route`) | 0 | 0 | routed controller | |
 | worst setup or hold slack, 5% derate (`flow_slack_slow`, `flow_slack_fast`) | 0 ns or more | 0.297 ns (slow), 0.125 ns (fast), both hold | routed controller | |
 
-The model rows come from `signoff sim signoff/medsup.toml model --corner CORNER --samples 0` on 2026-12-24: tt on commit c141b6f, fast on the code of commit c6c9dca, whose change only names the core's view in the bench's output. At tt the model trims to code 8 and trips at 1.0534 V, the extracted core trims to code 7 and trips at 1.0482 V. The model's own trip at code 7 is 1.0504 V, so 3.0 mV of the 5.2 mV is one code of difference between the two trims, and 2.2 mV is the rest. At fast the model takes code 6 and the core code 7, with trips of 1.0517 and 1.0511 V. At slow the model takes code 8 and the core code 7, again one code apart, and the trips differ by 4.9 mV (`--out /tmp/model3_slow`, after the power-on reset fit got its ammeter, doc/failures.md, section "Simulation").
+`signoff run signoff/core.toml` ends SIGNOFF PASS in run L, and `signoff run signoff/medsup.toml` SIGNOFF OPEN, with `power_typ`, `offset_cal` and `por_fall` missed and listed in `signoff/pending`.
 
-The model, controller bench and flow lines are also run J's, and repeat the `signoff sim` runs named in them.
+In run L the model trims to codes 16, 17 and 16 at tt, slow and fast and trips at 1.0521, 1.0526 and 1.0530 V, and the extracted core trims to code 16 and trips at 1.0513 V at each corner. The model's parameters in `model/corners/` come from the same fits (doc/model_records.md).
 
-On the synthesised netlist, average power at tt was 19.94 nW, and the routed controller's wiring brings it to 20.18 nW, over the 20 nW of `power_typ` (section "Controller layout"). The controller draws 13.65 nW (9.6 nA of it stdcell leakage), the core 3.31 nW, the oscillator 2.33 nW and the power-on reset 0.65 nW (signoff sim of the power bench at tt on commit ee43dea, 2026-12-23, whose blocks run H repeats to the printed digit with the latched power-on reset and the power bench at reltol=2e-4). Against run E's 20.59 nW, one clock buffer in the controller took about 0.5 nW off the controller and 0.2 nW off the oscillator, because the oscillator's edge now reaches one gate instead of 13 clock pins. The routed netlist of the flow adds 183 fF of wire capacitance, and with it in a scratch copy of the power bench the controller draws 13.86 nW and the whole circuit 20.18 nW, which misses the row by 0.18 nW (section "Controller layout"). The power-on reset's short falls and the offset after the trim are the open rows of the circuit, and `signoff/pending` gives their figures and causes.
+Average power at tt is 20.15 nW: the routed controller draws 13.80 nW, the core 3.36 nW, the oscillator 2.34 nW and the power-on reset 0.64 nW (power bench of run L). The routed netlist of the flow adds 183 fF of wire capacitance to the controller, and on the synthesised netlist the same circuit with the reference side of the trim at code 16 drew 19.94 nW (run H, commit d3a0544). With the trim's reference side at code 20 the core charges more trim capacitance in every decision and draws 0.03 nW more than in run J, while the controller draws 0.06 nW less. The power-on reset's short falls, the offset after the trim and the average power are the open rows of the circuit, and `signoff/pending` gives their figures and causes.
 
 The datasheet (`doc/datasheet.md`) gives these figures as an integrator reads them, as minimum, typical and maximum, with the power parts, timing, trim, comparator noise and the load on vref.
 
-The whole-circuit record at typical (function deck of the same circuit, run D of an earlier session) is plotted below. It shows the power-up release, settling, the 0.95 V dip flagged by bod and recovered, a power-down, and a second power-up whose reference arrives 5 ms late.
+The whole-circuit record at typical (the function deck at tt in run L) is plotted below. It shows the power-up release, settling, the 0.95 V dip flagged by bod and recovered, a power-down, and a second power-up whose reference arrives 5 ms late.
 
 ![function deck at tt](doc/plots/function_tt.png)
 
@@ -118,31 +120,32 @@ The trip error after calibration, worst case at each corner, in mV at VDD:
 | charge injection and feedthrough of the node m switch | 1.0 |
 | kT/C (0.9 pF) and comparator noise, 3 sigma | 2.5 |
 | leakage of node m and vref settling through 100 kohm | 1.0 |
-| trim drift from 0 to 70 C | 6.6 |
-| total, against 25 | 22.0 |
+| trim drift from 0 to 70 C | 4.1 |
+| total, against 25 | 19.5 |
 
-The drift line is measured by the trim drift bench (run E): on every one of its 5 samples the controller found the same code at 0 C and at 70 C, and the falling trips at the two temperatures with that code differed by up to 6.6 mV (sample 4: 1.0438 V at 70 C, 1.0505 V at 0 C). The comparator residual line assumes the 3 mV of `offset_cal`, which the extracted core does not meet yet.
+The drift line is measured by the trim drift bench (run L). On four of its 5 samples the controller found the same code at 0 C and at 70 C, and the falling trips at the two temperatures with that code differed by up to 3.4 mV (sample 4, code 15: 1.0494 V at 70 C, 1.0528 V at 0 C). On sample 5 the trim took code 16 at 0 C and 17 at 70 C, and at 70 C the trip with the cold trim lay 4.1 mV below the trip with the hot one. The comparator residual line assumes the 3 mV of `offset_cal`, which the extracted core does not meet yet.
 
 ## Run time
 
-Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores, and no simulation over 20 minutes of CPU. Each ngspice run takes one thread. The table gives the wall time of each run in run J, from the times of its files, with 8 runs sharing the 8 cores most of the time; run H's most is beside it.
+Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores, and no simulation over 20 minutes of CPU. Each ngspice run takes one thread. The table gives the wall time of each run in run L, from the times of its files, with 8 runs sharing the 8 cores most of the time; run J's most is beside it.
 
-| bench | runs | minutes per run (least, median, most) | run H, most | target |
+| bench | runs | minutes per run (least, median, most) | run J, most | target |
 |---|---|---|---|---|
-| power | 2 | 32.0 (fast), 37.6 (tt) | 47.6 | 15 |
-| function | 3 | 23.3, 25.0, 27.5 (fast, slow, tt) | 31.7 | 10 |
-| dip | 3 | 21.2, 23.6, 25.2 (fast, slow, tt) | 28.1 | 10 |
-| ramp | 6 | 2.7, 3.1, 3.8 | 4.5 | 3 |
-| drift | 5 | 4.3, 4.5, 4.5 | 5.3 | |
-| model | 3 | 4.0, 4.1, 4.4 (fast, slow, tt) | | 6 |
-| osc | 6 | 1.1, 1.8, 1.9 | 2.2 | |
-| trip | 30 | 1.6, 1.7, 1.9 | 2.1 | 2 |
-| por | 18 | 0.8, 1.3, 1.8 | 2.2 | |
-| flow | 1 | 1.0 | | |
-| offset | 30 | 0.7, 0.8, 0.9 | 1.0 | 1 |
+| power | 2 | 29.4 (fast), 36.0 (tt) | 37.6 | 15 |
+| function | 3 | 21.6, 24.5, 25.6 (fast, slow, tt) | 27.5 | 10 |
+| dip | 3 | 20.0, 21.8, 23.5 (fast, slow, tt) | 25.2 | 10 |
+| ramp | 6 | 2.4, 2.9, 3.4 | 3.8 | 3 |
+| drift | 5 | 4.0, 4.1, 4.1 | 4.5 | |
+| model | 3 | 3.7, 3.8, 4.0 (fast, slow, tt) | 4.4 | 6 |
+| trimcase | 3 | 1.9, 2.1, 2.2 (fast, tt, slow), four dies in a row | | |
+| osc | 6 | 1.0, 1.6, 1.7 | 1.9 | |
+| trip | 30 | 1.6, 1.8, 2.0 | 1.9 | 2 |
+| por | 18 | 0.7, 1.1, 1.6 | 1.8 | |
+| flow | 1 | 0.8 | 1.0 | |
+| offset | 30 | 0.7, 0.7, 0.8 | 0.9 | 1 |
 | logic | 1 | under 0.1 (0.19 s of CPU for its three Icarus runs, by `time` on 2026-12-24) | | |
 
-Run J took 58.0 minutes (3477 s) from the start of `.ci/run` to its last verdict, within the 60-minute budget; run H took 56.9. Run K, the clean-clone CI of commit 945cb0c (2026-12-24 from 03:21 UTC), whose circuits and benches differ from run J only in the datasheet's own decks, took 70.0 minutes (4199 s), over the budget: every bench ran 10 to 35 % slower than in run J (power 47.2 minutes at tt, function up to 30.5, dip up to 27.5, the rows 3464 s and the faults 551 s), with the same figures. Why the same benches on the same 8 cores run this much slower from one CI to the next was not measured, so the 60-minute budget is not held reliably, and `run_time` stays open. In the sign-off of signoff/medsup.toml the rows took 2870 s and the three planted faults 450 s, most of it the power-on reset fault, which reruns the por bench at every corner and ramp after the rows, and the checks of signoff/core.toml about one minute. The power bench now stops about a quarter frame after the last header turn-on it measures, and the rows took less wall time than in run H (3186 s) although the model, flow and controller benches were added. The power bench runs at reltol=2e-4 with a 0.5 us maximum step, with every block's power within 0.01 nW of reltol=1e-4, and the whole-circuit decks at abstol=1e-14, which halved their Newton iterations at slow. With fewer runs at once, `signoff sim` took these minutes per run, wall time from the times of the run's files, which is close to its CPU time with two or three runs on the 8 cores (commit dfd77b3 with each deck's change, 2026-12-23, the runs of doc/failures.md, section "Simulation"):
+Run L took 54.7 minutes (3280 s) from the start of `.ci/run` to its last verdict, within the 60-minute budget, with the rows of signoff/medsup.toml taking 2757 s and its three planted faults 400 s. Run J took 58.0 minutes (3477 s) and run H 56.9. Run K, the clean-clone CI of commit 945cb0c (2026-12-24 from 03:21 UTC), whose circuits and benches differ from run J only in the datasheet's own decks, took 70.0 minutes (4199 s), over the budget: every bench ran 10 to 35 % slower than in run J (power 47.2 minutes at tt, function up to 30.5, dip up to 27.5, the rows 3464 s and the faults 551 s), with the same figures. Why the same benches on the same 8 cores run this much slower from one CI to the next was not measured, so the 60-minute budget is not held reliably, and `run_time` stays open. In run J the rows of signoff/medsup.toml took 2870 s and the three planted faults 450 s, most of it the power-on reset fault, which reruns the por bench at every corner and ramp after the rows, and the checks of signoff/core.toml about one minute. The power bench now stops about a quarter frame after the last header turn-on it measures, and the rows took less wall time than in run H (3186 s) although the model, flow and controller benches were added. The power bench runs at reltol=2e-4 with a 0.5 us maximum step, with every block's power within 0.01 nW of reltol=1e-4, and the whole-circuit decks at abstol=1e-14, which halved their Newton iterations at slow. With fewer runs at once, `signoff sim` took these minutes per run, wall time from the times of the run's files, which is close to its CPU time with two or three runs on the 8 cores (commit dfd77b3 with each deck's change, 2026-12-23, the runs of doc/failures.md, section "Simulation"):
 
 | bench | tt | slow | fast |
 |---|---|---|---|

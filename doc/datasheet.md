@@ -1,6 +1,6 @@
 # medsup datasheet
 
-medsup is a power-on reset and brown-out supervisor for the 1.2 V core of a battery-powered microcontroller on IHP SG13G2. It holds the core in reset until the supply has passed a rising trip near 1.075 V, asserts reset and raises a brown-out flag when the supply falls below 1.05 V, and draws 20.18 nW on average at typical, just over its 20 nW target (see "Average power"). It trims its own comparator at every start-up, so it needs no factory trim of the trip, only the static oscillator setting of its process corner.
+medsup is a power-on reset and brown-out supervisor for the 1.2 V core of a battery-powered microcontroller on IHP SG13G2. It holds the core in reset until the supply has passed a rising trip near 1.075 V, asserts reset and raises a brown-out flag when the supply falls below 1.05 V, and draws 20.15 nW on average at typical, just over its 20 nW target (see "Average power"). It trims its own comparator at every start-up, so it needs no factory trim of the trip, only the static oscillator setting of its process corner.
 
 ## How it works
 
@@ -68,64 +68,63 @@ Whole-circuit benches ramp to the higher of the corner supply and 1.2 V, because
 
 ## Electrical characteristics
 
-Minimum and maximum are taken over the three corners and, where a row has them, over its fixed-seed mismatch samples (10 at each corner, 5 at tt for the drift rows). The corner that sets each end is in parentheses. Typical is the tt figure, or for the trip and hysteresis rows the mean of the 10 tt samples. The drift rows and the rows of runs S4 and S5 are at tt only, and for the charge per sample the three figures are the least, median and greatest of the whole frames in the record. "Extracted core" means the benches simulated the capacitance-only extraction of the drawn core together with the schematics of the other blocks, and "schematic" means every block was a schematic. The runs are listed under "Runs" at the end.
+Minimum and maximum are taken over the three corners and, where a row has them, over its fixed-seed mismatch samples (10 at each corner, 5 at tt for the drift rows). The corner that sets each end is in parentheses. Typical is the tt figure, or for the trip and hysteresis rows the mean of the 10 tt samples. The drift rows, the noise row and the vref rows are at tt only, and for the charge per sample the three figures are the least, median and greatest of the whole frames in the record. "Extracted core" means the benches simulated the capacitance-only extraction of the drawn core together with the schematics of the other blocks, and "schematic" means every block was a schematic. The runs are listed under "Runs" at the end.
 
 | parameter | min | typ | max | unit | specification | source | run |
 |---|---|---|---|---|---|---|---|
-| falling trip after the trim | 1.0433 (fast) | 1.0492 | 1.0530 (tt) | V | 1.025 to 1.075, stretch 1.040 to 1.060 | extracted core | H, typ S1 |
-| rising trip after the trim | 1.0695 (fast) | 1.0744 | 1.0804 (slow) | V | 1.05 to 1.12 | extracted core | H, typ S1 |
-| hysteresis, rising less falling trip of one sample | 21.9 (tt) | 25.2 | 28.5 (slow) | mV | | extracted core | S1 to S3 |
-| falling trip at 70 C, trimmed at 0 C | 1.0438 | | 1.0513 | V | 1.025 to 1.075 | extracted core | H |
-| falling trip at 0 C, trimmed at 70 C | 1.0466 | | 1.0513 | V | 1.025 to 1.075 | extracted core | H |
-| comparator offset after the trim | 0.05 | | 6.35 (fast) | mV | 3 or less, missed | extracted core | H |
-| comparator offset before the trim | 3.15 (slow) | | 19.25 (fast) | mV | reported | extracted core | H |
-| offset after the trim, core alone, nominal devices | 0.15 (fast) | 1.55 | 3.15 (slow) | mV | 3 or less, missed at slow | extracted core | H |
-| comparator input noise per decision, rms | | 169 | | uV | reported, an estimate | schematic, .noise | S4 |
-| reset release after VDD crosses 1.12 V | 2.91 (tt) | | 4.99 (slow) | ms | 15 or less | extracted core | H |
-| VDD from which reset is held | 0.30 | | 0.37 | V | 0.7 or less | extracted core | H |
-| VDD at release | 1.200 (tt, slow) | | 1.319 (fast) | V | 1.05 or more | extracted core | H |
-| power-on reset release | 0.857 (slow) | | 0.927 (tt) | V | 0.75 to 1.0 | schematic | H |
-| power-on reset re-assertion on a fall | 0.320 (slow) | | 0.861 (fast) | V | 0.6 to 0.9, missed | schematic | H |
-| power-on reset release on a fast second power-up | 0.853 (fast) | 0.906 | 0.906 (tt) | V | 0.75 to 1.0 | schematic | H |
-| brown-out flag after VDD falls through 1.075 V | 0.20 (slow) | 0.65 | 0.65 (tt) | ms | 5 or less | extracted core | H |
-| reset after VDD falls through 1.075 V | 0.20 (slow) | 0.65 | 0.65 (tt) | ms | 5 or less | extracted core | H |
-| reset after a fast drop to 0.88 V | 0.09 (tt) | 0.09 | 0.85 (slow) | ms | 5 or less | extracted core | H |
-| oscillator start-up | 0.31 (fast) | | 1.44 (slow) | ms | 3.5 or less | schematic | H |
-| oscillator frequency | 6.61 (fast) | 7.72 | 7.72 (tt) | kHz | 2.5 to 32 | schematic | H |
-| oscillator frequency at VDD = 0.65 V | 6.1 (slow) | 14.3 | 17.2 (fast) | kHz | 2.5 or more | schematic | H |
-| clock edge at the controller | 2.4 (tt) | 2.4 | 6.2 (slow) | ns | 20 or less | schematic | H |
-| average power at tt, 1.2 V, 27 C | | 20.18 | | nW | 20 or less, missed | extracted core, routed controller | P |
-| average power at fast, 1.32 V, 70 C | | | 496.1 | nW | stretch 150 or less, missed | extracted core | H |
-| vref disturbance behind 100 kohm while running, less 0.6 V | -9.1 | | +30.9 | mV | | extracted core | S5 |
-| net charge per sample into vref's source at 1.2 V | 71.9 | 72.0 | 72.2 | fC | | extracted core | S5 |
+| falling trip after the trim | 1.0445 (tt) | 1.0496 | 1.0548 (fast) | V | 1.025 to 1.075, stretch 1.040 to 1.060 | extracted core | L |
+| rising trip after the trim | 1.0704 (tt) | 1.0751 | 1.0813 (slow) | V | 1.05 to 1.12 | extracted core | L |
+| hysteresis, rising less falling trip of one sample | 23.4 (tt) | 25.5 | 28.1 (slow) | mV | | extracted core | L |
+| rising trip before the trim (code 16) | 1.0669 (tt) | | 1.0905 (fast) | V | | extracted core | U |
+| falling trip at 70 C, trimmed at 0 C | 1.0436 | | 1.0513 | V | 1.025 to 1.075 | extracted core | L |
+| falling trip at 0 C, trimmed at 70 C | 1.0449 | | 1.0528 | V | 1.025 to 1.075 | extracted core | L |
+| comparator offset after the trim | 0.05 | | 4.85 (tt, fast) | mV | 3 or less, missed | extracted core | L |
+| comparator offset before the trim, signed | -6.35 | | 4.85 (tt, fast) | mV | reported | extracted core | L |
+| offset after the trim, core alone, nominal devices | 1.55 | 1.55 | 1.55 | mV | 3 or less | extracted core | L |
+| comparator input noise per decision, rms | | 165 | | uV | reported, an estimate | schematic, .noise | N |
+| reset release after VDD crosses 1.12 V | 2.91 (tt) | | 4.99 (slow) | ms | 15 or less | extracted core | L |
+| VDD from which reset is held | 0.30 | | 0.37 | V | 0.7 or less | extracted core | L |
+| VDD at release | 1.200 (tt, slow) | | 1.319 (fast) | V | 1.05 or more | extracted core | L |
+| power-on reset release | 0.858 (slow) | | 0.927 (tt) | V | 0.75 to 1.0 | schematic | L |
+| power-on reset re-assertion on a fall | 0.320 (slow) | | 0.861 (fast) | V | 0.6 to 0.9, missed | schematic | L |
+| power-on reset release on a fast second power-up | 0.853 (fast) | 0.906 | 0.906 (tt) | V | 0.75 to 1.0 | schematic | L |
+| brown-out flag after VDD falls through 1.075 V | 0.20 (slow) | 0.65 | 0.65 (tt) | ms | 5 or less | extracted core | L |
+| reset after VDD falls through 1.075 V | 0.20 (slow) | 0.65 | 0.65 (tt) | ms | 5 or less | extracted core | L |
+| reset after a fast drop to 0.88 V | 0.09 (tt) | 0.09 | 0.85 (slow) | ms | 5 or less | extracted core | L |
+| oscillator start-up | 0.31 (fast) | | 1.44 (slow) | ms | 3.5 or less | schematic | L |
+| oscillator frequency | 6.61 (fast) | 7.72 | 7.72 (tt) | kHz | 2.5 to 32 | schematic | L |
+| oscillator frequency at VDD = 0.65 V | 6.1 (slow) | 14.3 | 17.2 (fast) | kHz | 2.5 or more | schematic | L |
+| clock edge at the controller | 2.4 (tt) | 2.4 | 6.2 (slow) | ns | 20 or less | schematic | L |
+| average power at tt, 1.2 V, 27 C | | 20.15 | | nW | 20 or less, missed | extracted core, routed controller | L |
+| average power at fast, 1.32 V, 70 C | | | 477.3 | nW | stretch 150 or less, missed | extracted core, routed controller | L |
+| vref disturbance behind 100 kohm while running, less 0.6 V | -9.0 | | +30.9 | mV | | extracted core | L |
+| net charge per sample into vref's source at 1.2 V | 72.1 | 72.2 | 72.2 | fC | | extracted core | L |
 
-The whole circuit (power-up, release, settling at the corner supply, a dip to 0.95 V flagged and recovered, power-down and a second power-up with its reference 5 ms late) ran with no broken invariant at every corner in run H.
+The whole circuit (power-up, release, settling at the corner supply, a dip to 0.95 V flagged and recovered, power-down and a second power-up with its reference 5 ms late) ran with no broken invariant at every corner in run L.
 
 ## Average power
 
-On the synthesized controller, average power at tt, 1.2 V and 27 C was 19.94 nW over four sample periods after release (run H), with the controller simulated as its stdcell transistors and clocked by the transistor oscillator. It is the sum of the parts below, each against the line of the power budget that the design was planned to.
+Average power at tt, 1.2 V and 27 C is 20.15 nW over four sample periods after release (run L), with the routed controller simulated as its stdcell transistors, its extracted wiring (183.2 fF) as capacitors on its nets, and its clock from the transistor oscillator. It is the sum of the parts below, each against the line of the power budget that the design was planned to.
 
 | part | tt (nW) | budget (nW) | note |
 |---|---|---|---|
 | controller, stdcell leakage | 11.52 | 11.5 | 9.6 nA at 1.2 V |
-| controller, clock and data switching | 2.13 | 2.5 | the controller's 13.65 nW less its leakage |
-| oscillator, with its regenerative output stage | 2.33 | 1.5 | over its line, listed as osc_power_budget |
-| power-on reset, idle | 0.65 | 0.7 | |
-| sampling core, energy per sample times sample rate | 3.00 | 1.5 | 3.11 pJ per sample, over its line, listed as core_sample_budget |
-| sampling core, leakage between samples | 0.31 | 0.5 | |
-| total | 19.94 | 18.2 | against 20 |
+| controller, clock and data switching | 2.28 | 2.5 | the controller's 13.80 nW less its leakage |
+| oscillator, with its regenerative output stage | 2.34 | 1.5 | over its line, listed as osc_power_budget |
+| power-on reset, idle | 0.64 | 0.7 | |
+| sampling core, energy per sample times sample rate | 3.01 | 1.5 | 3.11 pJ per sample, over its line, listed as core_sample_budget |
+| sampling core, leakage between samples | 0.36 | 0.5 | |
+| total | 20.15 | 18.2 | against 20 |
 
-The block figures come from the power bench at tt on commit ee43dea (2026-12-23), which run H repeats to the printed digit. The controller's leakage is its 9.6 nA of stdcell leakage times 1.2 V, and its switching is what is left of its 13.65 nW. The power bench measures the core as one block (3.31 nW), so its leakage between samples comes from a separate deck (run S9, `make core-idle`), which holds the core at tt with the controller's outputs as they stand between samples: header off, node m reset, plates on vref. The core then draws 0.259 nA, or 0.31 nW. The rest of the core's power, 3.00 nW, is its energy per sample times the sample rate, which at the tt frame rate (7.72 kHz / 8 = 0.965 kHz) is 3.11 pJ per sample, twice its budget line of 1.5 pJ. The oscillator and the sample energy are over their lines by 0.83 and 1.50 nW, and the controller's switching and the core's leakage under theirs by 0.37 and 0.19 nW. With the small differences of the other lines, the parts take 1.74 of the 1.8 nW that the budget kept in hand.
-
-With the routed controller, whose extracted wiring (183.2 fF) is simulated as capacitors on its nets, the total is 20.18 nW (run P): the controller draws 13.86 nW, the core 3.33, the oscillator 2.34 and the power-on reset 0.65. The wiring of the clock, count and gated-clock nets adds about 0.2 nW, so the 20 nW row is missed by 0.18 nW and stands in the open rows below. At fast (1.32 V, 70 C) the part draws 496.1 nW, 430.4 nW of it the controller's stdcell leakage and switching, so the 150 nW stretch row is missed.
+The block figures come from the power bench of run L. The controller's leakage is its 9.6 nA of stdcell leakage times 1.2 V (power bench of commit ee43dea, 2026-12-23, whose controller cells run L keeps), and its switching is what is left of its 13.80 nW. The power bench measures the core as one block (3.36 nW), so its leakage between samples comes from a separate deck (run S9, `make core-idle`), which holds the core at tt with the controller's outputs as they stand between samples: header off, node m reset, plates on vref. The core then draws 0.296 nA, or 0.36 nW. The rest of the core's power, 3.01 nW, is its energy per sample times the sample rate, which at the tt frame rate (7.72 kHz / 8 = 0.965 kHz) is 3.11 pJ per sample, twice its budget line of 1.5 pJ. The oscillator and the sample energy are over their lines by 0.84 and 1.51 nW, so the parts take more than the 1.8 nW that the budget kept in hand, and the 20 nW row is missed by 0.15 nW and stands in the open rows below. Most of what the routed controller adds over the synthesised one (19.94 nW in run H) is the wiring of the clock, count and gated-clock nets, about 0.2 nW of switching. At fast (1.32 V, 70 C) the part draws 477.3 nW, most of it the controller's stdcell leakage, so the 150 nW stretch row is missed.
 
 ## Power-up, release and brown-out
 
-On a power-up the power-on reset releases the controller between 0.857 and 0.927 V, the oscillator starts within 1.44 ms, and the controller then needs a trip check, a reference check, the six cycles of the trim search and two confirming frames. Reset is released 2.91 to 4.99 ms after VDD crosses 1.12 V (run H, 10 us and 1 ms ramps at the three corners), and never below 1.05 V, because the release needs a confirmed rising trip. The record below is run S6, a 1 ms ramp at tt, in which VDD crosses 1.12 V at 0.93 ms and reset is released 2.91 ms later, with VDD at its final 1.2 V. The deck stops at the release.
+On a power-up the power-on reset releases the controller between 0.858 and 0.927 V, the oscillator starts within 1.44 ms, and the controller then needs a trip check, a reference check, the six cycles of the trim search and two confirming frames. Reset is released 2.91 to 4.99 ms after VDD crosses 1.12 V (run L, 10 us and 1 ms ramps at the three corners), and never below 1.05 V, because the release needs a confirmed rising trip. The record below is the 1 ms ramp at tt of run L, in which VDD crosses 1.12 V at 0.93 ms and reset is released 2.91 ms later, with VDD at its final 1.2 V. The deck stops at the release.
 
 ![power-up at tt](plots/power_up.png)
 
-After release, a fall through the trip is seen at the next sample, so the latency is at most one frame plus the three cycles up to the decision (about 1.4 ms at 8 kHz). In run H the dip from 1.2 to 0.95 V at 1 V/ms raised bod and asserted reset within 0.20 to 0.65 ms of VDD crossing 1.075 V. A fast drop to 0.88 V, above the level at which the power-on reset re-asserts on a slow fall, is caught by the sampler alone within 0.09 to 0.85 ms. Run S7 below shows both at tt. bod rises and rst_n falls together 0.65 ms after VDD crosses 1.075 V on the dip, bod stays high through the dip and falls when reset is released after the recovery, and the fast drop at 21 ms resets the core after 0.09 ms.
+After release, a fall through the trip is seen at the next sample, so the latency is at most one frame plus the three cycles up to the decision (about 1.4 ms at 8 kHz). In run L the dip from 1.2 to 0.95 V at 1 V/ms raised bod and asserted reset within 0.20 to 0.65 ms of VDD crossing 1.075 V. A fast drop to 0.88 V, above the level at which the power-on reset re-asserts on a slow fall, is caught by the sampler alone within 0.09 to 0.85 ms. The dip deck at tt of run L, below, shows both. bod rises and rst_n falls together 0.65 ms after VDD crosses 1.075 V on the dip, bod stays high through the dip and falls when reset is released after the recovery, and the fast drop at 21 ms resets the core after 0.09 ms.
 
 ![brown-out at tt](plots/brown_out.png)
 
@@ -133,43 +132,47 @@ The power-on reset re-asserts between 0.6 and 0.9 V on every fall at tt and on 1
 
 ## Trim
 
-The trim search runs at start-up at the supply of the moment (the benches trim at the higher of the corner supply and 1.2 V). Its five steps fall on consecutive clock cycles, starting from code 16. Each step keeps the bit under test when the comparator reads "above" and sets the next one. On the drawn core a code moves the offset by 0.7 to 2 mV within a binary group but by 3 to 4 mV at the 7 to 8 and 15 to 16 carries (a scratch sweep at tt, doc/failures.md, section "Comparator and core"), and since the search ends on the code below the crossing a sample can keep a whole step as its residual. This is why the offset after the trim misses its 3 mV row. The trip rows still hold, because an offset reaches the trip multiplied by about 1.8, so the 6.35 mV at fast becomes about 11 mV of the 25 mV allowed.
+The trim search runs at start-up at the supply of the moment (the benches trim at the higher of the corner supply and 1.2 V). Its five steps fall on consecutive clock cycles, starting from code 16. Each step keeps the bit under test when the comparator reads "above" and sets the next one. The reference side of the trim array is tied to code 20, which puts the search of a nominal part on code 16 at every corner, with 1.55 mV left after the trim (core alone, run L).
 
-The plot shows the search of tt sample 1 of run S1, which ended on code 8. The step to 20 just before the search comes from the two cycles in which the code register is free, before it loads 16. Over the ten samples of each corner the search ended on codes 3 to 9 at tt, 3 to 12 at slow and 1 to 8 at fast (runs S1 to S3), well inside the range, but 18 of the 30 on 7 or 8, on either side of the 7 to 8 carry.
+Mismatch moves the end of the search, and a search that ends on code 0 or 31 keeps the core in reset, so the range has to reach every die's offset. On 200 mismatch samples at tt and 200 at fast the search ended on codes 3 to 24, 131 and 140 of them on 16 or 17 (run T). Over the ten samples of each corner of run L it ended on codes 9 to 17 at tt and fast and 9 to 19 at slow. The range is about 42 mV at tt, and it is narrowest at its top, because codes 24 to 31 add only about 4 mV. A die whose offset lies beyond the range stays in reset instead of releasing on a bad trim.
+
+On the drawn core the steps of the trim are not equal. Neighbouring bits' bottom-plate nets couple, so a step reaches 3 to 6 mV at some codes and is close to zero at others (a scratch sweep at tt, doc/failures.md, section "Comparator and core"), and since the search ends on the code below the crossing a sample can keep a whole step as its residual. This is why the offset after the trim misses its 3 mV row. The trip rows still hold, because an offset reaches the trip multiplied by about 1.8, so the 4.85 mV at tt and fast becomes about 9 mV of the 25 mV allowed.
+
+The plot shows the search of tt sample 1 of run L, which ended on code 17 (run S8). The step to 20 just before the search comes from the two cycles in which the code register is free, before it loads 16.
 
 ![trim search at tt](plots/trim_search.png)
 
-The trim is found once, at the temperature of the start-up. In weak inversion the trim's effect scales with temperature, so a part trimmed at one end of the range and operated at the other keeps part of its raw offset. On the 5 samples at tt of the drift bench, the falling trip after a trim at 0 C measured at 70 C was 1.0438 to 1.0513 V, and after a trim at 70 C measured at 0 C 1.0466 to 1.0513 V (run H). The controller found the same code at 0 C and at 70 C on every sample, and with that code the two falling trips differed by up to 6.6 mV (sample 4, 1.0438 V at 70 C against 1.0505 V at 0 C, run E, the clean-clone CI of dc77cda on 2026-12-23).
+The trim is found once, at the temperature of the start-up. In weak inversion the trim's effect scales with temperature, so a part trimmed at one end of the range and operated at the other keeps part of its raw offset. On the 5 samples at tt of the drift bench, the falling trip after a trim at 0 C measured at 70 C was 1.0436 to 1.0513 V, and after a trim at 70 C measured at 0 C 1.0449 to 1.0528 V (run L). Four samples found the same code at both temperatures, and with that code the two falling trips differed by up to 3.4 mV (sample 4, code 15, 1.0494 V at 70 C against 1.0528 V at 0 C). Sample 5 took code 16 at 0 C and 17 at 70 C, and at 70 C its trip with the cold trim lay 4.1 mV below its trip with the hot one.
 
-Over the whole range the real-number model gives the same picture. With the tt parameters and temperature terms fitted at 0, 27 and 70 C, a trim at any temperature from 0 to 20 C takes code 7 and the falling trip then moves by -5.4 mV from 0 to 70 C, and a trim from 30 to 70 C takes code 8 and moves by -4.5 mV (`make model-drift`, doc/model_records.md, 2026-12-24). These figures come from the model, not from transistors. The model's trip stays within 5.2 mV (tt), 4.9 mV (slow) and 0.6 mV (fast) of the extracted core's (`signoff sim signoff/medsup.toml model` at each corner, 2026-12-24).
+Over the whole range the real-number model gives the same picture. With the tt parameters and temperature terms fitted at 0, 27 and 70 C, a trim at any temperature from 0 to 30 C takes code 16 and the falling trip then moves by -3.0 mV from 0 to 70 C, and a trim from 40 to 70 C takes code 17 and moves by -2.0 mV (`make model-drift`, doc/model_records.md, 2026-12-24). These figures come from the model, not from transistors. The model's trip stays within 0.8 mV (tt), 1.3 mV (slow) and 1.7 mV (fast) of the extracted core's (run L).
 
-The trip across the mismatch samples at each corner (runs S1 to S3, with the limits of the falling and rising trips dotted):
+The trip across the mismatch samples at each corner (run L, with the limits of the falling and rising trips dotted):
 
 ![trip at each corner](plots/trip_corners.png)
 
 ## Comparator noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's noise is an estimate from a .noise analysis, not a measurement of decisions. The deck (benches/noise.sp, `make noise`) first runs a transient of the whole comparator at tt with both inputs on 0.6 V, to find how long the StrongARM integrates before its cross-coupled pair takes over. That is 0.89 ns, from the tail switch turning on to the first 50 mV fall of a latch output, during which the integration nodes fall by 475 mV. The transient drives the comparator as the core does: the supply behind 1 ohm, vref behind 100 kohm with the core's decoupling capacitor, and the header, trim and clock inputs behind 1 kohm. It then biases the comparator's own input pair and tail switch as in that phase, with the tail on, the inputs at 0.6 V and the drains held by noiseless loads at the middle of that fall, and runs .noise from 1 Hz to 100 GHz.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's noise is an estimate from a .noise analysis, not a measurement of decisions. The deck (benches/noise.sp, `make noise`) first runs a transient of the whole comparator at tt with both inputs on 0.6 V, to find how long the StrongARM integrates before its cross-coupled pair takes over. That is 0.94 ns, from the tail switch turning on to the first 50 mV fall of a latch output. The transient drives the comparator as the core does: the supply behind 1 ohm, vref behind 100 kohm with the core's decoupling capacitor, and the header, trim and clock inputs behind 1 kohm. It then biases the comparator's own input pair and tail switch as in that phase, with the tail on, the inputs at 0.6 V and the drains held by noiseless loads at the middle of that fall, and runs .noise from 1 Hz to 100 GHz.
 
-A decision integrates its input over the window T, so it weights the input-referred noise density with (sin(pi f T) / (pi f T))^2, whose noise bandwidth is 1/(2T), here 563 MHz. The white density there is 6.56 nV/sqrt(Hz), which alone would give about 156 uV, and the flicker corner lies at a few megahertz. Integrated from 1 Hz with that weight, the noise is 169 uV rms at the comparator input. Flicker noise below 1 Hz is left out, because over seconds and longer it acts as a slow drift of the offset, which the trim taken at start-up does not follow either.
+A decision integrates its input over the window T, so it weights the input-referred noise density with (sin(pi f T) / (pi f T))^2, whose noise bandwidth is 1/(2T), here 531 MHz. The white density there is 6.57 nV/sqrt(Hz), which alone would give about 151 uV, and the flicker corner lies at a few megahertz. Integrated from 1 Hz with that weight, the noise is 165 uV rms at the comparator input (run N). Flicker noise below 1 Hz is left out, because over seconds and longer it acts as a slow drift of the offset, which the trim taken at start-up does not follow either.
 
-At VDD this is about 1.8 times larger. Together with the kT/C noise of the 0.9 pF on node m (sqrt(kT/C) = 68 uV at 27 C), three sigma at VDD comes to 3 × 1.8 × sqrt(169^2 + 68^2) uV = 0.98 mV, against the 2.5 mV line of the trip error budget. The estimate leaves out the regeneration phase, whose noise reaches the input divided by the gain of the integration, and the noise of the divider's switches beyond kT/C.
+At VDD this is about 1.8 times larger. Together with the kT/C noise of the 0.9 pF on node m (sqrt(kT/C) = 68 uV at 27 C), three sigma at VDD comes to 3 × 1.8 × sqrt(165^2 + 68^2) uV = 0.96 mV, against the 2.5 mV line of the trip error budget. The estimate leaves out the regeneration phase, whose noise reaches the input divided by the gain of the integration, and the noise of the divider's switches beyond kT/C.
 
 ## Load on vref
 
 The reference carries the divider's charge. In cycle 3 of every frame, after the decision, node m is reset to vref while the plates are still at the rails, and in cycle 4 the plates return to vref. At VDD = 1.2 V node m has moved by about 80 mV before its reset, and that charge flows into the reference. In cycle 4 the top group returns about 290 fC to vref while the bottom group and node m take about 220 and 70 fC from it, which cancels up to the switching skew. For a unit capacitor C the net charge per sample is therefore 24 C (VDD - 0.6 V) - 18 C × 0.6 V into the reference, which with 20 fF units is 72 fC at 1.2 V, 14 fC at 1.08 V, 130 fC at 1.32 V and zero at the falling trip.
 
-The function record at tt (run S5) shows what a 100 kohm source sees. The figures for the running part are taken over the 8 whole frames while it runs released at 1.2 V, and those for the start-up from 0.5 ms after VDD passes 1.1 V to the first release, which covers the trim and the confirming frames.
+The function record at tt of run L shows what a 100 kohm source sees. The figures for the running part are taken over the 8 whole frames while it runs released at 1.2 V, and those for the start-up from 0.5 ms after VDD passes 1.1 V to the first release, which covers the trim and the confirming frames.
 
 | figure | value |
 |---|---|
-| net charge per sample into the source, median of 8 frames | 72.0 fC (71.9 to 72.2) |
+| net charge per sample into the source, median of 8 frames | 72.2 fC (72.1 to 72.2) |
 | average current into the source at the frame period of 1.046 ms | 69 pA |
 | highest vref while running, less 0.6 V | +30.9 mV |
-| lowest vref while running, less 0.6 V | -9.1 mV |
+| lowest vref while running, less 0.6 V | -9.0 mV |
 | highest and lowest vref during start-up, less 0.6 V | +72.3 and -33.8 mV |
 
-The charge is the integral of (v(vref) - 0.6 V) / 100 kohm over each frame's disturbance, from 1 us before its first departure of more than 1 mV to 20 us after its last, and it agrees with the plate arithmetic above. The average current is that charge divided by the median frame period of the record. Each spike decays through the 100 kohm source with a time constant of about 0.23 us and is below 1 mV within 0.75 us (the reset spike of the plotted frame), long before the next decision. While running, the largest spike (+30.9 mV) is node m's reset, and the header turning on at the start of the frame and the plates' return give +21 and +28 mV. A reference shared with other circuits sees these spikes once a frame, so it must tolerate them, be buffered, or feed medsup through its own resistor.
+The charge is the integral of (v(vref) - 0.6 V) / 100 kohm over each frame's disturbance, from 1 us before its first departure of more than 1 mV to 20 us after its last, and it agrees with the plate arithmetic above. The average current is that charge divided by the median frame period of the record. Each spike decays through the 100 kohm source within about a microsecond (see the plot), long before the next decision. While running, the largest spike (+30.9 mV) is node m's reset, and the header turning on at the start of the frame and the plates' return give smaller ones. A reference shared with other circuits sees these spikes once a frame, so it must tolerate them, be buffered, or feed medsup through its own resistor.
 
 ![vref during one frame](plots/vref_sample.png)
 
@@ -182,29 +185,25 @@ These are listed in signoff/pending with their figures and the attempts made, an
 | power-on reset structure (`por_structure`) | departure | The specification asks for a diode-connected hv NMOS against a long-channel subthreshold hv PMOS load and a Schmitt trigger. Three attempts missed the 0.75 to 1.0 V release window at some corner or ramp, or drew more than the power budget, so the detector is a divider of five hv diodes with an lv/hv threshold-difference comparator. |
 | power-on reset on short falls (`por_fall`) | missed | On 10 us falls at slow and fast, and a 1 ms fall at slow, reset re-asserts at 0.320 to 0.505 V instead of 0.6 V or more. Only the relative dip sensor sees a fall that fast, and an absolute sensor fast enough needs nanoamperes. The sampler still asserts reset on any fall through the trip, within the latency above, while it has a clock. |
 | power-on reset at ff and 0 to 27 C (`crossing_por_fall_ff`) | missed, outside the locked corners | On a 100 ms fall reset re-asserts at 0.905 to 0.947 V, above 0.9 V, because the gate leakage of the comparator's lv device pulls the divider taps low. It asserts once and does not chatter. |
-| comparator offset after the trim (`offset_cal`) | missed | Up to 3.15 mV (tt), 3.25 mV (slow) and 6.35 mV (fast) against 3 mV, from about 1.3 mV of decision memory and trim steps of 3 to 4 mV at the carries of the drawn array. The trip rows hold. |
-| average power at fast (`power_fast_stretch`) | stretch, missed | 496.1 nW against 150 nW, 430.4 nW of it the stdcell controller's leakage and switching. |
-| oscillator power (`osc_power_budget`) | over its budget line | 2.33 nW against 1.5 nW. With the routed controller the total misses 20 nW by 0.18 nW. |
-| energy per sample (`core_sample_budget`) | over its budget line | 3.11 pJ against 1.5 pJ, 3.00 nW of the core's 3.31 nW at tt. With the routed controller the total misses 20 nW by 0.18 nW. |
+| comparator offset after the trim (`offset_cal`) | missed | Up to 4.85 mV (tt), 3.35 mV (slow) and 4.85 mV (fast) against 3 mV, from about 1.3 mV of decision memory and trim steps of 3 to 6 mV where neighbouring bits couple. The trip rows hold. |
+| average power at fast (`power_fast_stretch`) | stretch, missed | 477.3 nW against 150 nW, most of it the stdcell controller's leakage. |
+| oscillator power (`osc_power_budget`) | over its budget line | 2.34 nW against 1.5 nW. With the routed controller the total misses 20 nW by 0.15 nW. |
+| energy per sample (`core_sample_budget`) | over its budget line | 3.11 pJ against 1.5 pJ, 3.01 nW of the core's 3.36 nW at tt. With the routed controller the total misses 20 nW by 0.15 nW. |
 | controller size (`ctrl_cell_budget`) | over its budget line | 53 logic cells, a port buffer and a clock buffer against 45 cells, with 13.65 nW against 14.0 nW for leakage and switching. |
-| average power (`power_typ`) | missed by 0.18 nW | 20.18 nW at tt on the routed controller (run P), 19.94 nW on the synthesized one (run H). The routed wiring adds about 0.2 nW of switching. |
+| average power (`power_typ`) | missed by 0.15 nW | 20.15 nW at tt on the routed controller (run L), 19.94 nW on the synthesized one with the trim's reference side at code 16 (run H). The routed wiring adds about 0.2 nW of switching. |
 | sign-off run time (`run_time`) | over target | The power bench and the whole-circuit benches are over their per-run targets. This affects verification only. |
 
 ## Runs
 
-Run H is the clean-clone CI of commit d3a0544 with an empty HOME, started on 2026-12-23 at 22:00 UTC on 8 cores (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`), whose figures the README's results table gives. The runs below were made on 2026-12-24 for this datasheet. Their commits differ from d3a0544 only in the power-on reset's wire estimate and in the datasheet's own decks and scripts, so the core, the controller and the oscillator are those of run H, and the trip samples of S1 to S3 repeat run H's to the printed digit. CPU minutes are the wall minutes of each ngspice run from the times of its files, with at most two runs at once on the 8 cores.
+Run L is the clean-clone CI of commit 5a36ace with an empty HOME, started on 2026-12-24 at 17:51 UTC on 8 cores (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`), whose figures the README's results table gives. The plots come from its run folders: the trip rows of each corner, the ramp of 1 ms, the dip and the function deck at tt. The other runs below were made on 2026-12-24 on the same circuit.
 
 | run | command | commit | started (UTC) | CPU minutes |
 |---|---|---|---|---|
-| S1 | `signoff sim signoff/medsup.toml trip --corner tt --samples 10 -j 2 --out /tmp/sheet_trip_tt` | 3f2a5eb | 00:23 | 18.3, 10 runs of 1.7 to 2.0 |
-| S2 | the same at `--corner slow` with `-j 1` | 3f2a5eb | 00:36 | 18.2, 10 runs of 1.7 to 1.9 |
-| S3 | the same at `--corner fast` with `-j 1` | 106d794 | 00:54 | 16.4, 10 runs of 1.5 to 1.9 |
-| S4 | `make noise`, with the deck's sources behind their impedances | the deck of 80b265b | 03:20 | 0.5 |
-| S5 | `signoff sim signoff/medsup.toml function --corner tt --out /tmp/sheet_function` | 3f2a5eb | 00:32 | 24.8 |
-| S6 | `signoff sim signoff/medsup.toml ramp --corner tt --at tramp=1m --out /tmp/sheet_ramp` | 34628da | 01:16 | 3.3 |
-| S7 | `signoff sim signoff/medsup.toml dip --corner tt --out /tmp/sheet_dip` | 106d794 | 00:57 | 22.8 |
-| S8 | `make trim-record SHEET_TRIM=/tmp/sheet_trip_tt/spec/trip/tt_sample_1`, the trim phase of S1's sample 1 rerun with its trim lines written | 3f2a5eb, with the target of 106d794 | 00:32 | 0.5 |
-| S9 | `make core-idle` (rerun at 03:19 with the deck's control inputs behind 1 kohm, the same 0.310 nW) | 34628da | 01:15 | 0.02 |
-| P | `signoff sim signoff/medsup.toml power --corner tt` with the routed netlist of `make flow`, in a scratch copy | f99aabf | 01:13 | 44 (wall) |
+| N | `make noise`, with the deck's sources behind their impedances | 5a36ace | 19:23 | 0.5 |
+| S8 | `make trim-record SHEET_TRIM=BUILD/spec/trip/tt_sample_1`, the trim phase of run L's tt sample 1 rerun with its trim lines written (BUILD is the clean clone's build/signoff/medsup) | 5a36ace | 19:03 | 0.5 |
+| S9 | `make core-idle` | 5a36ace | 19:22 | 0.02 |
+| T | `TRIM_SCAN=1-200 TRIM_JOBS=3 signoff sim signoff/medsup.toml trimcase --corner tt,fast -j 2 --out /tmp/scan_new`, the search alone on seeds 1 to 200 (as `make trim-scan` with three runs at a time for each corner), on the working tree of 5a36ace before its commit | the circuit of 5a36ace | 17:13 | about 280, 400 runs of about 40 s |
+| U | `signoff sim signoff/medsup.toml trip --corner tt --samples 10 -j 2 --at forced_code=16 --out /tmp/untrim_tt`, and the same at slow and fast with `-j 3`: the trip deck with the trim held at code 16 | 5a36ace | 17:22, 17:33 | about 55 for 30 runs |
+| H | the clean-clone CI of commit d3a0544, 2026-12-23 22:00, with the trim's reference side at code 16 | d3a0544 | | |
 
-The function deck of S5 already saves v(vref), so it ran as committed. S5 and S7 took more than the 20 minutes allowed for one simulation, as these decks do in run H, which `run_time` in signoff/pending records. The plots come from these folders with `make plot-env` once and then `make datasheet-plots SHEET_TRIP="/tmp/sheet_trip_tt /tmp/sheet_trip_slow /tmp/sheet_trip_fast" SHEET_RAMP=/tmp/sheet_ramp SHEET_DIP=/tmp/sheet_dip SHEET_FUNCTION=/tmp/sheet_function SHEET_TRIM=/tmp/sheet_trip_tt/spec/trip/tt_sample_1`, and `make datasheet-runs` repeats S1 to S3 and S5 to S7 into build/sheet.
+The plots come from run L's folders with `make plot-env` once and then `make datasheet-plots` with SHEET_TRIP set to three folders that each hold one corner's lines of run L's spec/values.csv, SHEET_RAMP, SHEET_DIP and SHEET_FUNCTION to folders that link its tt_tramp_1m, dip tt and function tt runs, and SHEET_TRIM to its trip tt_sample_1 folder after run S8. `make datasheet-runs` repeats the trip, function, dip and ramp runs with `signoff sim` into build/sheet. The function and dip decks took more than the 20 minutes allowed for one simulation in run L, which `run_time` in signoff/pending records.

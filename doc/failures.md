@@ -30,7 +30,7 @@ Each entry is a failure met while building medsup, with its cause and the fix th
 
 **Offset after the trim, attempt 3: the latch-ready clock gate, quiet tracks and a redundant trim.** Against attempt 2 (the slow clock above), this keeps the decision fast and changes the layout instead. Its core (a7f1de7) gave offset_cal of 0.05 to 2.45 mV at tt, 0.05 to 2.85 mV at slow and 0.05 to 3.15 mV at fast, where sample 8 stayed at code 16 with 3.15 mV (signoff sim of the offset deck, 10 samples each, 2026-12-23). The latch beside the clock buffer (commit 117d37f) gave up to 3.95 mV at fast (sample 9, code 15, a 4 mV step at 15 to 16), and bits 4 and 3 at 13 and 6 units on top of it (90152b9) gave up to 3.15 mV at fast (sample 10, code 11, the 11 to 12 carry). Both were taken back out. The core of a7f1de7 also charges more capacitance in every frame. From its extraction, dip and din carry about 213 and 207 fF at the nominal trim (code 19, din at 20) against 188 and 185 fF on the core of 25aa889 (code 7, din at 16), and the wiring on vsw rose from 102 to 133 fF with the wider quiet tracks, so the core's energy per frame grows by about 0.1 pJ (0.1 nW). The power bench was not run on it. The row was still missed, because the trim's steps reach 3 to 4 mV on the drawn core and the search can keep a whole step, and because about 1 mV of memory was left. With power_typ met by only 0.06 nW on the core of 25aa889 (signoff sim of the power bench at tt, 2026-12-23), a core that misses the offset row as well and adds about 0.1 nW was not merged, and the comparator and layout of 25aa889 stay. Its figures are the best offset_cal figures so far. A next try can keep the gate and the quiet tracks with 84 fF integration capacitors and din at code 16, which was not run, and give each unit its own switch pair.
 
-**About one die in fifty never left reset, because its trim search ended on code 0.** On the extracted core the nominal search ended on code 7 at tt, slow and fast. The drawn wiring gives dip 71 fF against 53 fF on din (5 fF of it to clks), which leaves about +10 mV of offset at code 16. A scratch sweep of the offset against a forced code at tt with nominal devices read -16 mV at code 0, about 0 at codes 7 and 8, +9.7 mV at 16 and +26 mV at 31, so only 16 mV of the range lay below the nominal trim. The trim case bench's search over seeds 1 to 200 at tt (`make trim-scan` on commit 960727f) ended on code 0 on four dies and on code 1 on thirteen. The controller refuses code 0, searches again with the same result, and never releases, which the four dies show at tt and fast (three of them at slow). The whole-circuit benches ran nominal devices and the trip and offset rows 10 samples a corner, so no row reached the end of the range. The reference side's array now sits at code 20 instead of 16, which brings the nominal search to code 16 at every corner, with -1.55 mV left at code 16 and 1.55 mV after the trim (signoff run of signoff/core.toml). Scratch trees tried din at 17, 18 and 19 and quiet tracks for dip and din first. Din at 17 left the nominal tt core at 3.15 mV after the trim and din at 18 the fast one, and din at 19 left die 92 on code 1 at tt, fast and slow. Quiet tracks took 25 fF off dip and put the nominal search on code 15 with 3.15 mV after the trim at tt, so they were not kept either. With din at 20 the twelve dies of the scan with the lowest and highest codes end on codes 3 to 24 at tt and fast and 4 to 25 at slow. The range stays narrow, about 42 mV at tt, because neighbouring bits' bottom-plate nets couple (5 fF between tbp3 and tbp2) and codes 24 to 31 add only about 4 mV.
+**About one die in fifty never left reset, because its trim search ended on code 0.** On the extracted core the nominal search ended on code 7 at tt, slow and fast. The drawn wiring gives dip 71 fF against 53 fF on din (5 fF of it to clks), which leaves about +10 mV of offset at code 16. A scratch sweep of the offset against a forced code at tt with nominal devices read -16 mV at code 0, about 0 at codes 7 and 8, +9.7 mV at 16 and +26 mV at 31, so only 16 mV of the range lay below the nominal trim. The trim case bench's search over seeds 1 to 200 at tt (`make trim-scan` on commit 960727f) ended on code 0 on four dies and on code 1 on thirteen. The controller refuses code 0, searches again with the same result, and never releases, which the four dies show at tt and fast (three of them at slow). The whole-circuit benches ran nominal devices and the trip and offset rows 10 samples a corner, so no row reached the end of the range. The reference side's array now sits at code 20 instead of 16, which brings the nominal search to code 16 at every corner, with -1.55 mV left at code 16 and 1.55 mV after the trim (signoff run of signoff/core.toml). Scratch trees tried din at 17, 18 and 19 and quiet tracks for dip and din first. Din at 17 left the nominal tt core at 3.15 mV after the trim and din at 18 the fast one, and din at 19 left die 92 on code 1 at tt, fast and slow. Quiet tracks took 25 fF off dip and put the nominal search on code 15 with 3.15 mV after the trim at tt, so they were not kept either. With din at 20 the same scan of seeds 1 to 200 ends on codes 3 to 24 at tt and at fast, 131 and 140 of the dies on 16 or 17, and the twelve dies of the first scan with the lowest and highest codes end on codes 4 to 25 at slow. The range stays narrow, about 42 mV at tt, because neighbouring bits' bottom-plate nets couple (5 fF between tbp3 and tbp2) and codes 24 to 31 add only about 4 mV.
 
 ## Layout
 
