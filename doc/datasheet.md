@@ -1,6 +1,6 @@
 # medsup datasheet
 
-medsup is a power-on reset and brown-out supervisor for the 1.2 V core of a battery-powered microcontroller on IHP SG13G2. It holds the core in reset until the supply has passed a rising trip near 1.075 V, asserts reset and raises a brown-out flag when the supply falls below 1.05 V, and draws 20.15 nW on average at typical, just over its 20 nW target (see "Average power"). It trims its own comparator at every start-up, so it needs no factory trim of the trip, only the static oscillator setting of its process corner.
+medsup is a power-on reset and brown-out supervisor for the 1.2 V core of a battery-powered microcontroller on IHP SG13G2. On a power-up it holds the core in reset until the supply has passed the rising trip of its still untrimmed comparator, which lay between 1.067 and 1.091 V on the mismatch samples of run U, and after the trim and a check of the trimmed rising trip near 1.075 V it releases the core. Once released it asserts reset and raises a brown-out flag when the supply falls below 1.05 V, and draws 20.15 nW on average at typical, just over its 20 nW target (see "Average power"). It trims its own comparator at every start-up, so it needs no factory trim of the trip, only the static oscillator setting of its process corner.
 
 ## How it works
 
@@ -56,6 +56,8 @@ The oscillator pins are tied at the factory, one setting per process corner, cho
 | power-up ramp from 0 V, simulated on the power-on reset at 10 us, 1 ms and 100 ms | 10 us | | 100 ms | |
 | load on rst_n and on bod, as simulated | | | 4 | stdcell inputs |
 
+A power-up must pass the untrimmed rising trip, which the raw offset moves by about 1.8 times its value, before the first release. Release is owed once the supply is above 1.12 V. A supply that comes up to 1.08 V and stays there can hold the core in reset.
+
 The figures below are taken at three corners, each with its own oscillator setting:
 
 | corner | process | VDD | temperature | resistors, capacitors |
@@ -88,9 +90,9 @@ Minimum and maximum are taken over the three corners and, where a row has them, 
 | power-on reset release | 0.858 (slow) | | 0.927 (tt) | V | 0.75 to 1.0 | schematic | L |
 | power-on reset re-assertion on a fall | 0.320 (slow) | | 0.861 (fast) | V | 0.6 to 0.9, missed | schematic | L |
 | power-on reset release on a fast second power-up | 0.853 (fast) | 0.906 | 0.906 (tt) | V | 0.75 to 1.0 | schematic | L |
-| brown-out flag after VDD falls through 1.075 V | 0.20 (slow) | 0.65 | 0.65 (tt) | ms | 5 or less | extracted core | L |
-| reset after VDD falls through 1.075 V | 0.20 (slow) | 0.65 | 0.65 (tt) | ms | 5 or less | extracted core | L |
-| reset after a fast drop to 0.88 V | 0.09 (tt) | 0.09 | 0.85 (slow) | ms | 5 or less | extracted core | L |
+| brown-out flag after VDD falls through 1.075 V | 0.20 (slow) | 0.65 | 1.80 | ms | 5 or less | extracted core | L, max the bound |
+| reset after VDD falls through 1.075 V | 0.20 (slow) | 0.65 | 1.80 | ms | 5 or less | extracted core | L, max the bound |
+| reset after a fast drop to 0.88 V | 0.09 (tt) | 0.09 | 1.80 | ms | 5 or less | extracted core | L, max the bound |
 | oscillator start-up | 0.31 (fast) | | 1.44 (slow) | ms | 3.5 or less | schematic | L |
 | oscillator frequency | 6.61 (fast) | 7.72 | 7.72 (tt) | kHz | 2.5 to 32 | schematic | L |
 | oscillator frequency at VDD = 0.65 V | 6.1 (slow) | 14.3 | 17.2 (fast) | kHz | 2.5 or more | schematic | L |
@@ -99,6 +101,8 @@ Minimum and maximum are taken over the three corners and, where a row has them, 
 | average power at fast, 1.32 V, 70 C | | | 477.3 | nW | stretch 150 or less, missed | extracted core, routed controller | L |
 | vref disturbance behind 100 kohm while running, less 0.6 V | -9.0 | | +30.9 | mV | | extracted core | L |
 | net charge per sample into vref's source at 1.2 V | 72.1 | 72.2 | 72.2 | fC | | extracted core | L |
+
+The three latency rows are single runs, and the latency depends on where the fall lands in the frame, so their maximum is the bound of one frame plus the three cycles up to the decision: eleven clock cycles, 1.80 ms at 6.1 kHz, the lowest clock that the oscillator runs measured (slow corner at 0.65 V). The runs of run L gave 0.20 to 0.65 ms for the dip and 0.09 to 0.85 ms for the fast drop.
 
 The whole circuit (power-up, release, settling at the corner supply, a dip to 0.95 V flagged and recovered, power-down and a second power-up with its reference 5 ms late) ran with no broken invariant at every corner in run L.
 
@@ -124,7 +128,7 @@ On a power-up the power-on reset releases the controller between 0.858 and 0.927
 
 ![power-up at tt](plots/power_up.png)
 
-After release, a fall through the trip is seen at the next sample, so the latency is at most one frame plus the three cycles up to the decision (about 1.4 ms at 8 kHz). In run L the dip from 1.2 to 0.95 V at 1 V/ms raised bod and asserted reset within 0.20 to 0.65 ms of VDD crossing 1.075 V. A fast drop to 0.88 V, above the level at which the power-on reset re-asserts on a slow fall, is caught by the sampler alone within 0.09 to 0.85 ms. The dip deck at tt of run L, below, shows both. bod rises and rst_n falls together 0.65 ms after VDD crosses 1.075 V on the dip, bod stays high through the dip and falls when reset is released after the recovery, and the fast drop at 21 ms resets the core after 0.09 ms.
+After release the sampler compares once a frame, so a dip is caught for certain only if VDD stays below the trip for a whole frame of eight clock cycles, 1.21 ms at the fast corner's 6.61 kHz and up to 1.31 ms at the 6.1 kHz of the slow corner's oscillator at 0.65 V. The latency is then at most one frame plus the three cycles up to the decision (1.4 ms at 8 kHz, 1.80 ms at 6.1 kHz). A shorter dip that stays above the power-on reset's fall level can pass unflagged: a dip from 1.2 to 0.95 V and straight back at 1 V/ms is below 1.05 V for only 0.2 ms and is missed by most frames. The benches' dip holds 0.95 V for 6 ms. In run L the dip from 1.2 to 0.95 V at 1 V/ms raised bod and asserted reset within 0.20 to 0.65 ms of VDD crossing 1.075 V. A fast drop to 0.88 V, above the level at which the power-on reset re-asserts on a slow fall, is caught by the sampler alone within 0.09 to 0.85 ms. The dip deck at tt of run L, below, shows both. bod rises and rst_n falls together 0.65 ms after VDD crosses 1.075 V on the dip, bod stays high through the dip and falls when reset is released after the recovery, and the fast drop at 21 ms resets the core after 0.09 ms.
 
 ![brown-out at tt](plots/brown_out.png)
 
