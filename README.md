@@ -194,7 +194,7 @@ With the routed netlist in place of the synthesised one, the power bench at tt r
 | power-on reset | 0.65 nW | 0.65 nW | 0.65 nW |
 | total | 19.94 nW | 20.21 nW | 20.18 nW |
 
-The wiring costs about 0.2 nW in the controller, where the clock, count and gated-clock nets switch every frame, so `power_typ` (20 nW) is missed by 0.18 nW on the routed netlist. The power bench now includes `build/flow/medsup_ctrl_routed.spice`, which `make all` builds, and `medsup:spec:power_typ` in `signoff/pending` holds the figure until a design change finds the 0.2 nW.
+The wiring costs about 0.2 nW in the controller, where the clock, count and gated-clock nets switch every frame, so `power_typ` (20 nW) was missed by 0.18 nW on the routed netlist, and by 0.15 nW in run L with the trim's reference side at code 20. The power bench now includes `build/flow/medsup_ctrl_routed.spice`, which `make all` builds, and `medsup:spec:power_typ` in `signoff/pending` holds the figure until a design change finds the 0.15 nW.
 
 The flow takes about one minute of CPU on one thread. `signoff sim signoff/medsup.toml flow --corner tt` on commit f99aabf (2026-12-24 01:15 UTC) took 54 s of wall time, in which the flow script used 58 s of CPU, and printed the figures above.
 
