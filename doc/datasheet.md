@@ -138,7 +138,7 @@ The power-on reset re-asserts between 0.6 and 0.9 V on every fall at tt and on 1
 
 The trim search runs at start-up at the supply of the moment (the benches trim at the higher of the corner supply and 1.2 V). Its five steps fall on consecutive clock cycles, starting from code 16. Each step keeps the bit under test when the comparator reads "above" and sets the next one. The reference side of the trim array is tied to code 20, which puts the search of a nominal part on code 16 at every corner, with 1.55 mV left after the trim (core alone, run L).
 
-Mismatch moves the end of the search, and a search that ends on code 0 or 31 keeps the core in reset, so the range has to reach every die's offset. On 200 mismatch samples at tt and 200 at fast the search ended on codes 3 to 24, 131 and 140 of them on 16 or 17 (run T). Over the ten samples of each corner of run L it ended on codes 9 to 17 at tt and fast and 9 to 19 at slow. The range is about 42 mV at tt, and it is narrowest at its top, because codes 24 to 31 add only about 4 mV. A die whose offset lies beyond the range stays in reset instead of releasing on a bad trim.
+Mismatch moves the end of the search, and a search that ends on code 0 or 31 keeps the core in reset, so the range has to reach every die's offset. On 200 mismatch samples at tt and 200 at fast the search ended on codes 3 to 24, 131 and 140 of them on 16 or 17 (run T). Over the ten samples of each corner of run L it ended on codes 9 to 17 at tt and fast and 9 to 19 at slow. The range is about 42 mV at tt, and it is narrowest at its top, because codes 24 to 31 add only about 4 mV (the scratch sweep of doc/failures.md, section "Comparator and core", with nominal devices and the reference side still at code 16). A die whose offset lies beyond the range stays in reset instead of releasing on a bad trim.
 
 On the drawn core the steps of the trim are not equal. Neighbouring bits' bottom-plate nets couple, so a step reaches 3 to 6 mV at some codes and is close to zero at others (a scratch sweep at tt, doc/failures.md, section "Comparator and core"), and since the search ends on the code below the crossing a sample can keep a whole step as its residual. This is why the offset after the trim misses its 3 mV row. The trip rows still hold, because an offset reaches the trip multiplied by about 1.8, so the 4.85 mV at tt and fast becomes about 9 mV of the 25 mV allowed.
 
@@ -176,7 +176,7 @@ The function record at tt of run L shows what a 100 kohm source sees. The figure
 | lowest vref while running, less 0.6 V | -9.0 mV |
 | highest and lowest vref during start-up, less 0.6 V | +72.3 and -33.8 mV |
 
-The charge is the integral of (v(vref) - 0.6 V) / 100 kohm over each frame's disturbance, from 1 us before its first departure of more than 1 mV to 20 us after its last, and it agrees with the plate arithmetic above. The average current is that charge divided by the median frame period of the record. Each spike decays through the 100 kohm source within about a microsecond (see the plot), long before the next decision. While running, the largest spike (+30.9 mV) is node m's reset, and the header turning on at the start of the frame and the plates' return give smaller ones. A reference shared with other circuits sees these spikes once a frame, so it must tolerate them, be buffered, or feed medsup through its own resistor.
+The charge is the integral of (v(vref) - 0.6 V) / 100 kohm over each frame's disturbance, from 1 us before its first departure of more than 1 mV to 20 us after its last, and it agrees with the plate arithmetic above. The average current is that charge divided by the median frame period of the record. Each spike decays through the 100 kohm source long before the next decision (see the plot). While running, the largest spike (+30.9 mV) is node m's reset, and the header turning on at the start of the frame and the plates' return give smaller ones. A reference shared with other circuits sees these spikes once a frame, so it must tolerate them, be buffered, or feed medsup through its own resistor.
 
 ![vref during one frame](plots/vref_sample.png)
 
