@@ -337,3 +337,9 @@ gives, except the crossings, which run outside CI and are recorded in
      - high
      - Reference array at code 20, nominal search at code 16.
      - ``trim_case_low``, ``trim_case_high``, ``trim_case_release``
+   * - T2
+     - Slow-corner decisions near the trip were reported to move with the
+       solver's tolerance.
+     - medium
+     - Decision decks rerun at reltol 1e-6 at every corner.
+     - ``converged_level``, ``converged_code``

@@ -56,6 +56,10 @@ The core is drawn and checked (zero DRC errors, LVS match), and every bench that
 
 `benches/trim_cases.py` runs the controller's own trim search and release on four fixed dies. Each die is a seed of the kit's mismatch models in the order of `benches/trim_case.sp`, whose core follows the controller's buffers as in the offset and trip decks, so the same seed draws the same core in all three. The four are the dies whose search ended on code 0 in a scan of seeds 1 to 200 at tt before the reference side of the trim moved to code 20 (doc/failures.md, section "Comparator and core"). Each carries the sum of its input pair's drawn threshold shifts, so a deck or layout that draws other dies fails the bench instead of passing on them. The bench prints the lowest and highest code and the number of dies left in reset, which `trim_case_low`, `trim_case_high` and `trim_case_release` hold to 1, 30 and 0 at every corner. `make trim-scan` runs the search alone on seeds 1 to 200 at tt and fast, four at a time for each corner, and writes each corner's codes to `scan.csv` in its run folder.
 
+### Solver convergence
+
+`benches/converge.py` runs the trip, offset and model fitting decks (`benches/model_core.sp`) at each corner on nominal devices twice: as they stand, at the sign-off's reltol of 1e-4, and again with `.option reltol=1e-6` after every other option line, which ngspice takes because it keeps the last value it reads. Decks with the bench controller run at the trtol of 1 that ngspice sets for XSPICE devices. A decision that the StrongARM resolves slowly near the trip could otherwise follow the solver's error, and every figure of these decks, the model's parameters among them, rests on such decisions. `converged_level` holds the largest move of a trip, offset or threshold to 1 mV, and `converged_code` holds the trim search to the same code.
+
 ## Results
 
 Figures come from run L, the clean-clone run of `.ci/run` on commit 5a36ace with an empty HOME, started on 2026-12-24 at 17:51 UTC on 8 cores, with the core simulated as its capacitance-only extraction (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`). Mismatch rows use 10 fixed-seed samples at each corner, the drift rows 5 samples at tt. The oscillator and the power-on reset are schematics with estimated wire loads. signoff's own table labels every whole-circuit figure schematic, because the kit's stdcells in those benches have no layout; the source column below names the core's view.
@@ -69,6 +73,8 @@ Figures come from run L, the clean-clone run of `.ci/run` on commit 5a36ace with
 | trip at 0 C after a trim at 70 C (`drift_trim_hot`) | 1.025 to 1.075 V | 1.0449 to 1.0528 V over 5 samples at tt | extracted core | |
 | offset after trim (`offset_cal`) | 3 mV or less | 0.05 to 4.85 mV (tt), 0.05 to 3.35 mV (slow), 0.05 to 4.85 mV (fast) | extracted core | missed, listed |
 | offset before trim (`offset_raw`, stretch) | reported | -6.35 to 4.85 mV (tt), -6.35 to 3.15 mV (slow), -6.35 to 4.85 mV (fast) | extracted core | |
+| trips, offsets and thresholds moved by reltol 1e-6 (`converged_level`) | 1 mV or less, nominal devices | 0.1 mV (tt), 0.02 mV (slow, fast), run V | extracted core | |
+| trim code moved by reltol 1e-6 (`converged_code`) | none | none at any corner, run V | extracted core | |
 | trim search on the fixed dies (`trim_case_low`, `trim_case_high`) | codes 1 to 30 | codes 3 to 7 (tt, fast), 4 to 7 (slow) | extracted core | |
 | fixed dies released (`trim_case_release`) | none left in reset | 0 of 4 at each corner | extracted core | |
 | release after 1.12 V (`ramp_release`) | 15 ms or less | 2.91 to 3.68 ms (tt), 4.32 to 4.99 ms (slow), 3.70 to 4.23 ms (fast) | extracted core | |
@@ -137,6 +143,7 @@ Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores
 | ramp | 6 | 2.4, 2.9, 3.4 | 3.8 | 3 |
 | drift | 5 | 4.0, 4.1, 4.1 | 4.5 | |
 | model | 3 | 3.7, 3.8, 4.0 (fast, slow, tt) | 4.4 | 6 |
+| converge | 3 | 20.9, 21.9, 22.6 (fast, tt, slow) in run V, six ngspice runs in a row; not yet in a CI run | | |
 | trimcase | 3 | 1.9, 2.1, 2.2 (fast, tt, slow), four dies in a row | | |
 | osc | 6 | 1.0, 1.6, 1.7 | 1.9 | |
 | trip | 30 | 1.6, 1.8, 2.0 | 1.9 | 2 |

@@ -106,6 +106,8 @@ The three latency rows are single runs, and the latency depends on where the fal
 
 The whole circuit (power-up, release, settling at the corner supply, a dip to 0.95 V flagged and recovered, power-down and a second power-up with its reference 5 ms late) ran with no broken invariant at every corner in run L.
 
+The trip, offset and trim figures rest on comparator decisions close to the trip. Rerun with the solver's reltol at 1e-6 instead of 1e-4, the trip, offset and model fitting decks on nominal devices moved no trip, offset or threshold by more than 0.1 mV and no trim code at any corner (run V), and the 10 mismatch samples of the trip rows at slow ended on the same codes with the same falling and rising trips (run W).
+
 ## Average power
 
 Average power at tt, 1.2 V and 27 C is 20.15 nW over four sample periods after release (run L), with the routed controller simulated as its stdcell transistors, its extracted wiring (183.2 fF) as capacitors on its nets, and its clock from the transistor oscillator. It is the sum of the parts below, each against the line of the power budget that the design was planned to.
@@ -199,7 +201,7 @@ These are listed in signoff/pending with their figures and the attempts made, an
 
 ## Runs
 
-Run L is the clean-clone CI of commit 5a36ace with an empty HOME, started on 2026-12-24 at 17:51 UTC on 8 cores (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`), whose figures the README's results table gives. The plots come from its run folders: the trip rows of each corner, the ramp of 1 ms, the dip and the function deck at tt. The other runs below were made on 2026-12-24 on the same circuit.
+Run L is the clean-clone CI of commit 5a36ace with an empty HOME, started on 2026-12-24 at 17:51 UTC on 8 cores (`signoff run signoff/medsup.toml` and `signoff run signoff/core.toml`), whose figures the README's results table gives. The plots come from its run folders: the trip rows of each corner, the ramp of 1 ms, the dip and the function deck at tt. The other runs below were made on 2026-12-24, and runs V and W on 2026-12-25, on the same circuit.
 
 | run | command | commit | started (UTC) | CPU minutes |
 |---|---|---|---|---|
@@ -208,6 +210,8 @@ Run L is the clean-clone CI of commit 5a36ace with an empty HOME, started on 202
 | S9 | `make core-idle` | 5a36ace | 19:22 | 0.02 |
 | T | `TRIM_SCAN=1-200 TRIM_JOBS=3 signoff sim signoff/medsup.toml trimcase --corner tt,fast -j 2 --out /tmp/scan_new`, the search alone on seeds 1 to 200 (as `make trim-scan` with three runs at a time for each corner), on the working tree of 5a36ace before its commit | the circuit of 5a36ace | 17:13 | about 280, 400 runs of about 40 s |
 | U | `signoff sim signoff/medsup.toml trip --corner tt --samples 10 -j 2 --at forced_code=16 --out /tmp/untrim_tt`, and the same at slow and fast with `-j 3`: the trip deck with the trim held at code 16 | 5a36ace | 17:22, 17:33 | about 55 for 30 runs |
+| V | `signoff sim signoff/medsup.toml converge --corner tt`, and the same at slow and fast, the three side by side: the trip, offset and model fitting decks on nominal devices at reltol 1e-4 and at 1e-6 | the circuit of 89be670, on its working tree with the bench added | 00:51 | about 66, 21 to 23 for each corner |
+| W | `signoff sim signoff/medsup.toml trip --corner slow --samples 10 -j 1`, and beside it the same with `-j 4` on a scratch copy of the trip deck with `.option reltol=1e-6` after its own option line | the circuit of 89be670 | 00:51 | about 21 and 64 |
 | H | the clean-clone CI of commit d3a0544, 2026-12-23 22:00, with the trim's reference side at code 16 | d3a0544 | | |
 
 The plots come from run L's folders with `make plot-env` once and then `make datasheet-plots` with SHEET_TRIP set to three folders that each hold one corner's lines of run L's spec/values.csv, SHEET_RAMP, SHEET_DIP and SHEET_FUNCTION to folders that link its tt_tramp_1m, dip tt and function tt runs, and SHEET_TRIM to its trip tt_sample_1 folder after run S8. `make datasheet-runs` repeats the trip, function, dip and ramp runs with `signoff sim` into build/sheet. The function and dip decks took more than the 20 minutes allowed for one simulation in run L, which `run_time` in signoff/pending records.

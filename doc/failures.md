@@ -240,3 +240,5 @@ The time points are still those of the oscillator at trtol=1, about 950 a cycle,
 **More Newton iterations did not let the power bench loosen its tolerances.** Scratch copies of the power deck (commit 3f2a5eb, 2026-12-24, first 1.5 ms, up to eight runs on the 8 cores) took 12,399 time points, 65,920 iterations and 330 s of CPU at tt with the committed tolerances. With itl4=100 in place of ngspice's 10 Newton iterations a time point, chgtol=1e-16 ran through at tt in 8,940 points and 255 s, and reltol=3e-4 on top of it in 8,102 points and 220 s, with every block's power between 0.4 and 1.5 ms within 0.005 nW of the committed deck. At fast both stopped at 66 us with a timestep too small. reltol=3e-4 at chgtol=1e-17 stopped at fast at 338 us and saved only 6 % at tt, and on top of chgtol=1e-16 trtol=14 and abstol=1e-13 stopped at tt at 0.37 and 1.27 ms. On the dip deck at slow itl4=100 gave exactly the committed counts, and with xtrtol=7 it still stopped at the Schmitt edge, at 0.84 ms. Once a step fails, every shorter retry fails too, down to 1e-18 s. We read ngspice's OSDI load as evaluating the devices at the last iterate, which after a failure is the failed one, so a retry does not start from the last accepted point. The power bench therefore keeps its tolerances, and `run_time` stays open.
 
 **The model bench's power-on reset fit stalled at slow.** `signoff sim signoff/medsup.toml model --corner slow` ran its core fit in about 3 minutes and then spent the rest of the bench's 20 minutes in the power-on reset fit (`benches/model_por.sp`). A scratch copy of the deck at ss and 0 C reached the top of its 1 ms ramp (1.01 ms) in under a minute and then crawled, with steps that doubled from 0.3 ns to 0.1 us and were cut back again, while the monitor node cm sat near 2 mV. The por bench covers the same ramp in about ten seconds, and its circuit differs only in the 0 V ammeter (Vmeas) between the supply node and the block. Added to the fit deck, that ammeter took the same 1.03 ms from 53 s to 10 s of CPU (scratch runs, 2026-12-24). It changes nothing electrically, so we read the stall as a numerical one, from the ordering of the matrix around node vdd, and did not look further. With the ammeter, `signoff sim ... model --corner slow` finished in about five minutes with a model_trip of 4.9 mV.
+
+**A review reported the slow trip 12 mV higher once the solver converged.** A bench of its own (the core's inputs from sources through kit buffers, no XSPICE devices, so ngspice's default trtol of 7) found the nominal slow trip at 1.0523 V with reltol 1e-4 and at 1.0645 V with reltol 1e-6 and trtol 1, which would miss `model_trip` at slow. The project's decks did not show it. Every deck with the bench controller runs at trtol 1, which ngspice sets for XSPICE devices, and at chgtol 1e-15. On 2026-12-25 the trip deck at slow with nominal devices gave a falling trip of 1.0513 V and a rising trip of 1.0749 V on code 16 at reltol 1e-4 and at 1e-6 alike. Scratch copies with six sg13g2_inv_1 and 8.4 fF on `above`, with a 7 kHz clock, or with frames of eight cycles and the header off in cycles 4 to 7 as in the product gave the same 1.0513 V. Code 17, on which the review's search ended, gave 1.0515 V. Rerun at reltol 1e-6, the 10 mismatch samples of the slow trip row ended on the same codes with the same trips as at 1e-4 (run W, doc/datasheet.md, section "Runs"). A copy of the review's bench without the bench controller stopped with "timestep too small" at comparator clock edges at tt and slow, with trtol 1 as well, so its 1.0645 V was not reproduced. What stands now is the converge bench (`benches/converge.py`): at every corner it reruns the trip, offset and model fitting decks at reltol 1e-6 on nominal devices, and `converged_level` and `converged_code` fail if a trip, offset or threshold moves by more than 1 mV or a trim search ends on another code. In run V nothing moved by more than 0.1 mV and no code moved, so the decks, the model's fits and the documented figures stay as they were.
