@@ -7,8 +7,13 @@ the deck's own) and once more with `.option reltol=1e-6` after every other optio
 since ngspice keeps the last value it reads. Decks with the bench controller run at the
 trtol of 1 that ngspice sets for XSPICE devices, so reltol is the tolerance left to
 tighten. The bench prints both runs' figures and how far the tighter run moved them.
+
+One call takes the deck that SIGNOFF_DECK names, so the sign-off spreads the three decks
+over its cores. The corner's header then carries that name as `.param deck=NAME`, which
+ngspice cannot evaluate, so the decks include a copy of the header without that line.
 """
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -44,6 +49,12 @@ def deck(root, name, header, netlist, tight):
     return "\n".join(head + lines + tail + [".end"])
 
 
+def numeric_header(text):
+    """The corner's header without the line that names the deck, which is no number."""
+    kept = [line for line in text.splitlines() if not re.match(r"\.param\s+deck\s*=", line, re.IGNORECASE)]
+    return "\n".join(kept) + "\n"
+
+
 def shifts(name, own, tight):
     """Figures of one deck at both tolerances: each value, its move in mV and the code's move."""
     code, levels = DECKS[name]
@@ -69,14 +80,21 @@ def worst(found):
     """The largest move of a level in mV and of a code, over every deck."""
     moved_mv = [value for name, value in found.items() if name.endswith("_moved_mv")]
     codes = [value for name, value in found.items() if name.endswith("_code_moved")]
-    if not moved_mv or not codes:
+    if not moved_mv:
         raise ConvergeError("no deck's moves to judge")
-    return {"moved_mv": max(moved_mv), "code_moved": max(codes)}
+    worst_found = {"moved_mv": max(moved_mv)}
+    if codes:
+        worst_found["code_moved"] = max(codes)
+    return worst_found
 
 
-def measure(root, folder, header, netlist):
+def measure(root, folder, header, netlist, names):
+    """Each deck of names at both tolerances, its figures and moves, and the worst move."""
     found = {}
-    for name, (code, levels) in DECKS.items():
+    for name in names:
+        if name not in DECKS:
+            raise ConvergeError(f"no deck {name!r}; the decks are {', '.join(DECKS)}")
+        code, levels = DECKS[name]
         needed = (code, *levels) if code else tuple(levels)
         try:
             own = simulate(folder, name, deck(root, name, header, netlist, False), needed)
@@ -94,11 +112,14 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        name = os.environ["SIGNOFF_DECK"]
     except KeyError as missing:
-        print(f"converge: {missing} is not set", file=sys.stderr)
+        print(f"converge: {missing} is not set (run with --at deck={','.join(DECKS)})", file=sys.stderr)
         return 2
     try:
-        found = measure(root, folder, header, netlist)
+        own_header = folder / "header_numeric.spice"
+        own_header.write_text(numeric_header(header.read_text()))
+        found = measure(root, folder, own_header, netlist, [name])
     except (ConvergeError, OSError) as error:
         print(f"converge: {error}", file=sys.stderr)
         return 1

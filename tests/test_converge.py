@@ -1,4 +1,5 @@
 """The convergence bench: its bookkeeping, the place of its tight option, and failing inputs."""
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -8,6 +9,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import converge  # noqa: E402
+
+HEADER_LINES = """* tt deck=offset
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.option seed=1 reltol=1e-4 method=gear
+.temp 27
+.param vdd=1.2
+"""
 
 # a netlist that already holds every subcircuit the decks include, so nothing is read in
 CELLS = "".join(f".subckt {name} a b\n.ends\n" for name in
@@ -79,6 +87,53 @@ def test_worst_without_moves_fails():
         converge.worst({"trip_fall_v": 1.05})
 
 
+def test_worst_of_a_deck_without_code():
+    found = converge.shifts("model_core", *({name: value for name in converge.DECKS["model_core"][1]}
+                                            for value in (-1.55, -1.45)))
+    assert converge.worst(found) == {"moved_mv": pytest.approx(0.1)}
+
+
+def test_numeric_header_drops_only_the_deck():
+    header = HEADER_LINES + ".param deck=model_core\n.param vddio=3.3\n"
+    kept = converge.numeric_header(header)
+    assert ".param deck" not in kept
+    assert kept == HEADER_LINES + ".param vddio=3.3\n"
+    assert converge.numeric_header(HEADER_LINES) == HEADER_LINES
+
+
+def test_unknown_deck_fails(tmp_path):
+    run, header, netlist = points_root(tmp_path)
+    with pytest.raises(converge.ConvergeError, match="no deck"):
+        converge.measure(tmp_path, run, header, netlist, ["power"])
+
+
+def test_main_needs_the_deck(tmp_path, monkeypatch, capsys):
+    run, header, netlist = points_root(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.delenv("SIGNOFF_DECK", raising=False)
+    assert converge.main() == 2
+    assert "SIGNOFF_DECK" in capsys.readouterr().err
+
+
+def test_main_runs_the_named_deck(tmp_path, monkeypatch, capsys):
+    """One call measures the deck it is given, on the header without its deck line."""
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    run, header, netlist = points_root(tmp_path)
+    header.write_text(header.read_text() + ".param deck=offset\n")
+    monkeypatch.chdir(tmp_path)
+    for name, value in (("SIGNOFF_DIR", run), ("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist),
+                        ("SIGNOFF_DECK", "offset")):
+        monkeypatch.setenv(name, str(value))
+    assert converge.main() == 0
+    printed = capsys.readouterr().out
+    assert "offset_raw_mv = " in printed and "code_moved = 0" in printed
+    assert "trip_" not in printed and "model_core_" not in printed
+    assert float(re.search(r"^moved_mv = (\S+)$", printed, re.MULTILINE)[1]) > 100
+
+
 @pytest.mark.parametrize("missing", ["code", "fall_v", "rise_v"])
 def test_missing_figure_fails(missing):
     tight = trip(16, 1.05, 1.07)
@@ -123,7 +178,7 @@ def test_tight_run_takes_the_option(tmp_path):
     """The tight run counts the points of reltol 1e-6, the own run those of the header's 1e-3."""
     assert shutil.which("ngspice"), "ngspice is not installed"
     run, header, netlist = points_root(tmp_path)
-    found = converge.measure(tmp_path, run, header, netlist)
+    found = converge.measure(tmp_path, run, header, netlist, list(converge.DECKS))
     direct = {}
     for reltol in ("1e-3", "1e-6"):
         text = points_deck("trip", "fall_v")
@@ -148,4 +203,4 @@ def test_garbled_or_truncated_run_fails(tmp_path, printed, says):
     text = f"broken\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n{printed}\n.endc\n.end\n"
     run, header, netlist = points_root(tmp_path, text)
     with pytest.raises(converge.ConvergeError, match=says):
-        converge.measure(tmp_path, run, header, netlist)
+        converge.measure(tmp_path, run, header, netlist, list(converge.DECKS))

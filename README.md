@@ -58,7 +58,7 @@ The core is drawn and checked (zero DRC errors, LVS match), and every bench that
 
 ### Solver convergence
 
-`benches/converge.py` runs the trip, offset and model fitting decks (`benches/model_core.sp`) at each corner on nominal devices twice: as they stand, at the sign-off's reltol of 1e-4, and again with `.option reltol=1e-6` after every other option line, which ngspice takes because it keeps the last value it reads. Decks with the bench controller run at the trtol of 1 that ngspice sets for XSPICE devices. A decision that the StrongARM resolves slowly near the trip could otherwise follow the solver's error, and every figure of these decks, the model's parameters among them, rests on such decisions. `converged_level` holds the largest move of a trip, offset or threshold to 1 mV, and `converged_code` holds the trim search to the same code.
+`benches/converge.py` runs the trip, offset and model fitting decks (`benches/model_core.sp`) at each corner on nominal devices twice: as they stand, at the sign-off's reltol of 1e-4, and again with `.option reltol=1e-6` after every other option line, which ngspice takes because it keeps the last value it reads. Decks with the bench controller run at the trtol of 1 that ngspice sets for XSPICE devices. A decision that the StrongARM resolves slowly near the trip could otherwise follow the solver's error, and every figure of these decks, the model's parameters among them, rests on such decisions. Each call runs the deck that the rows' `deck` parameter names, so the sign-off spreads the three decks over its cores. `converged_level` holds the largest move of a trip, offset or threshold to 1 mV, and `converged_code` holds the trim search of the trip and offset decks to the same code.
 
 ## Results
 
@@ -143,7 +143,7 @@ Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores
 | ramp | 6 | 2.4, 2.9, 3.4 | 3.8 | 3 |
 | drift | 5 | 4.0, 4.1, 4.1 | 4.5 | |
 | model | 3 | 3.7, 3.8, 4.0 (fast, slow, tt) | 4.4 | 6 |
-| converge | 3 | 20.9, 21.9, 22.6 (fast, tt, slow) in run V, six ngspice runs in a row; not yet in a CI run | | |
+| converge | 9 | 3.4, 8.8, 9.7 (offset, trip and model fitting deck, one a call) in run Y, not yet in a CI run | | |
 | trimcase | 3 | 1.9, 2.1, 2.2 (fast, tt, slow), four dies in a row | | |
 | osc | 6 | 1.0, 1.6, 1.7 | 1.9 | |
 | trip | 30 | 1.6, 1.8, 2.0 | 1.9 | 2 |
@@ -152,7 +152,7 @@ Run time is budgeted like power: the whole sign-off within 60 minutes on 8 cores
 | offset | 30 | 0.7, 0.7, 0.8 | 0.9 | 1 |
 | logic | 1 | under 0.1 (0.19 s of CPU for its three Icarus runs, by `time` on 2026-12-24) | | |
 
-Run L took 54.7 minutes (3280 s) from the start of `.ci/run` to its last verdict, within the 60-minute budget, with the rows of signoff/medsup.toml taking 2757 s and its three planted faults 400 s. Run J took 58.0 minutes (3477 s) and run H 56.9. Run K, the clean-clone CI of commit 945cb0c (2026-12-24 from 03:21 UTC), whose circuits and benches differ from run J only in the datasheet's own decks, took 70.0 minutes (4199 s), over the budget: every bench ran 10 to 35 % slower than in run J (power 47.2 minutes at tt, function up to 30.5, dip up to 27.5, the rows 3464 s and the faults 551 s), with the same figures. Why the same benches on the same 8 cores run this much slower from one CI to the next was not measured, so the 60-minute budget is not held reliably, and `run_time` stays open. In run J the rows of signoff/medsup.toml took 2870 s and the three planted faults 450 s, most of it the power-on reset fault, which reruns the por bench at every corner and ramp after the rows, and the checks of signoff/core.toml about one minute. The power bench now stops about a quarter frame after the last header turn-on it measures, and the rows took less wall time than in run H (3186 s) although the model, flow and controller benches were added. The power bench runs at reltol=2e-4 with a 0.5 us maximum step, with every block's power within 0.01 nW of reltol=1e-4, and the whole-circuit decks at abstol=1e-14, which halved their Newton iterations at slow. With fewer runs at once, `signoff sim` took these minutes per run, wall time from the times of the run's files, which is close to its CPU time with two or three runs on the 8 cores (commit dfd77b3 with each deck's change, 2026-12-23, the runs of doc/failures.md, section "Simulation"):
+The clean-clone CI of commit e3f2758 (run X, 2026-12-25 from 01:17 UTC) took 78.3 minutes with the same figures as run L and the converge bench's rows met. The bench then ran one call a corner, six ngspice runs in a row; its three calls started 47 minutes in, behind the locked rows, took 20 to 21 minutes each and ended the rows at 4013 s. It now takes one deck a call: nine calls of 3.4 to 9.7 minutes in run Y (`signoff sim signoff/medsup.toml converge --corner tt,slow,fast --at deck=trip,offset,model_core -j 8`, 2026-12-25 from 02:36 UTC, with the same figures). Run L took 54.7 minutes (3280 s) from the start of `.ci/run` to its last verdict, within the 60-minute budget, with the rows of signoff/medsup.toml taking 2757 s and its three planted faults 400 s. Run J took 58.0 minutes (3477 s) and run H 56.9. Run K, the clean-clone CI of commit 945cb0c (2026-12-24 from 03:21 UTC), whose circuits and benches differ from run J only in the datasheet's own decks, took 70.0 minutes (4199 s), over the budget: every bench ran 10 to 35 % slower than in run J (power 47.2 minutes at tt, function up to 30.5, dip up to 27.5, the rows 3464 s and the faults 551 s), with the same figures. Why the same benches on the same 8 cores run this much slower from one CI to the next was not measured, so the 60-minute budget is not held reliably, and `run_time` stays open. In run J the rows of signoff/medsup.toml took 2870 s and the three planted faults 450 s, most of it the power-on reset fault, which reruns the por bench at every corner and ramp after the rows, and the checks of signoff/core.toml about one minute. The power bench now stops about a quarter frame after the last header turn-on it measures, and the rows took less wall time than in run H (3186 s) although the model, flow and controller benches were added. The power bench runs at reltol=2e-4 with a 0.5 us maximum step, with every block's power within 0.01 nW of reltol=1e-4, and the whole-circuit decks at abstol=1e-14, which halved their Newton iterations at slow. With fewer runs at once, `signoff sim` took these minutes per run, wall time from the times of the run's files, which is close to its CPU time with two or three runs on the 8 cores (commit dfd77b3 with each deck's change, 2026-12-23, the runs of doc/failures.md, section "Simulation"):
 
 | bench | tt | slow | fast |
 |---|---|---|---|
